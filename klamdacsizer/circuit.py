@@ -4,7 +4,7 @@ import dataclasses
 import json
 from pathlib import Path
 
-MODELS = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
+from . import kit
 
 
 @dataclasses.dataclass(frozen=True)
@@ -25,7 +25,7 @@ class Device:
 
     @property
     def model(self):
-        return MODELS[self.kind]
+        return kit.MODELS[self.kind]
 
     @property
     def w_total_um(self):

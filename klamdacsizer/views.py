@@ -7,7 +7,7 @@ import os
 import tempfile
 from pathlib import Path
 
-from . import netlist, predict
+from . import kit, netlist, predict
 from . import spec as spec_module
 from .gmid import lookup
 from .sizing import ota
@@ -21,7 +21,7 @@ class ViewError(ValueError):
 
 def _tables(folder):
     try:
-        return {corner: {kind: lookup.load(folder, kind, corner) for kind in ("nfet", "pfet")} for corner in ota.CORNERS}
+        return {corner: {kind: lookup.load(folder, kind, corner) for kind in ("nfet", "pfet")} for corner in kit.CORNERS}
     except lookup.TableError as error:
         raise ViewError(f"{error} (make gmid builds the tables)") from None
 

@@ -14,11 +14,12 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
+from klamdacsizer import kit
 from klamdacsizer.sim import runner, values
 
-MODELS = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
+MODELS = kit.MODELS
 SIGNS = {"nfet": 1, "pfet": -1}
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
+CORNERS = kit.CORNERS
 # BSIM4 operating-point values recorded for each instance, in this order.
 QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "vth", "vdsat")
 BIASES = ("v(g)", "v(d)", "v(b)")
@@ -88,7 +89,7 @@ def render(device, corner, grid=Grid()):
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent), trim_blocks=True,
                              lstrip_blocks=True, undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return env.get_template(TEMPLATE).render(
-        device=device, model=MODELS[device], corner=corner, sign=SIGNS[device], temp=f"{grid.temp:g}",
+        device=device, model=MODELS[device], corner=corner, library=kit.library_line(corner), sign=SIGNS[device], temp=f"{grid.temp:g}",
         w_um=f"{grid.w_um:g}", nf=grid.nf, lengths=[f"{l:g}" for l in grid.lengths], vgs_stop=grid.vgs_stop,
         vgs_step=grid.vgs_step, n_vgs=grid.n_vgs, vdss=grid.vds, vsbs=grid.vsb, quantities=QUANTITIES,
         out=TABLE_NAME, columns=columns(device, grid))

@@ -29,37 +29,6 @@ ROW_ROLES = {
     "pfet": ["cas_p", "src_p", "bias"],
 }
 
-def _stack_rules():
-    """Pairs of pseudo-layers and the least vertical gap between a row and the element above it (nm), both
-    orders. 'polycon' is a poly licon, 'nwell' a diffusion or tap of the nwell grown by its enclosure."""
-    r = tech.nm
-    rules = [
-        ("ndiff", "ndiff", r("hvdifftap.15a")), ("pdiff", "pdiff", r("hvdifftap.15a")),
-        ("ndiff", "pdiff", r("hvdifftap.15a")),
-        ("ndiff", "ptap", r("hvdifftap.15b")), ("pdiff", "ntap", r("difftap.3")),
-        ("ptap", "ptap", r("difftap.3")), ("ntap", "ntap", r("difftap.3")), ("ptap", "ntap", r("difftap.3")),
-        ("poly", "poly", r("poly.2")), ("poly", "ndiff", r("poly.4")), ("poly", "pdiff", r("poly.4")),
-        ("poly", "ptap", r("poly.5")), ("poly", "ntap", r("poly.5")),
-        ("polycon", "ptap", r("licon.14")), ("polycon", "ntap", r("licon.14")),
-        ("polycon", "ndiff", r("licon.14")), ("polycon", "pdiff", r("licon.14")),
-        ("licon", "licon", r("licon.2")),
-        ("li", "li", r("li.3")), ("mcon", "mcon", r("ct.2")),
-        ("npc", "npc", r("npc.2")), ("npc", "licon", r("licon.13")),
-        ("npc", "ndiff", r("npc.4")), ("npc", "pdiff", r("npc.4")),
-        ("nsdm", "nsdm", r("psd.2")), ("psdm", "psdm", r("psd.2")), ("nsdm", "psdm", 0),
-        ("nsdm", "ptap", r("psd.7")), ("nsdm", "pdiff", r("psd.7")),
-        ("psdm", "ntap", r("psd.7")), ("psdm", "ndiff", r("psd.7")),
-        ("psdm", "polycon", r("licon.9")),
-        ("hvntm", "hvntm", r("hvntm.2")), ("hvntm", "ptap", r("hvntm.6a")), ("hvntm", "pdiff", r("hvntm.6a")),
-        ("nwell", "ndiff", r("hvdifftap.18")), ("nwell", "ptap", r("hvdifftap.20")),
-    ]
-    out = {}
-    for a, b, gap in rules:
-        out[(a, b)] = max(out.get((a, b), 0), gap)
-        out[(b, a)] = max(out.get((b, a), 0), gap)
-    return out
-
-
 @dataclasses.dataclass
 class RowPlan:
     kind: str  # 'nfet' or 'pfet' for a device row, 'ptap' or 'ntap' for a tap strip
@@ -353,7 +322,7 @@ def build(cell, channel=2, max_channel=8, margin=3, fold_um=None):
 def _build_once(cell, channel, margin, fold_um):
     grid = grid_from_rules()
     rows, bulks = plan_rows(cell, grid, fold_um)
-    rules = _stack_rules()
+    rules = tech.stack_gaps()
 
     # horizontal: every row centred on column 0 (shifted to positive tracks later)
     plans = []

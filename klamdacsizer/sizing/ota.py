@@ -13,14 +13,13 @@ Mirrors are ratioed by whole fingers of one finger width and one length, so thei
 import dataclasses
 import math
 
+from .. import kit
 from ..circuit import Cell, Device
 from . import plan as stage
 
 PORTS = ("inp", "inn", "outp", "outn", "cmfb", "ibias", "vdd", "vss")
 SIGNAL_PATH = ("tail", "fa", "fb", "outp", "outn", "na", "nb")
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
 GRID_UM = 0.01            # sizes are snapped to 10 nm
-W_MIN_UM = 0.42           # narrowest g5v0d10v5 finger the kit models
 W_FINGER_MAX_UM = 4.0     # fingers wider than this are split
 CJ_F_PER_UM = 1.0e-15     # drain junction and overlap estimate per um of width, for the folding and sink nodes
 
@@ -198,7 +197,7 @@ def _width_at(table, vgs, vds, current, lengths):
     length whose finger width is at least W_MIN."""
     for length in sorted(lengths):
         width = current / table.at_vgs(vgs=vgs, l=length, vds=vds, vsb=0.0)["id_w"]
-        if width >= W_MIN_UM:
+        if width >= kit.W_MIN_UM:
             w, nf = _split(width)
             return w, length, nf
     return None
@@ -214,7 +213,7 @@ def _branch_sizes(spec, tables, choices, plan, ib, i_pair, i_src, i_cas, pair, n
         w_sink, nf_sink = _split(i_cas / n.at_gmid(gm_id=choices.gm_id_src, l=ls, vds=0.5, vsb=0.0)["id_w"])
         w_cn, nf_cn = _split(i_cas / n.at_gmid(gm_id=choices.gm_id_cas, l=lc, vds=1.0, vsb=0.4)["id_w"])
         w_cp, nf_cp = _split(i_cas / p.at_gmid(gm_id=choices.gm_id_cas, l=lc, vds=1.0, vsb=0.4)["id_w"])
-        if min(w_nm, w_pm, w_sink, w_cn, w_cp) < W_MIN_UM:
+        if min(w_nm, w_pm, w_sink, w_cn, w_cp) < kit.W_MIN_UM:
             return None
         # Bias points at tt: each source and sink keeps sat_margin above its VDSAT.
         vsd3 = p.at_current(id_w=i_src / (w_pm * nf_src), l=ls, vds=0.5, vsb=0.0)["vdsat"] + choices.sat_margin_v
@@ -232,7 +231,7 @@ def _branch_sizes(spec, tables, choices, plan, ib, i_pair, i_src, i_cas, pair, n
         b8 = _width_at(n, vbnc, vds9, i_nb, choices.lengths)
     except ValueError:
         return None
-    if b5 is None or b8 is None or w7 < W_MIN_UM:
+    if b5 is None or b8 is None or w7 < kit.W_MIN_UM:
         return None
     w1, nf1 = pair
     devices = {
