@@ -1,5 +1,3 @@
-"""klamdacsizer views: size the stage from a specification and write every generated view."""
-
 import argparse
 import sys
 
@@ -7,12 +5,14 @@ from . import spec as spec_module
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="klamdacsizer", description=__doc__)
+    parser = argparse.ArgumentParser(prog="klamdacsizer", description="Sizes the MDAC stage and writes its views.")
     commands = parser.add_subparsers(dest="command", required=True)
-    views = commands.add_parser("views", help="size the OTA and write its netlist, prediction file, sizing record and GDS")
+    views = commands.add_parser("views", help="size the OTA and write its netlist, bench decks, prediction file, "
+                                              "sizing record and GDS")
     views.add_argument("--spec", default=str(spec_module.DEFAULT), help="specification file (TOML)")
     views.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
-    views.add_argument("--out", default="build", help="folder the views are written under")
+    views.add_argument("--out", help="folder the views are written under; by default build/ for the embedded "
+                                     "specification and build/specs/PATH/ for another, PATH its path in the project")
     args = parser.parse_args(argv)
     from . import views as views_module
     try:

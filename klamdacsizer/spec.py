@@ -31,10 +31,10 @@ class Field:
 FIELDS = (
     Field("converter", "stage_bits", int, 4, 4, "bits of the first stage; the array and sub-ADC are drawn for 4"),
     Field("converter", "backend_bits", int, 6, 14, "bits of the behavioural back end"),
-    Field("converter", "rate_sps", float, 1e3, 1e6, "conversion rate, S/s"),
+    Field("converter", "rate_sps", float, 1e3, 1e6, "conversion rate, S/s; the four phases fill its period"),
     Field("supply", "vdd_v", float, 3.0, 3.6, "supply, V; the plan's references and VCM are set for 3.3 V"),
     Field("supply", "current_budget_ua", float, 5.0, 200.0, "current of the whole stage, uA"),
-    Field("supply", "temp_c", float, -40.0, 125.0, "temperature, degrees C"),
+    Field("supply", "temp_c", float, -40.0, 125.0, "temperature, degrees C; the gm/ID tables are swept at it"),
     Field("noise", "budget_uvrms", float, 10.0, 1000.0, "input-referred noise, uV rms"),
     Field("noise", "sampled_uvrms", float, 5.0, 1000.0, "sampled kT/C share, uV rms"),
     Field("capacitor", "unit_sigma_pct", float, 0.001, 5.0, "unit capacitor mismatch, % (1 sigma)"),
@@ -109,6 +109,7 @@ def load(path=DEFAULT):
     phases = sum(values[f"timing.{key}"] for key in ("phi1_us", "decision_us", "phi2_us", "gap_us"))
     period = 1e6 / values["converter.rate_sps"]
     if abs(phases - period) > 1e-6 * period:
-        raise SpecError(f"{where}: timing.phi1_us + decision_us + phi2_us + gap_us = {phases:g} us, "
-                        f"but converter.rate_sps gives a period of {period:g} us")
+        raise SpecError(f"{where}: timing.phi1_us + timing.decision_us + timing.phi2_us + timing.gap_us = "
+                        f"{phases:g} us, but converter.rate_sps = {values['converter.rate_sps']:g} gives a period "
+                        f"of {period:g} us")
     return Spec(where, values)

@@ -1,18 +1,16 @@
-"""Every generated view of the stage, from one specification: sizes, netlists, prediction file, GDS.
-
-Everything is computed first and written last, so a bad input of any kind writes nothing.
-"""
-
+import json
 import os
 import tempfile
 from pathlib import Path
 
-from . import kit, netlist, predict
+from . import benches, kit, netlist, predict
 from . import spec as spec_module
 from .gmid import lookup
 from .sizing import ota
 
 GENERATOR = "klamdacsizer.views (make views) from {spec}"
+BUILD = Path("build")
+OTHER_SPECS = BUILD / "specs"
 
 
 class ViewError(ValueError):
@@ -23,7 +21,8 @@ def _tables(folder):
     try:
         return {corner: {kind: lookup.load(folder, kind, corner) for kind in ("nfet", "pfet")} for corner in kit.CORNERS}
     except lookup.TableError as error:
-        raise ViewError(f"{error} (make gmid builds the tables)") from None
+        hint = "" if "make gmid" in str(error) else " (make gmid builds the tables)"
+        raise ViewError(f"{error}{hint}") from None
 
 
 SIGNIFICANT = 5  # digits kept in the prediction file, so that a rebuild on another machine writes the same text
@@ -37,35 +36,65 @@ def _rounded(data):
     return data
 
 
+def _is_default(path):
+    return Path(path).resolve() == spec_module.DEFAULT.resolve()
+
+
 def shown(path):
-    """A path as the project names it: relative to the working folder where it lies inside it."""
+    """A specification's path relative to the project, the working folder; the embedded one's from the package's."""
     path = Path(path).resolve()
+    root = spec_module.DEFAULT.parent.parent if _is_default(path) else Path.cwd()
     try:
-        return str(path.relative_to(Path.cwd().resolve()))
+        return path.relative_to(root.resolve()).as_posix()
     except ValueError:
-        return path.name
+        raise ViewError(f"{path}: the specification lies outside the project ({Path.cwd()}), so the views "
+                        f"can't name it; copy it into the project") from None
 
 
-def predictions(design):
-    """The prediction file's data: the ota_gain bench's conditions and figures at every corner, and DR12's copy."""
+def folder(spec_path):
+    """Where the views of a specification go when no folder is given."""
+    if _is_default(spec_path):
+        return BUILD
+    name = Path(shown(spec_path))
+    return OTHER_SPECS / (name.with_suffix("") if name.suffix == ".toml" else name)
+
+
+def predictions(design, spec, name):
+    """The prediction file's data: the specification, the stage plan, and each bench's conditions and figures."""
 
     def figures(p):
         return {"dc_gain_db": p.dc_gain_db, "dc_gain_vv": p.dc_gain_vv, "ugf_hz": p.ugf_hz, "pm_deg": p.pm_deg,
                 "current_ua": p.current_ua, "swing_v": p.swing_hi_v - p.swing_lo_v, "swing_lo_v": p.swing_lo_v,
-                "swing_hi_v": p.swing_hi_v, "vds_margin_v": p.vds_margin_v, "cmfb_v": p.cmfb_v, "gm1_us": p.gm1_s * 1e6}
+                "swing_hi_v": p.swing_hi_v, "vds_margin_v": p.vds_margin_v, "cmfb_v": p.cmfb_v, "gm1_us": p.gm1_s * 1e6,
+                "current_signal_ua": p.current_signal_ua, "current_bias_ua": p.current_bias_ua,
+                "current_ibias_ua": p.current_ibias_ua, "beta": p.beta, "loop_crossover_hz": p.loop_crossover_hz,
+                "pm_loop_deg": p.pm_loop_deg}
 
+    values = {"file": name}
+    for key, value in spec.values.items():
+        section, _, field = key.partition(".")
+        values.setdefault(section, {})[field] = value
     plan = design.plan
-    return _rounded({
+    ota_gain = {
+        "cell": design.cell.name,
+        "decks": [f"benches/{deck}" for deck, bench in benches.DECKS.items() if bench == "ota_gain"],
+        "signal_path": list(design.cell.signal_path),
+        "conditions": {"vdd_v": spec["supply.vdd_v"], "ibias_ua": round(design.currents["ibias"] * 1e6, 6),
+                       "cload_ff": round(design.cload_f * 1e15, 1), "vcm_v": plan.vcm_v},
+        "compared": {"dc_gain_db": "dB", "ugf_hz": "Hz", "pm_deg": "deg", "current_ua": "uA"},
+        **{corner: figures(p) for corner, p in design.predictions.items()},
+    }
+    return {"spec": values, **_rounded({
         "stage": {"cu_ff": plan.cu_f * 1e15, "cs_ff": plan.cs_f * 1e15, "cf_ff": plan.cf_f * 1e15, "gain": plan.gain,
                   "vref_v": plan.vref_v, "tau_us": plan.tau_s * 1e6, "cp_ff": design.cp_f * 1e15,
-                  "gbw_target_hz": design.gbw_target_hz},
-        "ota": {"ibias_ua": round(design.currents["ibias"] * 1e6, 6), "cload_ff": round(design.cload_f * 1e15, 1),
-                "vcm_v": plan.vcm_v, "signal_path": list(design.cell.signal_path),
-                "i_pair_ua": design.currents["pair"] * 1e6, "i_source_ua": design.currents["source"] * 1e6,
+                  "gbw_target_hz": design.gbw_target_hz, "full_scale_v": plan.full_scale_v,
+                  "quantization_uvrms": plan.quantization_uvrms, "enob_limit_bits": plan.enob_limit_bits},
+        "ota": {"i_pair_ua": design.currents["pair"] * 1e6, "i_source_ua": design.currents["source"] * 1e6,
                 "i_cascode_ua": design.currents["cascode"] * 1e6},
-        "ota_gain": {corner: figures(p) for corner, p in design.predictions.items()},
-        "ota_pair_quarter": {corner: figures(p) for corner, p in design.quarter.items()},
-    })
+        "ota_gain": ota_gain,
+        "ota_pair_quarter": ({corner: figures(p) for corner, p in design.quarter.items()} if design.quarter
+                             else {"not_predicted": design.quarter_reason}),
+    })}
 
 
 def _write_atomic(path, data):
@@ -81,8 +110,22 @@ def _write_atomic(path, data):
     return path
 
 
-def build(spec_path, tables_folder, out):
-    """Size the OTA and write its views under out. Returns the written paths."""
+def _gds(drawn, libname):
+    import klayout.db as db
+
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_libname = libname
+    with tempfile.TemporaryDirectory() as scratch:
+        drawn.layout.write(str(Path(scratch) / "cell.gds"), options)
+        return (Path(scratch) / "cell.gds").read_bytes()
+
+
+def build(spec_path, tables_folder, out=None):
+    """Size the OTA and write its views under out, by default folder(spec_path). Returns the written paths.
+
+    Everything is computed before the first file is written, so a bad input of any kind writes nothing.
+    """
     from .layout import ota as ota_layout
     from .layout.primitives import LayoutError
     from .layout.router import RoutingError
@@ -91,6 +134,7 @@ def build(spec_path, tables_folder, out):
         spec = spec_module.load(spec_path)
     except spec_module.SpecError as error:
         raise ViewError(str(error)) from None
+    out = folder(spec_path) if out is None else Path(out)
     tables = _tables(tables_folder)
     try:
         design, sizes = ota.design(spec, tables)
@@ -100,15 +144,16 @@ def build(spec_path, tables_folder, out):
     generator = GENERATOR.format(spec=shown(spec_path))
     texts = {
         Path(out) / "views" / "cells" / f"{cell.name}.spice": netlist.render(cell, source=shown(spec_path)),
-        Path(out) / "views" / "views" / "mdac.predict.toml": predict.dumps(predictions(design), generator),
-        Path(out) / "sizing" / f"{cell.name}.json": cell.to_json() + "\n",
     }
+    data = predictions(design, spec, shown(spec_path))
+    texts[Path(out) / "views" / "views" / "mdac.predict.toml"] = predict.dumps(data, generator)
+    for deck in benches.DECKS:
+        texts[Path(out) / "views" / "benches" / deck] = benches.render(deck, data, cell, shown(spec_path))
+    record = {"spec": shown(spec_path), **json.loads(cell.to_json())}
+    texts[Path(out) / "sizing" / f"{cell.name}.json"] = json.dumps(record, indent=1) + "\n"
     try:
         drawn = ota_layout.build(cell)
     except (LayoutError, RoutingError) as error:
         raise ViewError(f"layout of {cell.name}: {error}") from None
-    gds = Path(out) / "gds" / f"{cell.name}.gds"
-    with tempfile.TemporaryDirectory() as folder:
-        drawn.layout.write(str(Path(folder) / "cell.gds"))
-        texts[gds] = (Path(folder) / "cell.gds").read_bytes()
-    return [_write_atomic(path, data) for path, data in texts.items()]
+    texts[Path(out) / "gds" / f"{cell.name}.gds"] = _gds(drawn, generator)
+    return [_write_atomic(path, content) for path, content in texts.items()]

@@ -1,28 +1,25 @@
-"""klamdacsizer.post.ota_gain: void runs (common mode, saturation), the prediction error, and inputs that fail.
-
-Inputs: tests/cases/ota_gain_schematic_tt.run.log and ota_gain_schematic.cells.spice (one schematic run of the
-bench at tt on the start circuit: vocm 1.6471 V, smallest VDS - VDSAT 0.2310 V in XM9/XM10), and
-tests/cases/ota_gain_predict.toml. Each case edits a copy of them.
-"""
-
 import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from klamdacsizer import predict
+from klamdacsizer import benches, predict
 from klamdacsizer.post import ota_gain
 
+# one schematic run at tt on the start circuit (ibias 1.7 uA, cload 800 fF), each case edits a copy
 CASES = Path(__file__).parent / "cases"
 RUN_LOG = (CASES / "ota_gain_schematic_tt.run.log").read_text()
 CELLS = (CASES / "ota_gain_schematic.cells.spice").read_text()
+DECK = (CASES / "ota_gain_schematic_tt.run.sp").read_text()
 PREDICTION = CASES / "ota_gain_predict.toml"
+SOURCES = {"run.log": CASES / "ota_gain_schematic_tt.run.log", "cells.spice": CASES / "ota_gain_schematic.cells.spice",
+           "run.sp": CASES / "ota_gain_schematic_tt.run.sp"}
 VCM = 1.65
 
 
-def judge(run_log=RUN_LOG, cells=CELLS, corner="tt", data=None):
-    return ota_gain.judge(run_log, cells, data if data is not None else predict.read(PREDICTION), corner)
+def judge(run_log=RUN_LOG, cells=CELLS, corner="tt", data=None, deck=DECK):
+    return ota_gain.judge(run_log, cells, deck, data if data is not None else predict.read(PREDICTION), corner)
 
 
 def figures(lines):
@@ -187,12 +184,11 @@ def test_missing_predicted_figure_fails():
         judge(data=data)
 
 
-def run_main(tmp_path, capsys, *extra, files=("run.log", "cells.spice")):
+def run_main(tmp_path, capsys, *extra, files=ota_gain.RUN_FILES):
     folder = tmp_path / "run"
     folder.mkdir()
-    sources = {"run.log": CASES / "ota_gain_schematic_tt.run.log", "cells.spice": CASES / "ota_gain_schematic.cells.spice"}
     for name in files:
-        shutil.copy(sources[name], folder / name)
+        shutil.copy(SOURCES[name], folder / name)
     status = ota_gain.main(["--dir", str(folder), *extra])
     return status, capsys.readouterr()
 
@@ -204,9 +200,9 @@ def test_main_prints_figures(tmp_path, capsys):
     assert re.search(r"^pred_err_pct = ", out.out, re.M)
 
 
-@pytest.mark.parametrize("missing", ["run.log", "cells.spice"])
+@pytest.mark.parametrize("missing", ota_gain.RUN_FILES)
 def test_main_missing_file_fails(tmp_path, capsys, missing):
-    kept = tuple(name for name in ("run.log", "cells.spice") if name != missing)
+    kept = tuple(name for name in ota_gain.RUN_FILES if name != missing)
     status, out = run_main(tmp_path, capsys, "--corner", "tt", "--predict", str(PREDICTION), files=kept)
     assert status == 1
     assert missing in out.err and "=" not in out.out
@@ -233,7 +229,7 @@ def test_extraction_style_netlist():
     assert float(found["vds_margin_v"]) == pytest.approx(0.231019, abs=2e-6)
     assert any("of 32 signal-path devices" in line for line in lines)
     counted = ota_gain.saturation(ota_gain.read_mosfets(run_log), ota_gain.read_devices(cells),
-                                  predict.conditions(predict.read(PREDICTION))["signal_path"])
+                                  predict.signal_path(predict.read(PREDICTION), "ota_gain"))
     assert all(device.d != device.s for _, _, device in counted)
 
 
@@ -248,3 +244,41 @@ def test_reason_lines_hold_no_figure():
     lines = judge(with_row_value(with_vocm(1.75), "xm9", "vds", "0.1"))
     reasons = [line for line in lines if line.startswith("ota_gain: run void")]
     assert len(reasons) == 2 and all("=" not in line for line in reasons)
+
+
+def test_deck_run_with_another_load_fails():
+    # The sizing's load moved (740.9 fF at a 90 uV budget) and the deck kept the old one.
+    with pytest.raises(benches.DeckError, match=r"cload=635.8f is 6.358e-13, the prediction file's is 8e-13"):
+        judge(deck=DECK.replace(".param cload=800f", ".param cload=635.8f"))
+
+
+def test_supply_of_the_corner_unlike_the_sizing_fails():
+    # signoff's .param vdd of the corner comes before the deck's own; both must be the sizing's.
+    with pytest.raises(benches.DeckError, match=r"vdd=3.0 is 3, the prediction file's is 3.3"):
+        judge(deck=DECK.replace(".param vdd=3.3", ".param vdd=3.0", 1))
+
+
+def test_main_fails_on_a_deck_with_other_conditions(tmp_path, capsys):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for name in ("run.log", "cells.spice"):
+        shutil.copy(SOURCES[name], folder / name)
+    (folder / "run.sp").write_text(DECK.replace(".param ibias=1.7u", ".param ibias=0.5u"))
+    status = ota_gain.main(["--dir", str(folder), "--corner", "tt", "--predict", str(PREDICTION)])
+    out = capsys.readouterr()
+    assert status == 1 and "ibias=0.5u" in out.err and "=" not in out.out
+
+
+def test_pieces_of_a_resistive_extraction_count_as_their_net():
+    run_log = (CASES / "ota_gain_extracted_style_tt.run.log").read_text()
+    cells = (CASES / "ota_gain_extracted_style.cells.spice").read_text()
+    pieces = []
+    for number, line in enumerate(cells.splitlines()):
+        words = line.split()
+        if words and words[0].startswith("X"):
+            words[1] += f"__a_{number}_5t{number}"
+            words[3] += f"__label{number}xt0"
+        pieces.append(" ".join(words))
+    pieced = "\n".join(pieces) + "\n"
+    assert "outp__" in pieced and "fa__" in pieced
+    assert figures(judge(run_log, pieced)) == figures(judge(run_log, cells))

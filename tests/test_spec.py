@@ -99,11 +99,30 @@ def test_unknown_field_and_section(tmp_path):
         spec.load(write(tmp_path, data))
 
 
-def test_phases_must_fill_the_period(tmp_path):
+@pytest.mark.parametrize("section, key, value", [("timing", "gap_us", 0.2), ("timing", "phi2_us", 2.1),
+                                                 ("converter", "rate_sps", 250e3), ("converter", "rate_sps", 150e3)])
+def test_phases_must_fill_the_period(tmp_path, section, key, value):
     data = default_data()
-    data["timing"]["gap_us"] = 0.2
-    with pytest.raises(spec.SpecError, match="period"):
+    data[section][key] = value
+    with pytest.raises(spec.SpecError, match="period") as error:
         spec.load(write(tmp_path, data))
+    for name in ("converter.rate_sps", "timing.phi1_us", "timing.decision_us", "timing.phi2_us", "timing.gap_us"):
+        assert name in str(error.value)
+
+
+@pytest.mark.parametrize("rate_sps", [200e3 * (1 + 2e-6), 200e3 * (1 - 2e-6)])
+def test_period_just_past_its_tolerance(tmp_path, rate_sps):
+    data = default_data()
+    data["converter"]["rate_sps"] = rate_sps
+    with pytest.raises(spec.SpecError, match="converter.rate_sps"):
+        spec.load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("rate_sps", [200e3 * (1 + 5e-7), 200e3 * (1 - 5e-7)])
+def test_period_just_inside_its_tolerance(tmp_path, rate_sps):
+    data = default_data()
+    data["converter"]["rate_sps"] = rate_sps
+    assert spec.load(write(tmp_path, data))["converter.rate_sps"] == pytest.approx(rate_sps)
 
 
 def test_sampled_noise_below_budget(tmp_path):

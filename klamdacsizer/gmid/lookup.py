@@ -1,24 +1,29 @@
 """Look up a device's operating point in a gm/ID table written by klamdacsizer.gmid.
 
     t = load("build/gmid", "nfet", "tt")
-    t.at_gmid(gm_id=15.0, l=1.0, vds=1.0, vsb=0.0)
-    t.at_current(id_w=0.5e-6, l=1.0, vds=1.0, vsb=0.0)
-    t.at_vgs(vgs=0.9, l=1.0, vds=1.0, vsb=0.0)
+    t.at_gmid(gm_id=15.0, l=1.0, vds=1.0, vsb=0.0, w=1.5)
+    t.at_current(id_w=0.5e-6, l=1.0, vds=1.0, vsb=0.0, w=1.5)
+    t.at_vgs(vgs=0.9, l=1.0, vds=1.0, vsb=0.0, w=1.5)
 
 Each returns {id_w (A/um), gm_id (1/V), gds_id (1/V), gmbs_id (1/V), cgg_w (F/um), vgs (V), vth (V), vdsat (V),
-gm_gds (V/V)}; the pfet in magnitudes (|VGS|, |VDS|, VSB = body above source, |id|).
-L must be one of t.lengths. VDS and VSB are interpolated linearly inside the grid; outside it is an error.
-Along VGS the primary values (id, gm, gds, gmbs, cgg, vth, vdsat) are interpolated linearly between grid points and
-the ratios formed from them. at_gmid works on the branch where gm/ID falls with VGS (branch_start). at_current
-works on the whole VGS range (id rises with VGS everywhere; a curve where it does not is an error).
+gm_gds (V/V)}; the pfet in magnitudes (|VGS|, |VDS|, VSB = body above source, |id|). id_w and cgg_w are per um of
+total width; w is the width of one finger, in um, and must be given.
+L must be one of t.lengths. Between grid points of VSB, VDS and 1/w the positive values (id, gm, gds, cgg) are
+interpolated in their logarithm and the others linearly: the threshold moves about linearly with VSB and with 1/w
+inside one of the kit's w bins, and the current exponentially with it below strong inversion (linear interpolation
+in VSB read the input pair's current 25 % high at its bias). Outside the grid is an error.
+Along VGS the primary values are interpolated linearly between grid points and the ratios formed from them.
+at_gmid works on the branch where gm/ID falls with VGS (branch_start). at_current works on the whole VGS range
+(id rises with VGS everywhere; a curve where it does not is an error).
 """
 
 from pathlib import Path
 
 import numpy as np
 
-FORMAT = 1
+FORMAT = 2
 PRIMARY = ("id_w", "gm_w", "gds_w", "gmbs_w", "cgg_w", "vth", "vdsat")
+POSITIVE = ("id_w", "gm_w", "gds_w", "cgg_w")
 KEYS = ("id_w", "gm_id", "gds_id", "gmbs_id", "cgg_w", "vgs", "vth", "vdsat", "gm_gds")
 _EPS = 1e-9
 
@@ -28,7 +33,7 @@ class TableError(ValueError):
 
 
 class OutOfTable(ValueError):
-    """A look-up outside the table: an L not in it, a VDS, VSB, VGS, current or gm/ID outside its range."""
+    """A look-up outside the table: an L not in it, a w, VDS, VSB, VGS, current or gm/ID outside its range."""
 
 
 def load(folder, device, corner):
@@ -63,45 +68,60 @@ def branch_start(ratio):
     return int(rising[-1]) + 1 if len(rising) else 0
 
 
+def _blend(low, high, fraction):
+    if fraction == 0.0:
+        return low
+    if fraction == 1.0:
+        return high
+    return (1 - fraction) * low + fraction * high
+
+
 class Table:
-    """One device type at one corner. Grids: lengths (um), vgs, vds, vsb (V); arrays [L, VSB, VDS, VGS]."""
+    """One device type at one corner. Grids: widths, lengths (um), vsb, vds, vgs (V); arrays [W, L, VSB, VDS, VGS]."""
 
     def __init__(self, arrays, source="a table", device=None, corner=None):
         self.source = source
-        need = ("format", "device", "corner", "w_um", "nf", "temp_c", "lengths", "vgs", "vds", "vsb") + PRIMARY
+        if "format" not in arrays:
+            raise TableError(f"{source}: no format")
+        if int(arrays["format"]) != FORMAT:
+            raise TableError(f"{source}: format {int(arrays['format'])}, this reader reads {FORMAT}; rebuild the "
+                             f"tables with make gmid")
+        need = ("device", "corner", "nf", "temp_c", "widths", "lengths", "vgs", "vds", "vsb") + PRIMARY
         if missing := [key for key in need if key not in arrays]:
             raise TableError(f"{source}: no {', '.join(missing)}")
-        if int(arrays["format"]) != FORMAT:
-            raise TableError(f"{source}: format {int(arrays['format'])}, this reader reads {FORMAT}")
         self.device, self.corner = str(arrays["device"]), str(arrays["corner"])
         if device is not None and self.device != device or corner is not None and self.corner != corner:
             raise TableError(f"{source}: holds {self.device} at {self.corner}, not {device} at {corner}")
-        self.w_um, self.nf, self.temp_c = float(arrays["w_um"]), int(arrays["nf"]), float(arrays["temp_c"])
+        self.nf, self.temp_c = int(arrays["nf"]), float(arrays["temp_c"])
         self.grid = {}
-        for name in ("lengths", "vsb", "vds", "vgs"):
+        for name in ("widths", "lengths", "vsb", "vds", "vgs"):
             grid = np.asarray(arrays[name], dtype=float)
             if grid.ndim != 1 or len(grid) < 1 or not np.all(np.isfinite(grid)) or np.any(np.diff(grid) <= 0):
                 raise TableError(f"{source}: the {name} grid is not an increasing list of numbers")
             self.grid[name] = grid
+        if self.grid["widths"][0] <= 0:
+            raise TableError(f"{source}: a finger width is not positive")
         if len(self.grid["vgs"]) < 2:
             raise TableError(f"{source}: the VGS grid has fewer than 2 points")
-        shape = tuple(len(self.grid[name]) for name in ("lengths", "vsb", "vds", "vgs"))
+        shape = tuple(len(self.grid[name]) for name in ("widths", "lengths", "vsb", "vds", "vgs"))
         self.data = {}
+        self._slabs = {}
         for key in PRIMARY:
-            array = np.asarray(arrays[key], dtype=float)
-            if array.shape != shape:
-                raise TableError(f"{source}: {key} has shape {array.shape}, the grids make {shape}")
+            array = np.asarray(arrays[key])
+            if array.shape != shape or array.dtype.kind != "f":
+                raise TableError(f"{source}: {key} has shape {array.shape} ({array.dtype}), the grids make {shape}")
             if not np.all(np.isfinite(array)):
                 raise TableError(f"{source}: {key} holds a value that is not finite")
             self.data[key] = array
-        for key in ("id_w", "gm_w", "gds_w", "cgg_w"):
+        for key in POSITIVE:
             if not np.all(self.data[key] > 0):
                 raise TableError(f"{source}: {key} is not positive everywhere")
+        self.widths = tuple(float(w) for w in self.grid["widths"])
         self.lengths = tuple(float(l) for l in self.grid["lengths"])
         self.vgs, self.vds, self.vsb = (tuple(float(x) for x in self.grid[n]) for n in ("vgs", "vds", "vsb"))
 
     def __repr__(self):
-        return f"Table({self.device} {self.corner}, L {self.lengths} um, from {self.source})"
+        return (f"Table({self.device} {self.corner}, w {self.widths} um, L {self.lengths} um, from {self.source})")
 
     def _length_index(self, l):
         for index, length in enumerate(self.lengths):
@@ -110,21 +130,48 @@ class Table:
         raise OutOfTable(f"{self.source}: L = {l:g} um is not one of the table's lengths "
                          f"{', '.join(f'{x:g}' for x in self.lengths)} um")
 
-    def _curves(self, l, vds, vsb):
-        """{primary: values over the VGS grid} at (l, vds, vsb), bilinear in VDS and VSB."""
+    def _width(self, w):
+        """(index, fraction in 1/w) of a finger width between two swept ones."""
+        try:
+            index, _ = _bracket(self.grid["widths"], w, "w", "um")
+        except OutOfTable as error:
+            raise OutOfTable(f"{self.source}: {error}") from None
+        if len(self.widths) == 1:
+            return 0, 0.0
+        w0, w1 = self.widths[index], self.widths[index + 1]
+        return index, float(np.clip((1 / w - 1 / w0) / (1 / w1 - 1 / w0), 0.0, 1.0))
+
+    def _curves(self, l, vds, vsb, w):
+        """{primary: values over the VGS grid} at (l, vds, vsb, w), between the neighbouring grid points."""
         k = self._length_index(l)
+        m, tm = self._width(w)
         try:
             i, ti = _bracket(self.grid["vsb"], vsb, "VSB")
             j, tj = _bracket(self.grid["vds"], vds, "VDS")
         except OutOfTable as error:
             raise OutOfTable(f"{self.source}: {error}") from None
         i1, j1 = min(i + 1, len(self.vsb) - 1), min(j + 1, len(self.vds) - 1)
+        m1 = min(m + 1, len(self.widths) - 1)
         curves = {}
-        for key, array in self.data.items():
-            a = array[k]
-            curves[key] = ((1 - ti) * ((1 - tj) * a[i, j] + tj * a[i, j1])
-                           + ti * ((1 - tj) * a[i1, j] + tj * a[i1, j1]))
+        for key in self.data:
+            logarithm = key in POSITIVE
+
+            def slab(width):
+                a = self._slab(key, width, k, logarithm)
+                return _blend(_blend(a[i, j], a[i, j1], tj), _blend(a[i1, j], a[i1, j1], tj), ti)
+
+            value = slab(m) if tm == 0.0 else _blend(slab(m), slab(m1), tm)
+            curves[key] = np.exp(value) if logarithm else value
         return curves
+
+    def _slab(self, key, width, length, logarithm):
+        """[VSB, VDS, VGS] of one key at one swept width and length, as float64 (logarithm for the positive
+        ones), kept once made: the tables are stored in single precision."""
+        name = (key, width, length)
+        if name not in self._slabs:
+            values = self.data[key][width, length].astype(float)
+            self._slabs[name] = np.log(values) if logarithm else values
+        return self._slabs[name]
 
     def _point(self, curves, index, t):
         """The result dict at fraction t of the VGS segment from grid point index to index + 1."""
@@ -140,44 +187,44 @@ class Table:
             "vdsat": p["vdsat"], "gm_gds": p["gm_w"] / p["gds_w"],
         }
 
-    def _where(self, l, vds, vsb):
-        return f"{self.device} {self.corner}, L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V"
+    def _where(self, l, vds, vsb, w):
+        return f"{self.device} {self.corner}, w = {w:g} um, L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V"
 
-    def at_vgs(self, vgs, l, vds, vsb=0.0):
-        """The operating point at a gate-source voltage (magnitude for the pfet), in V."""
-        curves = self._curves(l, vds, vsb)
+    def at_vgs(self, vgs, l, vds, vsb=0.0, *, w):
+        """The operating point at a gate-source voltage (magnitude for the pfet), in V; w is the finger width, um."""
+        curves = self._curves(l, vds, vsb, w)
         try:
             index, t = _bracket(self.grid["vgs"], vgs, "VGS")
         except OutOfTable as error:
-            raise OutOfTable(f"{self.source}: {error} ({self._where(l, vds, vsb)})") from None
+            raise OutOfTable(f"{self.source}: {error} ({self._where(l, vds, vsb, w)})") from None
         return self._point(curves, index, t)
 
-    def at_current(self, id_w, l, vds, vsb=0.0):
-        """The operating point at a drain current density id_w, in A/um of width."""
-        curves = self._curves(l, vds, vsb)
+    def at_current(self, id_w, l, vds, vsb=0.0, *, w):
+        """The operating point at a drain current density id_w, in A/um of total width; w is the finger width."""
+        curves = self._curves(l, vds, vsb, w)
         current = curves["id_w"]
         if np.any(np.diff(current) <= 0):
-            raise TableError(f"{self.source}: id does not rise with VGS everywhere ({self._where(l, vds, vsb)})")
+            raise TableError(f"{self.source}: id does not rise with VGS everywhere ({self._where(l, vds, vsb, w)})")
         if not (current[0] <= id_w <= current[-1]):
             raise OutOfTable(f"{self.source}: id_w = {id_w:.4g} A/um is outside the table's {current[0]:.4g} to "
-                             f"{current[-1]:.4g} A/um ({self._where(l, vds, vsb)})")
+                             f"{current[-1]:.4g} A/um ({self._where(l, vds, vsb, w)})")
         index = int(np.clip(np.searchsorted(current, id_w, side="right") - 1, 0, len(current) - 2))
         t = (id_w - current[index]) / (current[index + 1] - current[index])
         return self._point(curves, index, float(np.clip(t, 0.0, 1.0)))
 
-    def at_gmid(self, gm_id, l, vds, vsb=0.0):
-        """The operating point at a gm/ID (1/V) on the branch where gm/ID falls with VGS."""
-        curves = self._curves(l, vds, vsb)
+    def at_gmid(self, gm_id, l, vds, vsb=0.0, *, w):
+        """The operating point at a gm/ID (1/V) on the branch where gm/ID falls with VGS; w is the finger width."""
+        curves = self._curves(l, vds, vsb, w)
         gm, current = curves["gm_w"], curves["id_w"]
         ratio = gm / current
         top = branch_start(ratio)
         if gm_id > ratio[top]:
             raise OutOfTable(f"{self.source}: gm/ID = {gm_id:g} 1/V is above the table's largest, "
                              f"{ratio[top]:.4g} 1/V at VGS = {self.vgs[top]:g} V, on the branch where gm/ID falls "
-                             f"with VGS ({self._where(l, vds, vsb)})")
+                             f"with VGS ({self._where(l, vds, vsb, w)})")
         if gm_id < ratio[-1]:
             raise OutOfTable(f"{self.source}: gm/ID = {gm_id:g} 1/V is below the table's smallest on its branch, "
-                             f"{ratio[-1]:.4g} 1/V at VGS = {self.vgs[-1]:g} V ({self._where(l, vds, vsb)})")
+                             f"{ratio[-1]:.4g} 1/V at VGS = {self.vgs[-1]:g} V ({self._where(l, vds, vsb, w)})")
         if gm_id == ratio[top]:
             return self._point(curves, top, 0.0)
         # The first segment of the branch whose far end is at or below the target.

@@ -1,5 +1,3 @@
-"""Jinja2 netlists of the cells. Every device is a kit fet; no ideal element is written."""
-
 from pathlib import Path
 
 import jinja2

@@ -1,19 +1,3 @@
-"""Post script of bench ota_gain (benches/ota_gain.sp): saturation, common mode and prediction error.
-
-Reads $SIGNOFF_DIR/run.log (the deck's output) and $SIGNOFF_DIR/cells.spice (the netlist that was simulated:
-the schematic, or the flat extraction whose devices are renumbered). The deck prints the operating point of every
-MOSFET (`show m : id vds vdsat`); each one's instance is read from show's model row (xdut.INSTANCE:model), and its
-drain and source nets from cells.spice. A device counts for the saturation check when its drain or source is a
-signal-path net ([ota] signal_path of the prediction file) and it carries current (dummies carry none).
-
-The run is void when the output common mode is more than 50 mV from VCM or a counted device has VDS - VDSAT < 0
-(DR1): every figure of the bench is then printed as `NAME = failed`, and each reason on a line of its own.
-Otherwise it prints vds_margin_v and pred_err_pct against [ota_gain.CORNER] of views/mdac.predict.toml.
-A missing file, figure or table, or a line it needs and can't read, ends it with exit status 1 and a message.
-
-    python3 -m klamdacsizer.post.ota_gain [--dir RUN_DIR] [--corner tt] [--predict views/mdac.predict.toml]
-"""
-
 import argparse
 import dataclasses
 import math
@@ -22,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from .. import predict
+from .. import benches, predict
 from ..sim import values
 
 BENCH = "ota_gain"
@@ -30,9 +14,9 @@ DUT_INSTANCE = "xdut"
 DUT_CELL = "mdac_ota"
 # Every figure of the bench, deck and post together: a void run prints each as failed.
 FIGURES = ("dc_gain_db", "ugf_hz", "pm_deg", "vocm_v", "current_ua", "vds_margin_v", "pred_err_pct")
-# The figures compared with the prediction, and the unit each is compared in.
-COMPARED = {"dc_gain_db": "dB", "ugf_hz": "Hz", "pm_deg": "deg", "current_ua": "uA"}
 VCM_LIMIT_V = 0.050
+# what signoff leaves in the run folder: the deck's output, the netlist simulated and the deck that was run
+RUN_FILES = ("run.log", "cells.spice", "run.sp")
 # A device with less drain current than this is a dummy (an off device leaks picoamperes).
 MIN_CURRENT_A = 1e-9
 
@@ -73,8 +57,6 @@ class Device:
     b: str
     model: str
 
-
-# ---------------------------------------------------------------------------------------------- run.log
 
 def _float(word, where):
     try:
@@ -142,8 +124,6 @@ def read_mosfets(text, source="run.log"):
     return mosfets
 
 
-# ---------------------------------------------------------------------------------------------- cells.spice
-
 def _logical_lines(text):
     """(line number, text) of each SPICE line with its '+' continuations joined and comments dropped."""
     joined = []
@@ -186,7 +166,8 @@ def read_devices(text, cell=DUT_CELL, source="cells.spice"):
             if not _FET_MODEL.match(model):
                 raise PostError(f"{source}:{number}: {words[0]} is an instance of {model}, not a kit fet: "
                                 f"{cell} must be flat")
-            nets = [n.lower() for n in plain[:-1]]
+            # A resistive extraction splits a net into pieces named NET__*, each of them the net NET.
+            nets = [n.lower().split("__", 1)[0] for n in plain[:-1]]
             if len(nets) != 4:
                 raise PostError(f"{source}:{number}: fet {words[0]} has {len(nets)} nets, not d g s b")
             if head in devices:
@@ -200,8 +181,6 @@ def read_devices(text, cell=DUT_CELL, source="cells.spice"):
         raise PostError(f"{source}: subcircuit {cell} holds no kit fet")
     return devices
 
-
-# ---------------------------------------------------------------------------------------------- checks
 
 def saturation(mosfets, devices, signal_path):
     """[(margin_v, Mosfet, Device)] of the counted devices, smallest margin first.
@@ -228,38 +207,38 @@ def saturation(mosfets, devices, signal_path):
     return sorted(counted, key=lambda item: (item[0], item[1].instance))
 
 
-def judge(run_log, cells_text, data, corner):
-    """The lines the post script prints, for one run."""
-    ota = predict.conditions(data)
+def judge(run_log, cells_text, deck_text, data, corner):
+    """The lines the post script prints, for one run of the deck deck_text."""
+    benches.check(deck_text, data, BENCH, "the deck that was run")
+    vcm = predict.conditions(data, BENCH)["vcm_v"]
     vocm = values.read(run_log, ["vocm_v"], "run.log")["vocm_v"]
-    counted = saturation(read_mosfets(run_log), read_devices(cells_text), ota["signal_path"])
+    counted = saturation(read_mosfets(run_log), read_devices(cells_text), predict.signal_path(data, BENCH))
     worst_margin, worst, device = counted[0]
     where = (f"{DUT_INSTANCE}.{worst.instance} (d {device.d}, s {device.s}, {worst.id_a * 1e6:.3g} uA): "
              f"VDS {abs(worst.vds_v):.4f} V, VDSAT {abs(worst.vdsat_v):.4f} V")
     reasons = []
-    offset = vocm - ota["vcm_v"]
+    offset = vocm - vcm
     if abs(offset) > VCM_LIMIT_V:
         reasons.append(f"{BENCH}: run void: output common mode {vocm:.4f} V is {offset * 1e3:+.1f} mV from "
-                       f"VCM {ota['vcm_v']:.4f} V (limit {VCM_LIMIT_V * 1e3:.0f} mV)")
+                       f"VCM {vcm:.4f} V (limit {VCM_LIMIT_V * 1e3:.0f} mV)")
     for margin, mosfet, dev in counted:
         if margin < 0:
             reasons.append(f"{BENCH}: run void: {DUT_INSTANCE}.{mosfet.instance} (d {dev.d}, s {dev.s}) is out of "
                            f"saturation: VDS - VDSAT is {margin:.4f} V")
     if reasons:
         return [f"{name} = failed" for name in FIGURES] + reasons
-    measured = values.read(run_log, list(COMPARED), "run.log")
-    predicted = predict.figures(data, BENCH, corner, list(COMPARED))
-    error = predict.error_pct(measured, predicted, COMPARED)
-    parts = ", ".join(f"{name} {predict.error_pct({name: measured[name]}, {name: predicted[name]}, {name: unit}):.2f} %"
-                      for name, unit in COMPARED.items())
+    measured = values.read(run_log, list(predict.compared(data, BENCH)), "run.log")
+    errors = predict.bench_errors(measured, data, BENCH, corner)
+    parts = ", ".join(f"{name} {error:.2f} %" for name, error in errors.items())
     return [f"vds_margin_v = {worst_margin:.6g}",
             f"{BENCH}: smallest VDS - VDSAT of {len(counted)} signal-path devices: {where}",
-            f"pred_err_pct = {error:.6g}",
+            f"pred_err_pct = {max(errors.values()):.6g}",
             f"{BENCH}: prediction error at {corner}, each figure in linear units: {parts}"]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m klamdacsizer.post.ota_gain", description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(prog="python3 -m klamdacsizer.post.ota_gain",
+                                     description="Saturation, common mode and prediction error of an ota_gain run.")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
                         help="corner of the prediction (default $SIGNOFF_CORNER)")
@@ -272,13 +251,13 @@ def main(argv=None):
             raise PostError("no corner: set SIGNOFF_CORNER or give --corner")
         folder = Path(args.dir)
         texts = {}
-        for name in ("run.log", "cells.spice"):
+        for name in RUN_FILES:
             try:
                 texts[name] = (folder / name).read_text()
             except OSError as error:
                 raise PostError(f"{folder / name}: can't be read: {error.strerror or error}") from None
-        lines = judge(texts["run.log"], texts["cells.spice"], predict.read(args.predict), args.corner)
-    except (PostError, values.ParseError, predict.PredictionError) as error:
+        lines = judge(texts["run.log"], texts["cells.spice"], texts["run.sp"], predict.read(args.predict), args.corner)
+    except (PostError, values.ParseError, predict.PredictionError, benches.DeckError) as error:
         print(f"{BENCH} post: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

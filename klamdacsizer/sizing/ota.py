@@ -22,19 +22,63 @@ SIGNAL_PATH = ("tail", "fa", "fb", "outp", "outn", "na", "nb")
 GRID_UM = 0.01            # sizes are snapped to 10 nm
 W_FINGER_MAX_UM = 4.0     # fingers wider than this are split
 CJ_F_PER_UM = 1.0e-15     # drain junction and overlap estimate per um of width, for the folding and sink nodes
+GAIN_DEVICES = {"M1": "input pair", "M3": "pfet source", "M5": "pfet cascode", "M7": "nfet cascode",
+                "M9": "nfet sink"}
 
 
 class SizingError(ValueError):
-    """No size meets the specification with the tables at hand."""
+    """No size meets the specification with the tables at hand. limit names the field or choice that stops it, and
+    best is the best figure that the search reached against that limit."""
+
+    def __init__(self, message, limit=None, best=None):
+        super().__init__(message)
+        self.limit, self.best = limit, best
+
+
+class OperatingPointError(SizingError):
+    """A size whose operating point can't hold: a mirror that can't carry its current, or a node outside the tables."""
+
+
+class NotSettled(SizingError):
+    """An operating point that still moves after the sweeps of the search table."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Search:
+    """Operating-point guesses and search bounds of the sizing and the prediction."""
+
+    lengths: tuple = (1.0, 2.0, 4.0, 8.0)   # cascode, source and bias-device lengths searched, um
+    w_finger_guess_um: float = 2.0          # finger width of the first look-up where the width is being sized
+    width_steps: int = 3                    # look-ups at the last finger width, where the width is being sized
+    cp_steps: int = 20                      # iterations of the summing-node capacitance and the pair
+    cp_tolerance_f: float = 1e-18
+    v_tail_v: float = 0.7                   # tail node, start of the pair's iteration
+    fold_below_vdd_v: float = 0.4           # folding node below VDD, start of the pair's iteration
+    vds_source_v: float = 0.5               # sources and sinks while their widths are sized
+    vds_cascode_v: float = 1.0              # cascodes while their widths are sized
+    vsb_cascode_v: float = 0.4
+    vgs_start_v: float = 1.0                # diodes, start of the operating point
+    vds_stack_start_v: float = 0.3          # MB8, start of the operating point
+    vds_stack_low_v: float = 0.1            # bounds of MB8's VDS
+    vds_stack_high_v: float = 1.0
+    root_steps: int = 6                     # regula falsi steps of MB8's VDS
+    root_window_v: float = 0.05             # MB8's VDS is first sought this close to its last value
+    v_sink_start_v: float = 0.3             # sink drains na/nb, start of the operating point
+    sweeps: int = 8                         # Gauss-Seidel sweeps of the operating point at one corner
+    settled_v: float = 1e-3                 # largest node move in the last sweep of a settled operating point
+    gds_step: float = 0.01                  # relative step of a device's gds in the gain's sensitivity
+
+
+SEARCH = Search()
 
 
 @dataclasses.dataclass(frozen=True)
 class Choices:
-    """Design choices of the sizing, each a number a designer would set; the lengths are searched."""
+    """Design choices of the sizing, each a number a designer would set."""
 
     gm_id_pair: float = 18.0       # moderate inversion: gm per current near the top of the thick-oxide table
     l_pair: float = 1.0
-    w_pair_finger: float = 2.0
+    w_pair_finger: float = 2.0     # the pair takes the even finger count nearest to this finger width
     gm_id_cas: float = 14.0
     gm_id_src: float = 9.0         # current sources in strong inversion: small gm per current, low noise
     fold_ratio: float = 1.25       # cascode-branch current over the pair's branch current
@@ -45,7 +89,37 @@ class Choices:
     gbw_margin: float = 1.3        # GBW over the settling target at tt, for the slow corner and the extraction
     cout_f: float = 30e-15         # OTA output and wiring capacitance a side, before layout (estimate)
     cwire_in_f: float = 10e-15     # wiring at each OTA input, before layout (estimate)
-    lengths: tuple = (1.0, 2.0, 4.0, 8.0)
+    # Phase margin of the phi2 loop at the feedback factor beta, at every corner. The settling's tau = 1 / (beta
+    # 2 pi GBW) is that of one pole. At 76 deg the second pole is 4 times the loop's crossover and the closed-loop
+    # poles are real, the slower one at or above the crossover, so that tau is an upper bound. Below 76 deg the
+    # poles are complex, and below 63 deg their envelope decays more slowly than tau.
+    pm_loop_min_deg: float = 76.0
+
+
+@dataclasses.dataclass(frozen=True)
+class DeviceSize:
+    w_finger_um: float
+    l_um: float
+    fingers: int
+
+    @property
+    def w_total_um(self):
+        return self.w_finger_um * self.fingers
+
+
+@dataclasses.dataclass(frozen=True)
+class Sizes:
+    """Every device's size, and the branch currents it was sized for at tt."""
+
+    devices: dict           # name: DeviceSize
+    ibias_a: float
+    i_pair_a: float         # one side of the pair
+    i_src_a: float          # one pfet source
+    i_cas_a: float          # one cascode branch
+
+    @property
+    def gate_area_um2(self):
+        return sum(size.w_total_um * size.l_um for size in self.devices.values())
 
 
 @dataclasses.dataclass
@@ -67,14 +141,21 @@ class Op:
 class Prediction:
     corner: str
     dc_gain_vv: float
-    ugf_hz: float
+    ugf_hz: float                  # the ota_gain bench: unity feedback, its load
     pm_deg: float
-    current_ua: float
+    current_ua: float              # delivered by VDD and IBIAS
     swing_lo_v: float
     swing_hi_v: float
     vds_margin_v: float
     cmfb_v: float
     gm1_s: float
+    beta: float                    # the phi2 loop: the plan's feedback factor with this corner's input capacitance
+    loop_crossover_hz: float
+    pm_loop_deg: float
+    current_signal_ua: float       # VDD into the sources M3/M4
+    current_bias_ua: float         # VDD into the MB3, MB5 and MB6 branches
+    current_ibias_ua: float        # the ibias pin
+    ops: dict = dataclasses.field(default_factory=dict, repr=False)
 
     @property
     def dc_gain_db(self):
@@ -86,23 +167,49 @@ class OtaDesign:
     cell: Cell
     plan: stage.StagePlan
     choices: Choices
-    currents: dict          # named branch currents, A
+    currents: dict          # named branch currents as sized at tt, A
     cload_f: float          # the ota_gain bench's load a side (the stage's effective phi2 load less the OTA's own)
     cp_f: float             # summing-node capacitance of the OTA input
     gbw_target_hz: float
     predictions: dict       # corner: Prediction
     quarter: dict           # corner: Prediction of the copy with the pair's W cut to a quarter (DR12)
+    quarter_reason: str = ""  # why quarter is empty
 
 
-def _op(table, id_a, w_um, l_um, vds, vsb):
-    point = table.at_current(id_w=id_a / w_um, l=l_um, vds=vds, vsb=vsb)
-    return Op(id_a=id_a, gm=point["gm_id"] * id_a, gds=point["gds_id"] * id_a, gmbs=point["gmbs_id"] * id_a,
-              cgg=point["cgg_w"] * w_um, vgs=point["vgs"], vth=point["vth"], vdsat=point["vdsat"], vds=vds)
+# look-ups at the device's finger width
+
+def _at_current(table, current, size, vds, vsb):
+    return table.at_current(id_w=current / size.w_total_um, l=size.l_um, vds=vds, vsb=vsb, w=size.w_finger_um)
 
 
-def _vgs_at(table, id_a, w_um, l_um, vds, vsb):
-    return table.at_current(id_w=id_a / w_um, l=l_um, vds=vds, vsb=vsb)["vgs"]
+def _current_at(table, vgs, size, vds, vsb):
+    return table.at_vgs(vgs=vgs, l=size.l_um, vds=vds, vsb=vsb, w=size.w_finger_um)["id_w"] * size.w_total_um
 
+
+def _op(table, current, size, vds, vsb):
+    point = _at_current(table, current, size, vds, vsb)
+    return Op(id_a=current, gm=point["gm_id"] * current, gds=point["gds_id"] * current,
+              gmbs=point["gmbs_id"] * current, cgg=point["cgg_w"] * size.w_total_um, vgs=point["vgs"],
+              vth=point["vth"], vdsat=point["vdsat"], vds=vds)
+
+
+def _snap(value):
+    return round(value / GRID_UM) * GRID_UM
+
+
+def _split(width):
+    fingers = max(1, math.ceil(width / W_FINGER_MAX_UM - 1e-9))
+    return _snap(width / fingers), fingers
+
+
+def _fits(w_finger):
+    if w_finger < kit.W_MIN_UM:
+        raise ValueError(f"a finger of {w_finger:.3g} um is narrower than the kit's {kit.W_MIN_UM} um")
+    if w_finger > W_FINGER_MAX_UM + 1e-9:
+        raise ValueError(f"a finger of {w_finger:.3g} um is wider than {W_FINGER_MAX_UM} um")
+
+
+# gain
 
 def output_resistance(ops):
     """Rout a side: (gm5 + gmbs5) ro5 (ro3 || ro1) up, (gm7 + gmbs7) ro7 ro9 down, with the plain ro terms."""
@@ -118,145 +225,158 @@ def dc_gain(ops):
     return ops["M1"].gm * output_resistance(ops)
 
 
-def _snap(value):
-    return round(value / GRID_UM) * GRID_UM
+def gain_sensitivity(ops, step=SEARCH.gds_step):
+    """d ln A / d ln gds of each device of the gain formula, by a relative step of that device's gds alone."""
+    base = math.log(dc_gain(ops))
+    found = {}
+    for name in GAIN_DEVICES:
+        stepped = dict(ops)
+        stepped[name] = dataclasses.replace(ops[name], gds=ops[name].gds * (1 + step))
+        found[name] = (math.log(dc_gain(stepped)) - base) / math.log(1 + step)
+    return found
 
 
-@dataclasses.dataclass(frozen=True)
-class Sizes:
-    """Every W (a finger), L and nf, and the branch currents they were sized for."""
-
-    devices: dict           # name: (w_finger_um, l_um, nf)
-    ibias_a: float
-    i_pair_a: float         # one side of the pair
-    i_src_a: float          # one pfet source
-    i_cas_a: float          # one cascode branch
+def limiting_device(ops):
+    """The device whose gds lowers the gain most, with its sensitivity."""
+    sensitivity = gain_sensitivity(ops)
+    name = min(sensitivity, key=sensitivity.get)
+    return name, sensitivity[name]
 
 
-def _pair_sizes(tables, plan, choices, gbw_target, cp_f, vds, vsb):
-    """gm1 for the stage's load and GBW, then I and W of one side of the pair at the chosen gm/ID and L."""
+# sizing at tt
+
+def check_temperature(spec, tables):
+    """The tables must be swept at the specification's temperature."""
+    want = spec["supply.temp_c"]
+    for corner, kinds in tables.items():
+        for kind, table in kinds.items():
+            if abs(table.temp_c - want) > 1e-6:
+                raise SizingError(f"supply.temp_c = {want:g} C, but the gm/ID table {kind} {corner} is swept at "
+                                  f"{table.temp_c:g} C ({table.source}); sweep the tables at {want:g} C",
+                                  "supply.temp_c", table.temp_c)
+
+
+def _pair_size(nfet, plan, choices, gbw_target, cp_f, vds, vsb, search=SEARCH):
+    """gm1 for the stage's load and GBW, then the current and size of one side of the pair at the chosen gm/ID and
+    L. Returns (current, size, cgg)."""
     c_total = stage.load_f(plan, cp_f, choices.cout_f)
     gm1 = 2 * math.pi * gbw_target * c_total
     current = gm1 / choices.gm_id_pair
-    point = tables["nfet"].at_gmid(gm_id=choices.gm_id_pair, l=choices.l_pair, vds=vds, vsb=vsb)
-    width = current / point["id_w"]
-    nf = max(2, 2 * math.ceil(width / (2 * choices.w_pair_finger)))
-    return current, _snap(width / nf), nf, point["cgg_w"] * width
+    w_finger = search.w_finger_guess_um
+    for _ in range(search.width_steps):
+        point = nfet.at_gmid(gm_id=choices.gm_id_pair, l=choices.l_pair, vds=vds, vsb=vsb, w=w_finger)
+        width = current / point["id_w"]
+        fingers = max(2, 2 * round(width / (2 * choices.w_pair_finger)))
+        w_finger = _snap(width / fingers)
+    return current, DeviceSize(w_finger, choices.l_pair, fingers), point["cgg_w"] * width
 
 
-def size(spec, tables, choices=Choices()):
-    """Sizes of the OTA at tt; the cascode and source lengths are searched over choices.lengths."""
-    plan = stage.stage_plan(spec)
-    tt = tables["tt"]
-    vdd, vcm = spec["supply.vdd_v"], plan.vcm_v
-    # Pair: iterate the summing-node capacitance, which sets beta and so the GBW that the settling needs.
-    cp_f, v_tail, v_fa = 0.0, 0.7, vdd - 0.4
-    for _ in range(20):
-        gbw_target = stage.gbw_hz(plan, cp_f) * choices.gbw_margin
-        i_pair, w1, nf1, cgg = _pair_sizes(tt, plan, choices, gbw_target, cp_f, v_fa - v_tail, v_tail)
-        v_tail = vcm - tt["nfet"].at_current(id_w=i_pair / (w1 * nf1), l=choices.l_pair, vds=v_fa - v_tail, vsb=v_tail)["vgs"]
-        new_cp = cgg + choices.cwire_in_f
-        if abs(new_cp - cp_f) < 1e-18:
-            break
-        cp_f = new_cp
-    # Mirrors: one finger of the nfet family carries ibias; the tail takes whole fingers (rounded up, for gm).
-    ib = choices.ibias_ua * 1e-6
-    nf_tail = math.ceil(2 * i_pair / ib - 1e-9)
-    i_pair = nf_tail * ib / 2
-    nf_src = math.ceil((1 + choices.fold_ratio) * i_pair / ib - 1e-9)
-    i_src = nf_src * ib
-    i_cas = i_src - i_pair
-    best = None
-    for lc in choices.lengths:
-        for ls in choices.lengths:
-            sizes = _branch_sizes(spec, tables, choices, plan, ib, i_pair, i_src, i_cas, (w1, nf1), nf_tail, nf_src, lc, ls)
-            if sizes is None:
-                continue
-            try:
-                predictions = {corner: predict(spec, tables[corner], sizes, choices, plan, cp_f, corner) for corner in tables}
-            except ValueError:
-                continue
-            ok = all(p.dc_gain_db >= spec["accuracy.ota_gain_min_db"] + spec["accuracy.gain_margin_db"]
-                     and p.vds_margin_v > choices.min_margin_v for p in predictions.values())
-            area = sum(w * l * nf for w, l, nf in sizes.devices.values())
-            if ok and (best is None or area < best[0]):
-                best = (area, sizes, predictions)
-    if best is None:
-        raise SizingError("no cascode and source length in the tables gives the OTA gain with its margin at every corner")
-    return plan, cp_f, gbw_target, best[1], best[2]
+def _at_gmid(table, current, gm_id, l_um, vds, vsb, search, one_finger=False):
+    """The size that carries current at gm_id: look-ups at the last finger width, a fixed count. A mirror's unit
+    (one_finger) is never split, so a unit wider than W_FINGER_MAX_UM is an error."""
+    w_finger = search.w_finger_guess_um
+    for _ in range(search.width_steps):
+        width = current / table.at_gmid(gm_id=gm_id, l=l_um, vds=vds, vsb=vsb, w=w_finger)["id_w"]
+        w_finger, fingers = (_snap(width), 1) if one_finger else _split(width)
+        _fits(w_finger)
+    return DeviceSize(w_finger, l_um, fingers)
 
 
-
-def _split(width):
-    nf = max(1, math.ceil(width / W_FINGER_MAX_UM - 1e-9))
-    return _snap(width / nf), nf
-
-
-def _width_at(table, vgs, vds, current, lengths):
+def _at_bias(table, vgs, vds, current, search):
     """A device with its gate at vgs and its drain at vds (vds = vgs for a diode) that carries current: the shortest
-    length whose finger width is at least W_MIN."""
-    for length in sorted(lengths):
-        width = current / table.at_vgs(vgs=vgs, l=length, vds=vds, vsb=0.0)["id_w"]
-        if width >= kit.W_MIN_UM:
-            w, nf = _split(width)
-            return w, length, nf
+    length whose finger is no narrower than the kit allows."""
+    for length in sorted(search.lengths):
+        w_finger, fingers = search.w_finger_guess_um, 1
+        for _ in range(search.width_steps):
+            width = current / table.at_vgs(vgs=vgs, l=length, vds=vds, vsb=0.0, w=w_finger)["id_w"]
+            w_finger, fingers = _split(width)
+            if w_finger < kit.W_MIN_UM:
+                break
+        else:
+            return DeviceSize(w_finger, length, fingers)
     return None
 
 
-def _branch_sizes(spec, tables, choices, plan, ib, i_pair, i_src, i_cas, pair, nf_tail, nf_src, lc, ls):
-    tt = tables["tt"]
-    n, p = tt["nfet"], tt["pfet"]
+def _branch_sizes(spec, tables, choices, plan, currents, pair, fingers, lc, ls, search=SEARCH):
+    """Every size but the pair's at cascode length lc and source length ls; None where the tables can't size it."""
+    n, p = tables["tt"]["nfet"], tables["tt"]["pfet"]
     vdd, vcm = spec["supply.vdd_v"], plan.vcm_v
+    ib, i_pair, i_src, i_cas = currents
+    nf_tail, nf_src = fingers
+    vds_s, vds_c, vsb_c = search.vds_source_v, search.vds_cascode_v, search.vsb_cascode_v
     try:
-        w_nm = _snap(ib / n.at_gmid(gm_id=choices.gm_id_src, l=ls, vds=0.5, vsb=0.0)["id_w"])
-        w_pm = _snap(ib / p.at_gmid(gm_id=choices.gm_id_src, l=ls, vds=0.5, vsb=0.0)["id_w"])
-        w_sink, nf_sink = _split(i_cas / n.at_gmid(gm_id=choices.gm_id_src, l=ls, vds=0.5, vsb=0.0)["id_w"])
-        w_cn, nf_cn = _split(i_cas / n.at_gmid(gm_id=choices.gm_id_cas, l=lc, vds=1.0, vsb=0.4)["id_w"])
-        w_cp, nf_cp = _split(i_cas / p.at_gmid(gm_id=choices.gm_id_cas, l=lc, vds=1.0, vsb=0.4)["id_w"])
-        if min(w_nm, w_pm, w_sink, w_cn, w_cp) < kit.W_MIN_UM:
-            return None
-        # Bias points at tt: each source and sink keeps sat_margin above its VDSAT.
-        vsd3 = p.at_current(id_w=i_src / (w_pm * nf_src), l=ls, vds=0.5, vsb=0.0)["vdsat"] + choices.sat_margin_v
+        unit_nfet = _at_gmid(n, ib, choices.gm_id_src, ls, vds_s, 0.0, search, one_finger=True)
+        unit_pfet = _at_gmid(p, ib, choices.gm_id_src, ls, vds_s, 0.0, search, one_finger=True)
+        sink = _at_gmid(n, i_cas, choices.gm_id_src, ls, vds_s, 0.0, search)
+        cascode_n = _at_gmid(n, i_cas, choices.gm_id_cas, lc, vds_c, vsb_c, search)
+        cascode_p = _at_gmid(p, i_cas, choices.gm_id_cas, lc, vds_c, vsb_c, search)
+        w_nfet_finger, w_pfet_finger = unit_nfet.w_finger_um, unit_pfet.w_finger_um
+        source = DeviceSize(w_pfet_finger, ls, nf_src)
+        # bias points at tt: each source and sink keeps sat_margin above its VDSAT
+        vsd3 = _at_current(p, i_src, source, vds_s, 0.0)["vdsat"] + choices.sat_margin_v
         v_fa = vdd - vsd3
-        vsg5 = p.at_current(id_w=i_cas / (w_cp * nf_cp), l=lc, vds=v_fa - vcm, vsb=vdd - v_fa)["vgs"]
+        vsg5 = _at_current(p, i_cas, cascode_p, v_fa - vcm, vdd - v_fa)["vgs"]
         vbpc = v_fa - vsg5
-        vds9 = n.at_current(id_w=i_cas / (w_sink * nf_sink), l=ls, vds=0.5, vsb=0.0)["vdsat"] + choices.sat_margin_v
-        vgs7 = n.at_current(id_w=i_cas / (w_cn * nf_cn), l=lc, vds=vcm - vds9, vsb=vds9)["vgs"]
+        vds9 = _at_current(n, i_cas, sink, vds_s, 0.0)["vdsat"] + choices.sat_margin_v
+        vgs7 = _at_current(n, i_cas, cascode_n, vcm - vds9, vds9)["vgs"]
         vbnc = vds9 + vgs7
-        b5 = _width_at(p, vdd - vbpc, vdd - vbpc, ib, choices.lengths)
-        # MB7 at the cascodes' current density drops VGS7; MB8, gate on vbnc, drops vds9 in triode at ibias.
+        b5 = _at_bias(p, vdd - vbpc, vdd - vbpc, ib, search)
+        # MB7 at the cascodes' current density drops VGS7; MB8, gate on vbnc, drops vds9 in triode.
         i_nb = choices.nbias_fingers * ib
-        w7, nf7 = _split(w_cn * nf_cn * i_nb / i_cas)
-        b7 = (w7, lc, nf7)
-        b8 = _width_at(n, vbnc, vds9, i_nb, choices.lengths)
+        w7, nf7 = _split(cascode_n.w_total_um * i_nb / i_cas)
+        _fits(w7)
+        b8 = _at_bias(n, vbnc, vds9, i_nb, search)
     except ValueError:
         return None
-    if b5 is None or b8 is None or w7 < kit.W_MIN_UM:
+    if b5 is None or b8 is None:
         return None
-    w1, nf1 = pair
     devices = {
-        "M1": (w1, choices.l_pair, nf1), "M2": (w1, choices.l_pair, nf1),
-        "M0": (w_nm, ls, nf_tail),
-        "M3": (w_pm, ls, nf_src), "M4": (w_pm, ls, nf_src),
-        "M5": (w_cp, lc, nf_cp), "M6": (w_cp, lc, nf_cp),
-        "M7": (w_cn, lc, nf_cn), "M8": (w_cn, lc, nf_cn),
-        "M9": (w_sink, ls, nf_sink), "M10": (w_sink, ls, nf_sink),
-        "MB1": (w_nm, ls, 1), "MB2": (w_nm, ls, 1), "MB4": (w_nm, ls, 1),
-        "MB3": (w_pm, ls, 1), "MB6": (w_pm, ls, choices.nbias_fingers),
-        "MB5": b5, "MB7": b7, "MB8": b8,
+        "M1": pair, "M2": pair,
+        "M0": DeviceSize(w_nfet_finger, ls, nf_tail),
+        "M3": source, "M4": source,
+        "M5": cascode_p, "M6": cascode_p,
+        "M7": cascode_n, "M8": cascode_n,
+        "M9": sink, "M10": sink,
+        "MB1": unit_nfet, "MB2": unit_nfet, "MB4": unit_nfet,
+        "MB3": unit_pfet, "MB6": DeviceSize(w_pfet_finger, ls, choices.nbias_fingers),
+        "MB5": b5, "MB7": DeviceSize(w7, lc, nf7), "MB8": b8,
     }
     return Sizes(devices, ib, i_pair, i_src, i_cas)
 
 
-def _bisect(rising, target, low, high, steps=40):
-    """The x in [low, high] where the rising function reaches target: bisection, a fixed count of steps."""
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if rising(middle) < target:
-            low = middle
+# prediction at one corner
+
+def _root(rising, target, low, high, steps, guess=None, window=0.0):
+    """The x in [low, high] where the rising function reaches target: regula falsi with the Illinois step, a fixed
+    count of steps, inside guess +- window where that brackets it. A target outside the function's values at the
+    bounds is an error."""
+    below = above = None
+    if guess is not None:
+        near_low, near_high = max(low, guess - window), min(high, guess + window)
+        below, above = rising(near_low) - target, rising(near_high) - target
+        if below <= 0 <= above:
+            low, high = near_low, near_high
         else:
-            high = middle
-    return (low + high) / 2
+            below = above = None
+    if below is None:
+        below, above = rising(low) - target, rising(high) - target
+        if below > 0 or above < 0:
+            raise OperatingPointError(f"the root lies outside {low:g} to {high:g} V")
+    side, x = 0, low
+    for _ in range(steps):
+        x = (low * above - high * below) / (above - below)
+        value = rising(x) - target
+        if value < 0:
+            low, below = x, value
+            if side < 0:
+                above /= 2
+            side = -1
+        else:
+            high, above = x, value
+            if side > 0:
+                below /= 2
+            side = 1
+    return x
 
 
 def bench_load_f(plan, cp_f):
@@ -264,61 +384,225 @@ def bench_load_f(plan, cp_f):
     return stage.load_f(plan, cp_f, 0.0)
 
 
-def _settle(function, start, count=8):
-    """Fixed-point iteration of a node voltage, a fixed count of steps."""
-    value = start
-    for _ in range(count):
-        value = function(value)
-    return value
+def operating_point(spec, corner_tables, sizes, plan, search=SEARCH):
+    """Node voltages and branch currents at one corner, every mirror at its own VDS: Gauss-Seidel sweeps of the
+    bias chain and the signal branches, a fixed count. Returns (voltages, currents) in V and A."""
+    n, p = corner_tables["nfet"], corner_tables["pfet"]
+    vdd, vcm, ib = spec["supply.vdd_v"], plan.vcm_v, sizes.ibias_a
+    d = sizes.devices
+
+    def vgs(table, name, current, vds, vsb):
+        return _at_current(table, current, d[name], vds, vsb)["vgs"]
+
+    def current(table, name, gate, vds, vsb=0.0):
+        return _current_at(table, gate, d[name], vds, vsb)
+
+    v = {"b1": search.vgs_start_v, "b3": search.vgs_start_v, "b5": search.vgs_start_v, "b7": search.vgs_start_v,
+         "b8": search.vds_stack_start_v, "tail": search.v_tail_v, "fa": vdd - search.fold_below_vdd_v,
+         "na": search.v_sink_start_v}
+    moved = math.inf
+    for _ in range(search.sweeps):
+        last = dict(v)
+        v["b1"] = vgs(n, "MB1", ib, v["b1"], 0.0)
+        i_b2 = current(n, "MB2", v["b1"], vdd - v["b3"])
+        v["b3"] = vgs(p, "MB3", i_b2, v["b3"], 0.0)
+        i_b4 = current(n, "MB4", v["b1"], vdd - v["b5"])
+        v["b5"] = vgs(p, "MB5", i_b4, v["b5"], 0.0)
+        i_nb = current(p, "MB6", v["b3"], vdd - v["b8"] - v["b7"])
+        v["b7"] = vgs(n, "MB7", i_nb, v["b7"], v["b8"])
+        # MB8's current rises with its VDS, both directly and through its gate vbnc = VGS(MB7) + VDS(MB8).
+        v["b8"] = _root(lambda x: current(n, "MB8", x + v["b7"], x), i_nb, search.vds_stack_low_v,
+                        search.vds_stack_high_v, search.root_steps, guess=last["b8"], window=search.root_window_v)
+        i_tail = current(n, "M0", v["b1"], v["tail"])
+        v["tail"] = vcm - vgs(n, "M1", i_tail / 2, v["fa"] - v["tail"], v["tail"])
+        i_src = current(p, "M3", v["b3"], vdd - v["fa"])
+        i_cas = i_src - i_tail / 2
+        if i_cas <= 0:
+            raise OperatingPointError(f"the sources carry {i_src * 1e6:.3g} uA, less than a side of the pair")
+        v["fa"] = vdd - v["b5"] + vgs(p, "M5", i_cas, v["fa"] - vcm, vdd - v["fa"])
+        v["na"] = v["b8"] + v["b7"] - vgs(n, "M7", i_cas, vcm - v["na"], v["na"])
+        moved = max(abs(v[key] - last[key]) for key in v)
+    if moved > search.settled_v:
+        raise NotSettled(f"the operating point at {n.corner} moved {moved * 1e3:.3g} mV in the last of "
+                         f"Search.sweeps = {search.sweeps} sweeps", "Search.sweeps", moved)
+    voltages = {"vbp": vdd - v["b3"], "vbpc": vdd - v["b5"], "vbnc": v["b8"] + v["b7"], "vbnx": v["b8"],
+                "tail": v["tail"], "fa": v["fa"], "na": v["na"], "ibias": v["b1"]}
+    currents = {"ibias": ib, "MB2": i_b2, "MB4": i_b4, "MB6": i_nb, "tail": i_tail, "source": i_src,
+                "cascode": i_cas}
+    return voltages, currents
 
 
-def predict(spec, corner_tables, sizes, choices, plan, cp_f, corner=""):
-    """DC gain, UGF and PM in the ota_gain bench, current, swing, saturation margin and CMFB voltage at one corner."""
+def predict(spec, corner_tables, sizes, choices, plan, cp_f, corner="", search=SEARCH):
+    """DC gain, UGF and PM in the ota_gain bench, the phi2 loop's crossover and PM, the currents, swing, saturation
+    margin and CMFB voltage at one corner."""
     n, p = corner_tables["nfet"], corner_tables["pfet"]
     vdd, vcm = spec["supply.vdd_v"], plan.vcm_v
     d = sizes.devices
-
-    def width(name):
-        return d[name][0] * d[name][2]
-
-    def vgs(table, name, current, vds, vsb):
-        return _vgs_at(table, current, width(name), d[name][1], vds, vsb)
-
-    ib, i1, isrc, ic = sizes.ibias_a, sizes.i_pair_a, sizes.i_src_a, sizes.i_cas_a
-    vsg_b5 = _settle(lambda v: vgs(p, "MB5", ib, v, 0.0), 1.0)
-    vbpc = vdd - vsg_b5
-    v_fa = _settle(lambda v: vbpc + vgs(p, "M5", ic, v - vcm, vdd - v), vdd - 0.4)
-    i_nb = d["MB6"][2] * ib
-
-    def vbnc_from(vds8):
-        return _settle(lambda v: vgs(n, "MB7", i_nb, v - vds8, vds8), 1.4) + vds8
-
-    # MB8's current rises with its VDS, both directly and through its gate vbnc = VGS(MB7) + VDS(MB8).
-    vds8 = _bisect(lambda v: n.at_vgs(vgs=vbnc_from(v), l=d["MB8"][1], vds=v, vsb=0.0)["id_w"] * width("MB8"),
-                   i_nb, 0.1, 1.0)
-    vbnc = vbnc_from(vds8)
-    v_na = _settle(lambda v: vbnc - vgs(n, "M7", ic, vcm - v, v), 0.3)
-    v_tail = _settle(lambda v: vcm - vgs(n, "M1", i1, v_fa - v, v), 0.7)
+    voltages, currents = operating_point(spec, corner_tables, sizes, plan, search)
+    v_tail, v_fa, v_na = voltages["tail"], voltages["fa"], voltages["na"]
+    i_tail, i_src, i_cas = currents["tail"], currents["source"], currents["cascode"]
     ops = {
-        "M0": _op(n, 2 * i1, width("M0"), d["M0"][1], v_tail, 0.0),
-        "M1": _op(n, i1, width("M1"), d["M1"][1], v_fa - v_tail, v_tail),
-        "M3": _op(p, isrc, width("M3"), d["M3"][1], vdd - v_fa, 0.0),
-        "M5": _op(p, ic, width("M5"), d["M5"][1], v_fa - vcm, vdd - v_fa),
-        "M7": _op(n, ic, width("M7"), d["M7"][1], vcm - v_na, v_na),
-        "M9": _op(n, ic, width("M9"), d["M9"][1], v_na, 0.0),
+        "M0": _op(n, i_tail, d["M0"], v_tail, 0.0),
+        "M1": _op(n, i_tail / 2, d["M1"], v_fa - v_tail, v_tail),
+        "M3": _op(p, i_src, d["M3"], vdd - v_fa, 0.0),
+        "M5": _op(p, i_cas, d["M5"], v_fa - vcm, vdd - v_fa),
+        "M7": _op(n, i_cas, d["M7"], vcm - v_na, v_na),
+        "M9": _op(n, i_cas, d["M9"], v_na, 0.0),
     }
     gain = dc_gain(ops)
+    gm1 = ops["M1"].gm
+    c_fa = ops["M5"].cgg + CJ_F_PER_UM * (d["M3"].w_total_um + d["M1"].w_total_um)
+    c_na = ops["M7"].cgg + CJ_F_PER_UM * d["M9"].w_total_um
+    poles = [(ops["M5"].gm + ops["M5"].gmbs) / (2 * math.pi * c_fa),
+             (ops["M7"].gm + ops["M7"].gmbs) / (2 * math.pi * c_na)]
+
+    def margin(crossover):
+        return 90.0 - sum(math.degrees(math.atan(crossover / pole)) for pole in poles)
+
+    # ota_gain bench: unity feedback, so the input's own capacitance loads the output
     c_out = bench_load_f(plan, cp_f) + choices.cout_f + ops["M1"].cgg + choices.cwire_in_f
-    ugf = ops["M1"].gm / (2 * math.pi * c_out)
-    c_fa = ops["M5"].cgg + CJ_F_PER_UM * (width("M3") + width("M1"))
-    c_na = ops["M7"].cgg + CJ_F_PER_UM * width("M9")
-    poles = [(ops["M5"].gm + ops["M5"].gmbs) / (2 * math.pi * c_fa), (ops["M7"].gm + ops["M7"].gmbs) / (2 * math.pi * c_na)]
-    pm = 90.0 - sum(math.degrees(math.atan(ugf / pole)) for pole in poles)
-    current = 2 * isrc + 2 * ib + i_nb + ib  # VDD: two sources, the MB3, MB5 and MB6 branches; IBIAS: MB1
-    return Prediction(corner=corner, dc_gain_vv=gain, ugf_hz=ugf, pm_deg=pm, current_ua=current * 1e6,
+    ugf = gm1 / (2 * math.pi * c_out)
+    # phi2 loop: the summing node carries this corner's input capacitance
+    cp_corner = ops["M1"].cgg + choices.cwire_in_f
+    beta = stage.feedback_factor(plan, cp_corner)
+    crossover = beta * gm1 / (2 * math.pi * stage.load_f(plan, cp_corner, choices.cout_f))
+    signal = 2 * i_src
+    bias = currents["MB2"] + currents["MB4"] + currents["MB6"]
+    ibias = currents["ibias"]
+    return Prediction(corner=corner, dc_gain_vv=gain, ugf_hz=ugf, pm_deg=margin(ugf),
+                      current_ua=(signal + bias + ibias) * 1e6,
                       swing_lo_v=v_na + ops["M7"].vdsat, swing_hi_v=v_fa - ops["M5"].vdsat,
                       vds_margin_v=min(op.vds - op.vdsat for op in ops.values()),
-                      cmfb_v=vgs(n, "M9", ic, v_na, 0.0), gm1_s=ops["M1"].gm)
+                      cmfb_v=_at_current(n, i_cas, d["M9"], v_na, 0.0)["vgs"], gm1_s=gm1,
+                      beta=beta, loop_crossover_hz=crossover, pm_loop_deg=margin(crossover),
+                      current_signal_ua=signal * 1e6, current_bias_ua=bias * 1e6, current_ibias_ua=ibias * 1e6,
+                      ops=ops)
+
+
+# the search
+
+@dataclasses.dataclass
+class Trial:
+    """One size of the search with its predictions at every corner."""
+
+    sizes: Sizes
+    predictions: dict
+    lc: float
+    ls: float
+
+    def worst(self, figure, most=False):
+        pick = max if most else min
+        return pick(self.predictions.values(), key=lambda p: getattr(p, figure))
+
+    @property
+    def where(self):
+        return f"cascodes L = {self.lc:g} um, sources L = {self.ls:g} um"
+
+
+def _checks(spec, choices):
+    """(name, passes) of each limit a trial must keep, in the order an error names the first one none keeps."""
+    need_db = spec["accuracy.ota_gain_min_db"] + spec["accuracy.gain_margin_db"]
+    return (
+        ("saturation", lambda t: t.worst("vds_margin_v").vds_margin_v > choices.min_margin_v),
+        ("gain", lambda t: t.worst("dc_gain_vv").dc_gain_db >= need_db),
+        ("phase margin", lambda t: t.worst("pm_loop_deg").pm_loop_deg >= choices.pm_loop_min_deg),
+        ("current", lambda t: t.worst("current_ua", most=True).current_ua <= spec["supply.current_budget_ua"]),
+    )
+
+
+def _refusal(spec, choices, check, trials, search):
+    """The error for the first limit that no trial keeps, with the best figure the search reached."""
+    lengths = ", ".join(f"{length:g}" for length in search.lengths)
+    if check == "saturation":
+        best = max(trials, key=lambda t: t.worst("vds_margin_v").vds_margin_v)
+        p = best.worst("vds_margin_v")
+        return SizingError(f"Choices.min_margin_v = {choices.min_margin_v:g} V: no cascode and source length in "
+                           f"{lengths} um keeps VDS - VDSAT above it on every signal-path device at every corner; "
+                           f"the best is {p.vds_margin_v:.3g} V at {p.corner} ({best.where})", "Choices.min_margin_v",
+                           p.vds_margin_v)
+    if check == "gain":
+        need_db = spec["accuracy.ota_gain_min_db"] + spec["accuracy.gain_margin_db"]
+        best = max(trials, key=lambda t: t.worst("dc_gain_vv").dc_gain_vv)
+        p = best.worst("dc_gain_vv")
+        name, sensitivity = limiting_device(p.ops)
+        size = best.sizes.devices[name]
+        return SizingError(
+            f"accuracy.ota_gain_min_db = {spec['accuracy.ota_gain_min_db']:g} dB and accuracy.gain_margin_db = "
+            f"{spec['accuracy.gain_margin_db']:g} dB need {need_db:g} dB at every corner; the best worst-corner "
+            f"gain over the cascode and source lengths {lengths} um is {p.dc_gain_db:.2f} dB at {p.corner} "
+            f"({best.where}), limited by the gds of {name} ({GAIN_DEVICES[name]}, L = {size.l_um:g} um, "
+            f"d ln A / d ln gds = {sensitivity:.2f})", "accuracy.ota_gain_min_db", p.dc_gain_db)
+    if check == "phase margin":
+        best = max(trials, key=lambda t: t.worst("pm_loop_deg").pm_loop_deg)
+        p = best.worst("pm_loop_deg")
+        return SizingError(f"Choices.pm_loop_min_deg = {choices.pm_loop_min_deg:g} deg: no size that reaches the "
+                           f"gain holds the phase margin of the phi2 loop at every corner; the best worst-corner "
+                           f"margin is {p.pm_loop_deg:.2f} deg at {p.corner} ({best.where}, beta = {p.beta:.4f}, "
+                           f"crossover {p.loop_crossover_hz / 1e6:.3g} MHz)", "Choices.pm_loop_min_deg", p.pm_loop_deg)
+    best = min(trials, key=lambda t: t.worst("current_ua", most=True).current_ua)
+    p = best.worst("current_ua", most=True)
+    return SizingError(f"supply.current_budget_ua = {spec['supply.current_budget_ua']:g} uA is below the "
+                       f"{p.current_ua:.3f} uA that VDD and IBIAS deliver at {p.corner} (OTA signal branches "
+                       f"{p.current_signal_ua:.3f} uA, OTA bias branches {p.current_bias_ua:.3f} uA, ibias pin "
+                       f"{p.current_ibias_ua:.3f} uA), the least over the search ({best.where})",
+                       "supply.current_budget_ua", p.current_ua)
+
+
+def size(spec, tables, choices=Choices(), search=SEARCH):
+    """Sizes of the OTA at tt and their predictions at every corner. The cascode and source lengths are searched;
+    the smallest gate area that keeps every limit of _checks at every corner is taken."""
+    check_temperature(spec, tables)
+    plan = stage.stage_plan(spec)
+    nfet = tables["tt"]["nfet"]
+    vdd, vcm = spec["supply.vdd_v"], plan.vcm_v
+    # pair: iterate the summing-node capacitance, which sets beta and so the GBW that the settling needs
+    cp_f, v_tail, v_fa = 0.0, search.v_tail_v, vdd - search.fold_below_vdd_v
+    for _ in range(search.cp_steps):
+        gbw_target = stage.gbw_hz(plan, cp_f) * choices.gbw_margin
+        i_pair, pair, cgg = _pair_size(nfet, plan, choices, gbw_target, cp_f, v_fa - v_tail, v_tail, search)
+        v_tail = vcm - _at_current(nfet, i_pair, pair, v_fa - v_tail, v_tail)["vgs"]
+        new_cp = cgg + choices.cwire_in_f
+        if abs(new_cp - cp_f) < search.cp_tolerance_f:
+            break
+        cp_f = new_cp
+    # mirrors: one finger of the nfet family carries ibias; the tail takes whole fingers (rounded up, for gm)
+    ib = choices.ibias_ua * 1e-6
+    nf_tail = math.ceil(2 * i_pair / ib - 1e-9)
+    i_pair = nf_tail * ib / 2
+    nf_src = math.ceil((1 + choices.fold_ratio) * i_pair / ib - 1e-9)
+    i_src = nf_src * ib
+    currents = (ib, i_pair, i_src, i_src - i_pair)
+    candidates = []
+    for lc in search.lengths:
+        for ls in search.lengths:
+            sizes = _branch_sizes(spec, tables, choices, plan, currents, pair, (nf_tail, nf_src), lc, ls, search)
+            if sizes is not None:
+                candidates.append((sizes.gate_area_um2, lc, ls, sizes))
+    if not candidates:
+        lengths = ", ".join(f"{length:g}" for length in search.lengths)
+        raise SizingError(f"no cascode and source length in {lengths} um sizes the OTA's branches within the tables")
+    checks = _checks(spec, choices)
+    trials = []
+    for _, lc, ls, sizes in sorted(candidates, key=lambda c: c[0]):
+        try:
+            predictions = {corner: predict(spec, tables[corner], sizes, choices, plan, cp_f, corner, search)
+                           for corner in tables}
+        except NotSettled:
+            raise
+        except ValueError:
+            continue
+        trial = Trial(sizes, predictions, lc, ls)
+        if all(passes(trial) for _, passes in checks):
+            return plan, cp_f, gbw_target, sizes, predictions
+        trials.append(trial)
+    if not trials:
+        raise SizingError("no size of the search has an operating point inside the tables at every corner")
+    for check, passes in checks:
+        kept = [trial for trial in trials if passes(trial)]
+        if not kept:
+            raise _refusal(spec, choices, check, trials, search)
+        trials = kept
+    raise AssertionError("a trial keeps every limit but was not taken")
 
 
 NETS = {  # name: kind, drain, gate, source, body, role, matched group
@@ -347,8 +631,9 @@ NETS = {  # name: kind, drain, gate, source, body, role, matched group
 def cell(sizes):
     devices = []
     for name, (kind, drain, gate, source, body, role, match) in NETS.items():
-        w, l, nf = sizes.devices[name]
-        devices.append(Device(name, kind, drain, gate, source, body, round(w, 3), round(l, 3), int(nf), role, match))
+        size = sizes.devices[name]
+        devices.append(Device(name, kind, drain, gate, source, body, round(size.w_finger_um, 3), round(size.l_um, 3),
+                              int(size.fingers), role, match))
     return Cell("mdac_ota", PORTS, tuple(devices), SIGNAL_PATH)
 
 
@@ -356,15 +641,25 @@ def with_pair_width(sizes, factor):
     """A copy whose input pair has its finger width multiplied by factor, all else as sized (DR12's faulted copy)."""
     devices = dict(sizes.devices)
     for name in ("M1", "M2"):
-        w, l, nf = devices[name]
-        devices[name] = (_snap(w * factor), l, nf)
+        devices[name] = dataclasses.replace(devices[name], w_finger_um=_snap(devices[name].w_finger_um * factor))
     return dataclasses.replace(sizes, devices=devices)
 
 
-def design(spec, tables, choices=Choices()):
-    """The sized OTA with its predictions at every corner, and those of the quarter-width pair copy."""
-    plan, cp_f, gbw_target, sizes, predictions = size(spec, tables, choices)
+def design(spec, tables, choices=Choices(), search=SEARCH):
+    """The sized OTA with its predictions at every corner, and those of the quarter-width pair copy. That copy is
+    left unpredicted, with the reason in quarter_reason, where its finger is narrower than the kit allows."""
+    plan, cp_f, gbw_target, sizes, predictions = size(spec, tables, choices, search)
     quarter = with_pair_width(sizes, 0.25)
-    faulted = {corner: predict(spec, tables[corner], quarter, choices, plan, cp_f, corner) for corner in tables}
+    faulted, reason = {}, ""
+    if quarter.devices["M1"].w_finger_um < kit.W_MIN_UM:
+        reason = (f"the quarter-width pair's finger of {quarter.devices['M1'].w_finger_um:g} um is narrower than the "
+                  f"kit's {kit.W_MIN_UM:g} um")
+    else:
+        try:
+            faulted = {corner: predict(spec, tables[corner], quarter, choices, plan, cp_f, corner, search)
+                       for corner in tables}
+        except ValueError as error:
+            raise SizingError(f"the copy with the pair's W cut to a quarter can't be predicted: {error}") from None
     currents = {"ibias": sizes.ibias_a, "pair": sizes.i_pair_a, "source": sizes.i_src_a, "cascode": sizes.i_cas_a}
-    return OtaDesign(cell(sizes), plan, choices, currents, bench_load_f(plan, cp_f), cp_f, gbw_target, predictions, faulted), sizes
+    return OtaDesign(cell(sizes), plan, choices, currents, bench_load_f(plan, cp_f), cp_f, gbw_target, predictions,
+                     faulted, reason), sizes

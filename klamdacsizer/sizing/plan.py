@@ -1,23 +1,24 @@
 """The stage plan of architecture section 1, recomputed from the specification: unit capacitor from the kT/C
-budget, feedback factor, effective load in the amplify phase, and the OTA bandwidth that the settling needs."""
+budget, feedback factor, effective load in the amplify phase, the OTA bandwidth that the settling needs, and the
+ENOB that the noise budget and the back end's quantization leave."""
 
 import dataclasses
 import math
 
 K_BOLTZMANN = 1.380649e-23
-DAC_UNITS = 15            # C1..C15 a side
 FEEDBACK_UNITS = 2        # Cf1, Cf2 a side
 VCM_V = 1.65              # common mode of the plan at 3.3 V
 VREF_PLAN_V = 2.0         # differential reference of the plan
 CU_STEP_F = 1e-15         # the unit capacitor is rounded up to whole fF
+SLEW_SHARE = 0.2          # share of phi2 set aside for slewing and the non-linear start
 
 
 @dataclasses.dataclass(frozen=True)
 class StagePlan:
     cu_f: float           # unit capacitor
-    cs_f: float           # sampling capacitance a side, all 17 units
+    cs_f: float           # sampling capacitance a side, all DAC and feedback units
     cf_f: float           # feedback capacitance a side, Cf1 + Cf2
-    gain: float           # interstage gain (15 + 2) / 2
+    gain: float           # interstage gain (DAC units + feedback units) / feedback units
     vref_v: float         # differential reference
     vcm_v: float
     backend_f: float      # back-end load a side
@@ -25,6 +26,10 @@ class StagePlan:
     tau_s: float          # closed-loop time constant the settling allows after slewing
     slew_s: float         # time set aside for slewing in the amplify phase
     settle_tau: float     # number of time constants to the settling error
+    dac_units: int        # DAC units a side
+    full_scale_v: float   # differential input full scale, peak
+    quantization_uvrms: float  # quantization noise of the whole converter, input-referred
+    enob_limit_bits: float  # ENOB of a full-scale sine with the noise budget and the quantization alone
 
 
 def ktc_cs(sampled_uvrms, temp_c):
@@ -38,24 +43,42 @@ def ktc_noise_uvrms(cs_f, temp_c):
     return math.sqrt(2 * K_BOLTZMANN * (temp_c + 273.15) / cs_f) * 1e6
 
 
+def quantization_uvrms(vref_v, backend_bits, gain):
+    """Input-referred quantization noise: the back end's step of 2 Vref / 2^bits over the stage gain, / sqrt(12)."""
+    return 2 * vref_v / 2 ** backend_bits / gain / math.sqrt(12) * 1e6
+
+
+def enob_bits(full_scale_v, noise_uvrms, quantization_uvrms):
+    """ENOB of a full-scale sine (peak full_scale_v) against the noise and quantization together."""
+    total = math.hypot(noise_uvrms, quantization_uvrms) * 1e-6
+    snr_db = 20 * math.log10(full_scale_v / math.sqrt(2) / total)
+    return (snr_db - 10 * math.log10(1.5)) / (20 * math.log10(2))
+
+
 def stage_plan(spec):
-    units = DAC_UNITS + FEEDBACK_UNITS
+    dac_units = 2 ** spec["converter.stage_bits"] - 1
+    units = dac_units + FEEDBACK_UNITS
     cs_min = ktc_cs(spec["noise.sampled_uvrms"], spec["supply.temp_c"])
     cu = math.ceil(cs_min / units / CU_STEP_F - 1e-9) * CU_STEP_F
-    # Settling: the residue error at the end of phi2 against a step of Vref (the largest normal-mode step, plan
-    # section 1) is error_pct_fs of FS = 2 Vref, so the exponential needs ln(Vref / (pct/100 * 2 Vref)) time constants.
+    gain = units / FEEDBACK_UNITS
+    # An input full scale of +-2^(bits - 1) / gain Vref keeps the residue inside +-Vref / 2.
+    full_scale = 2 ** (spec["converter.stage_bits"] - 1) / gain * VREF_PLAN_V
+    quantization = quantization_uvrms(VREF_PLAN_V, spec["converter.backend_bits"], gain)
+    # Settling: the residue error at the end of phi2 against a step of Vref (the largest normal-mode step) is
+    # error_pct_fs of FS = 2 Vref, so the exponential needs ln(Vref / (pct/100 * 2 Vref)) time constants.
     fraction = spec["accuracy.settling_error_pct_fs"] / 100 * 2
     settle_tau = math.log(1 / fraction)
-    # A fifth of phi2 is set aside for slewing and the non-linear start (plan: 2.2 us, tau <= 0.25 us after slewing).
-    slew = 0.2 * spec["timing.phi2_us"] * 1e-6
+    slew = SLEW_SHARE * spec["timing.phi2_us"] * 1e-6
     tau = (spec["timing.phi2_us"] * 1e-6 - slew) / settle_tau
-    return StagePlan(cu_f=cu, cs_f=units * cu, cf_f=FEEDBACK_UNITS * cu, gain=units / FEEDBACK_UNITS,
+    return StagePlan(cu_f=cu, cs_f=units * cu, cf_f=FEEDBACK_UNITS * cu, gain=gain,
                      vref_v=VREF_PLAN_V, vcm_v=VCM_V, backend_f=spec["load.backend_ff"] * 1e-15, cmfb_f=cu,
-                     tau_s=tau, slew_s=slew, settle_tau=settle_tau)
+                     tau_s=tau, slew_s=slew, settle_tau=settle_tau, dac_units=dac_units, full_scale_v=full_scale,
+                     quantization_uvrms=quantization,
+                     enob_limit_bits=enob_bits(full_scale, spec["noise.budget_uvrms"], quantization))
 
 
 def feedback_factor(plan, cp_f):
-    """beta = Cf / (Cs + Cp): all 17 units and the OTA input capacitance Cp sit on the summing node in phi2."""
+    """beta = Cf / (Cs + Cp): every unit and the OTA input capacitance Cp sit on the summing node in phi2."""
     return plan.cf_f / (plan.cs_f + cp_f)
 
 

@@ -1,11 +1,25 @@
-# Test input for tests/test_ota_gain_post.py and tests/test_predict.py: a prediction file in the layout that
-# klamdacsizer.predict writes; the figures are round numbers near the start circuit's, not a sizing result.
+# Test input for the post script and the prediction reader: a prediction file in the layout that klamdacsizer.views
+# writes; the figures are round numbers near the start circuit's, not a sizing result.
 
-[ota]
+[spec]
+file = "tests/cases/ota_gain_predict.toml"
+
+[ota_gain]
+cell = "mdac_ota"
+decks = ["benches/ota_gain.sp", "benches/ota_openloop.sp"]
+signal_path = ["tail", "fa", "fb", "outp", "outn", "na", "nb"]
+
+[ota_gain.conditions]
+vdd_v = 3.3
 ibias_ua = 1.7
 cload_ff = 800.0
 vcm_v = 1.65
-signal_path = ["tail", "fa", "fb", "outp", "outn", "na", "nb"]
+
+[ota_gain.compared]
+dc_gain_db = "dB"
+ugf_hz = "Hz"
+pm_deg = "deg"
+current_ua = "uA"
 
 [ota_gain.tt]
 dc_gain_db = 80.0
