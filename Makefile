@@ -1,6 +1,6 @@
 SPEC ?= specs/mdac_sky130.toml
 DEFAULT_SPEC := specs/mdac_sky130.toml
-JOBS ?= 4
+JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 SYSTEM_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python

@@ -1,5 +1,378 @@
-Design review, round 2: five cases against the plan
-====================================================
+Design review
+=============
+
+The design review reads the plan and the built parts for faults that the project's own checks would miss. This
+page is the project's review table. Each finding keeps its ID and has one row, with the case that fails, its
+severity, the fix, the test or run that covers it, and its status. A ``klamdacsizer:review:DRn`` row stays on
+signoff/pending until its finding is covered in full.
+
+The rows come from four sources. DR1 to DR13 are round 1, a reading of the whole plan. R2.1 to R2.5 are the five
+cases of round 2, whose studies and figures follow the table. DR14 and DR15 are round 3, a reading of the plan
+around the built OTA core. I6.1 to I6.7 are the items of the current repair issue, whose fixes and covering tests
+are filled in as they land.
+
+Severity and status
+-------------------
+
+.. list-table:: Severity
+   :header-rows: 1
+   :widths: 15 85
+
+   * - severity
+     - meaning
+   * - high
+     - a row, a prediction or a planted fault can pass or fail wrongly, or the design as planned misses a binding
+       row
+   * - medium
+     - a wrong figure, or a trap for the next step
+   * - low
+     - readability
+
+A row is covered when its test or run exists and passes, and its signoff/pending row is then removed. An open row
+names the step of the order of work that will cover it.
+
+.. list-table:: Steps named by open rows
+   :header-rows: 1
+   :widths: 15 85
+
+   * - step
+     - work
+   * - step 2
+     - sizing of the whole stage, with its prediction file
+   * - step 3
+     - netlists and benches of the stage: settling, loop gain by probe, noise, comparator offset, coherent FFT
+   * - step 4
+     - layout of the whole stage: array, guard ring, comparators
+   * - step 5
+     - calibration by method 2
+
+Review table
+------------
+
+.. list-table:: Findings
+   :header-rows: 1
+   :widths: 6 14 26 7 22 17 8
+
+   * - ID
+     - finding
+     - failing case
+     - severity
+     - fix (or the reason for none)
+     - covering test or run
+     - status
+   * - DR1
+     - small-signal benches run at an undefined bias
+     - The SC CMFB control node has no DC path. ``.op`` gives "singular matrix", gmin and source stepping fail,
+       and the transient operating point lands at 0.787 V. A 1 % branch imbalance (20 nA) into 67 MΩ moves the
+       output common mode 1.3 V, and gain, noise and PSRR are read there.
+     - high
+     - mdac_ota brings its CMFB input out on ``cmfb``, and the ``.op`` benches drive it from a bench-side
+       continuous common-mode loop. Every such bench prints the output common mode and the smallest VDS − VDSAT,
+       and voids the run beyond 50 mV from VCM or out of saturation.
+     - benches/ota_gain.sp drives ``cmfb`` from the bench-side loop and prints ``vocm_v``.
+       klamdacsizer/post/ota_gain.py prints ``vds_margin_v`` over the signal-path devices and voids the run.
+       tests/test_ota_gain_post.py: 60 mV off voids, 40 mV passes, a device just below and just above VDSAT.
+     - open: step 3 (the noise and psrr benches keep the same loop and void)
+   * - DR2
+     - the stage's loop has no place for the probe
+     - The φ2 loop lies inside the flat extracted mdac_stage, so no net can be broken, and the summing node has
+       no DC path in φ2.
+     - medium
+     - The loopgain deck composes the φ2 loop from the extracted mdac_ota and mdac_array, with the probe between
+       the OTA output and the feedback plates and a bench-side 1 TΩ for the summing node's DC.
+     - none yet
+     - open: step 3 (loopgain deck)
+   * - DR3
+     - CMFB start-up fits in no transient length
+     - A 1 V start error shrinks by 0.80 to 0.91 a period, so it takes 21 to 48 periods to reach 10 mV. The
+       current bench averaged 4 periods from t = 0.
+     - high
+     - Every transient starts the CMFB capacitors from their steady state (``.ic`` without ``uic``) and checks
+       the output common mode within 10 mV of it at the first measured period. DR15 takes the steady state from
+       ngspice ``.op``.
+     - none yet
+     - open: step 3 (transient benches)
+   * - DR4
+     - the noise bench reads the sampled noise low, and the kT/C fault then passes
+     - An on nfet_g5v0d10v5 reads 38 uV for 64 uV on 1 pF. input_noise reads 89 uV for a real 120 uV.
+       pred_noise fails the clean design (−26 %) and passes under ktc_factor_dropped (−8 %).
+     - high
+     - The sampled (φ1) and amplify (φ2) parts are separate predicted figures. The φ1 part comes from a method
+       that uses no on-nfet ``.noise`` and none of the package's kT/C code, shown first on the 1 pF hand case
+       (64.4 uV). The dropped factor then shows as +41 % on the φ1 figure at any split.
+     - none yet
+     - open: step 3 (noise bench, hand RC case first)
+   * - DR5
+     - one threshold benched, and a tap-fed 4-input latch fails at the outer thresholds
+     - The taps run from 0.83 V to 2.47 V, and the reference pair is fully steered beyond about 0.2 V. 12 of 15
+       comparators err by 0.29 V to 1.47 V against a redundancy of ±118 mV. At k = 1 an nfet pair at 0.83 V
+       common mode leaves its tail 30 mV.
+     - high
+     - Switched-capacitor threshold subtraction, so that the latch sees one fixed common mode. The offset is
+       measured at thresholds 1, 8 and 15 in each sample, with three signed rows (mean ± 3σ within ±30 mV) and
+       three prediction rows. The ENOB model takes the offsets per threshold.
+     - none yet
+     - open: steps 3 and 4 (comparator, offset bench at thresholds 1, 8 and 15)
+   * - DR6
+     - the offset allocation counted one pair
+     - A_VT is 8.2 mV·um per device in the kit. Four input devices at 2.75 um² give σ 9.9 mV and 3σ 29.7 mV
+       before the latch, and predicted over measured is 1.41, which fails pred_offset. A 40-sample σ has 11.3 %
+       standard error, so a perfect prediction falls outside 0.8 to 1.2 in 7.6 % of seed sets.
+     - high
+     - σ is predicted as the root-sum-square of every input-side device by its gm, the latch over the front
+       end's gain, capacitor mismatch and charge injection. The comparator is sized for mean ± 3σ within ±21 mV.
+       The project's own A_VT comes from at least 400 samples, and a pred_offset miss is listed with the
+       ``make mc`` figure beside it.
+     - none yet
+     - open: steps 2 and 3 (σ by root-sum-square, own A_VT from 400 samples)
+   * - DR7
+     - method 2 measured with the wrong sign
+     - H_i = S(+1) − S(−1) = −Vref, so code k adds −k·Vref, every code step is −2 Vref and h_xcheck reads
+       200 %.
+     - high
+     - H_i is the output with unit i at −1 minus the output with it at +1, which is +2 C_i/(Cf1 + Cf2)·Vref. A
+       hand case with unequal C_i requires a straight corrected transfer.
+     - none yet
+     - open: step 5
+   * - DR8
+     - signed prediction error
+     - −9 % fails a lone maximum by being negative. Errors of +5, −60 and +2 % give +5 % and pass a 60 % miss.
+     - high
+     - pred_err_pct is the largest abs(measured − predicted) / abs(predicted), tested with each sign and with
+       unequal errors in both orders.
+     - klamdacsizer/predict.py ``error_pct``, with dB compared as V/V. tests/test_predict.py: an error of each
+       sign, unequal errors in both orders, and a missing file, corner or figure fails.
+     - covered, pending row removed
+   * - DR9
+     - pending wildcards hide regressions
+     - With ``mdac:spec:*`` locked, ota_dc_gain falling from 70 to 63 dB gives SIGNOFF OPEN and exit status 0
+       while any other row is unbuilt.
+     - high
+     - The locked list names each row, cell and fault. signoff/mdac.toml names all four cells from the start. A
+       met row is removed, so that a regression fails CI.
+     - signoff/mdac.toml names all four cells, and signoff/pending names each row, cell and fault. The met rows
+       of mdac_ota (drc, lvs, pex, ota_dc_gain, pred_gain) are removed.
+     - covered, pending row removed
+   * - DR10
+     - the normal-mode conversion is never judged
+     - A late latch or a wrong ``dout`` sense puts the code one step off. The residue (1.5 Vref) clips the same
+       way in the 2.2 us run and in the long run, and settling passes at about 0 %.
+     - high
+     - The settling bench voids a run whose code, or whose settled residue (more than 5 % of Vref from
+       8.5 Vid − (k − 7.5) Vref), is not the expected one. It adds ``cal`` runs with a residue of ±Vref, at the
+       inputs and codes of R2.4. The cal bench's transfer points include normal mode.
+     - none yet
+     - open: step 3 (settling bench, with R2.1 and R2.4)
+   * - DR11
+     - pred_settling compares an exponential figure
+     - τ from 0.20 to 0.22 us moves the residue error from 0.0088 % to 0.019 % FS (+120 %). The 20 % window is
+       30 uV on 2.15 V, below reltol 1e-3.
+     - high
+     - Settling predictions are compared through the settling time to 0.05 % FS and the fitted τ, in seconds,
+       and error_pct_fs stays the binding figure. The settling deck runs at reltol 1e-5 with a step of 5 ns or
+       less.
+     - none yet
+     - open: step 3 (settling time and fitted τ)
+   * - DR12
+     - the quarter-width pair barely moves gain or settling
+     - W/4 keeps 79 % of gm (31.1 to 24.5 uS, tt, L = 1 um). The gain falls 2.1 dB and is caught only below
+       68.1 dB clean. 1/τ falls 21 % and is caught only with τ above 0.198 us.
+     - medium
+     - The patch divides W after sizing, in the generators of the netlist and the layout, and the prediction
+       file carries the faulted figures at each corner. An entry that is not caught stays on signoff/pending as a
+       listed miss, and the design is not weakened.
+     - tests/faults/ota_pair_quarter.patch, ``[ota_pair_quarter.CORNER]`` of views/mdac.predict.toml. The gain
+       entry is a listed miss, extracted 75.66 to 75.95 dB against 66 dB (``signoff run signoff/mdac.toml``,
+       commit 9d676b6, doc/ota.rst).
+     - open: step 3 (settling part)
+   * - DR13
+     - CI cannot fit its budget as written
+     - About 730 stage conversions (main run and faults) at about 10 s, 200 comparator processes at about 10 s
+       and about 60 stage starts at 22 s make about 180 core-minutes of ngspice alone. One corner of a
+       62-conversion bench at 50 s a conversion passes signoff's 30-minute run limit.
+     - medium
+     - doc/budget.rst holds the table of bench, corners, samples, conversions and measured seconds, for the main
+       run and each fault. The stage benches run one ngspice process a corner with the conversions chained, φ1
+       is cut to 0.5 us for constant-input conversions, and each bench's ``minutes`` comes from measurement.
+     - doc/budget.rst: wall and CPU seconds of ``make gmid``, ``make views``, pytest and each signoff check
+       group, commit 9d676b6
+     - open: step 3 (the stage benches and their faults are not measured yet)
+   * - DR14
+     - the amplify-phase noise breaks the 120 uV row
+     - kT/C of 833 fF is 99.7 uV, or 101.2 uV with the 24.8 fF summing-node parasitic. The core's φ2 noise over
+       the gain of 8.5 is 58 to 62 uV thermal, 69 to 73 uV from 100 kHz and 93 to 96 uV from 49 Hz (tt, with ss
+       to fs within 1 uV), for totals of 117 to 140 uV. The input pair gives 40 uV thermal and 60 uV flicker, the
+       sinks M9/M10 35 and 41 uV, the sources M3/M4 31 and 14 uV at a gm/ID of about 9.3.
+     - high
+     - The noise is budgeted as a whole: kT/C, OTA thermal and flicker from the record's lowest bin, and the
+       switches. Cu is sized for its share (about 70 fF costs 5 to 8 % of τ). Sources and sinks run at low gm/ID
+       and longer L within the swing margin, and the input pair and sinks are large enough for flicker. The noise
+       bench and its trnoise sources carry the 1/f term.
+     - none yet
+     - open: step 2 (stage sizing), step 3 (noise bench)
+   * - DR15
+     - the SC CMFB's reference and start state miss the 10 mV common-mode check
+     - An SC CMFB holds Vocm − VCM = Vcmfb − Vb. The ``cmfb`` that gives 1.650 V by ``.op`` is 0.913 to
+       1.044 V, and the gm/ID prediction is 9 to 12 mV higher (M9 at 2.06 uA, not 2.25 uA, and M3 at 3.79 uA at
+       0.35 V VDS). Vb = V(ibias) puts the output common mode off by +19 mV (ff), +28 mV (sf) and −20 mV (fs).
+       Switch injection into a 25 to 50 fF refresh capacitor adds 9 to 34 mV in a hand calculation.
+     - high
+     - Vb comes from a replica of the sinks, at their finger width and current. The start state comes from
+       ngspice ``.op``, not from the gm/ID model. The start-up check compares the common mode with that steady
+       state within 10 mV, and the 50 mV window around VCM stays the headroom void.
+     - none yet
+     - open: step 2 (SC CMFB with the replica reference), step 3 (transients started from ``.op``)
+   * - R2.1
+     - DAC code latched before the comparators decide
+     - The plan latched the comparator outputs into the DAC at the end of φ1, before the decision slot, so the
+       DAC takes the previous conversion's code, and a constant-input bench hides it. +1.0 V with the stale
+       code 3 leaves a residue of 17.5 V instead of −0.5 V. A sine of 4096 conversions at −0.1 dBFS gives
+       3.51 bit instead of 13.02 bit (case 1).
+     - high
+     - The DAC control latches the comparator outputs at the end of the decision slot, after the last
+       comparator has decided and before p2 rises. The settling bench changes the input by several codes between
+       conversions and checks the code and residue of the first conversion after each change.
+     - none yet. The study shows the case, and tests/test_review2_cases.py checks its arithmetic.
+     - open: step 3 (DAC control of mdac_stage, settling bench)
+   * - R2.2
+     - the calibrated ENOB takes the stage's errors from the H_i that correct them
+     - A DAC control line with 0.5 fF to a summing node, toggling after p1e, gives 11.51 bit on the stage and
+       13.02 bit in the plan's model, which passes a stage that fails the 12.0 bit row (case 2).
+     - high
+     - The stage's normal-mode errors come from normal-mode conversions of the extracted stage, each code after
+       a reference code k0 and k0 after each code. The H_i build only the correction table.
+     - none yet
+     - open: steps 3 and 5 (cal bench, ENOB model)
+   * - R2.3
+     - settling measured from an output that already holds the answer
+     - With no output reset in φ1 and no history stated, a constant-input run starts φ2 close to its answer. A
+       one-pole OTA with τ = 0.48 us reads 0.0023 % FS from the same residue and 0.45 % FS from the opposite
+       extreme, against the 0.05 % FS row (case 3).
+     - high
+     - Each measured conversion follows one that ended at the opposite extreme residue, with the load
+       connected. The long-φ2 run and the settling prediction start from the same previous residue.
+     - none yet
+     - open: step 3 (settling bench, settling prediction)
+   * - R2.4
+     - the redundancy-range settling case never reaches ±Vref
+     - An input on threshold 1 or 15 with the code one step off leaves a residue of ±0.5 Vref or ±1.5 Vref,
+       never ±Vref. A residue of ±Vref needs an offset of Vref/17 = 118 mV (case 4).
+     - high
+     - The cal runs use Vid = +7.5 Vref/8.5 with force code 14 and Vid = −7.5 Vref/8.5 with force code 1. A run
+       is void unless its settled residue lies within 5 % of Vref of +Vref and −Vref.
+     - none yet
+     - open: step 3 (settling bench, cal runs)
+   * - R2.5
+     - the offset rows leave out the loaded threshold ladder
+     - The capacitors that switch onto taps 3 to 31 pull each tap towards VCM. With a 1 uA ladder and each
+       capacitor's other plate held at VCM, threshold 15 shifts by −92.1 mV 100 ns into the slot, against the
+       ±30 mV of the offset rows. With that plate floating on 10 fF the shift is −0.29 mV (case 5).
+     - high
+     - At each corner, thresholds 1, 8 and 15 are searched once in mdac_stage with the real slot timing and the
+       loaded ladder. That shift is added to every mismatch sample's offset and is used in the ENOB model. The
+       comparators latch late enough in the slot for the ladder to recover, and before the DAC latch.
+     - none yet
+     - open: step 3 (offset bench, ENOB model)
+   * - I6.1
+     - set-up on a fresh machine
+     - On a fresh clone with an empty HOME, the README's ``make test`` stops at once with "No module named
+       pytest". ``make`` passes only because the machine's system python3 carries numpy, jinja2 and klayout.
+     - medium
+     - to be filled
+     - to be filled
+     - open
+   * - I6.2
+     - bench conditions from the sizing
+     - The benches hold ``cload=635.8f`` as a fixed number. With ``noise.budget_uvrms = 90`` and
+       ``sampled_uvrms = 75`` the sizing's load is 740.9 fF, and pred_gain misses at 18.4 to 22.9 %. The guarding
+       test's ``pytest.approx`` has an absolute tolerance of 1e-12, which accepts any load within 1 pF.
+     - high
+     - to be filled
+     - to be filled
+     - open
+   * - I6.3
+     - every field of the specification used or refused
+     - ``current_budget_ua = 5`` gives an OTA of 10.5 uA, and ``= 12`` with ``settling_error_pct_fs = 0.01``
+       gives 13.5 uA. ``temp_c = 125`` is accepted although the tables are swept at 27 °C. The noise budget is
+       checked only against the sampled share. ``unit_sigma_pct``, ``backend_bits`` and ``rate_sps`` drive
+       nothing. ``ota_gain_min_db = 87`` stops with a message that names neither the field, the gain needed, the best
+       gain reached nor the limiting device. 80 dB passes with the phase margin at 64°, and with 0.01 %FS at
+       51°, with no floor.
+     - high
+     - to be filled
+     - to be filled
+     - open
+   * - I6.4
+     - a specification's views are its own
+     - ``SPEC=variant.toml make views`` wrote into the default build/. A later ``signoff sim`` paired the
+       variant's layout with the committed default netlist, and measured 11.1 uA where the default schematic
+       gives 10.16 uA.
+     - high
+     - to be filled
+     - to be filled
+     - open
+   * - I6.5
+     - R/C extraction
+     - signoff/mdac.toml left ``parasitics`` at "c". A random open and short draw on the OTA layout (20 faults,
+       fixed seed) showed that a deleted contact leaves the simulated netlist identical.
+     - high
+     - to be filled
+     - to be filled
+     - open
+   * - I6.6
+     - one documents folder, one kit module, the style
+     - docs/ and doc/ both held review findings. Kit facts were scattered: model names, corners, the library
+       path, a ``W_MIN`` that repeats a rule, and stack rules in layout/ota.py. Sizing devices were positional
+       tuples, and ``w_nm`` meant two things. Files carried ruled lines and summarizing headers.
+     - medium
+     - to be filled
+     - to be filled
+     - open
+   * - I6.7
+     - gm/ID tables at the finger widths used
+     - The tables are swept at a 2 um finger. A 0.5 um finger shifts about 40 % more at the corners than the
+       table says.
+     - medium
+     - to be filled
+     - to be filled
+     - open
+
+Rounds 1 and 3
+--------------
+
+In round 1 three reviewers read the whole plan, each hunting one kind of failure: ordinary operation, limits and
+mode changes, and budgets. They ran short ngspice decks on the kit's models (device currents at ss and tt, a
+capacitor-only gate node, one 600-device transient for timing) and Python checks of the arithmetic and of the
+calibration table error. Round 1 also corrected three figures of the plan's arithmetic. The ENOB row can be met down
+to Vref = 1.04 V. A full-scale sine on an ideal 13-bit quantizer gives 13.00 bit, and 12.98 bit at −0.1 dBFS. In a
+behavioural estimate, rounding the step heights to one back-end LSB costs 0.24 bit and single reads cost 0.49 bit.
+
+In round 3 one reviewer read the plan with the built OTA core, cells/mdac_ota.spice and its predictions. The
+ngspice checks on the kit's models were the core in a φ2 flip-around loop with the real feedback network,
+``.noise`` and ``.op`` at five corners, a two-conversion settling transient at tt with ideal switches, and a sweep
+of a transmission gate's on-resistance. No SC CMFB, comparator or ladder was built. The figures that held are in
+the table below.
+
+.. list-table:: Round 3, figures that held
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure
+     - value
+   * - settling at tt from a −Vref residue to +Vref (codes 1 then 14), error at the end of the 2.2 us φ2
+     - 0.0017 % FS, τ 0.176 us, slew 5.3 V/us
+   * - on-resistance of a transmission gate of 1/0.5 um per device, 0.65 V to 2.65 V, tt and ss
+     - 2.9 to 16.4 kΩ
+   * - output swing left beyond the ±Vref residue
+     - 0.14 to 0.17 V
+   * - stage current with a 2 uA ladder, a replica and the dynamic load
+     - at or under 16 uA
+
+A prediction of τ must be the expected figure, not the target. The target of 0.255 us against the 0.176 us measured
+is a 31 % miss.
+
+Round 2: five cases against the plan
+------------------------------------
 
 The five cases came from reading the plan and the specification.
 Each was checked with the shortest study that shows it.
@@ -14,36 +387,8 @@ One command makes every figure below, as ``name = value`` lines::
 
     make -C studies/review2
 
-.. list-table:: Summary
-   :header-rows: 1
-
-   * - case
-     - holds
-     - part that keeps the rule
-     - figure
-   * - 1 DAC code latched before the decision
-     - yes
-     - mdac_stage DAC control; settling bench
-     - residue 17.5 V instead of −0.5 V
-   * - 2 ENOB model offsets from the same H_i
-     - yes
-     - cal bench; ENOB model
-     - model 13.02 bit, stage 11.51 bit
-   * - 3 settling from a held answer
-     - yes
-     - settling bench; settling prediction
-     - τ 0.48 us OTA: 0.0023 % FS held, 0.45 % FS from the opposite extreme
-   * - 4 redundancy case never at ±Vref
-     - yes
-     - settling bench, cal runs
-     - residues ±0.5 Vref or ±1.5 Vref, never ±Vref
-   * - 5 offset rows without the loaded ladder
-     - yes
-     - offset bench; ENOB model
-     - threshold 15 shifted −92 mV at 1 uA, 100 ns into the slot
-
 Case 1: DAC code latched before the comparators decide
--------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The architecture, section 1, latches the comparator outputs into the DAC at the end of φ1.
 The same section has the comparators decide in the 0.3 us slot after φ1.
@@ -74,7 +419,7 @@ Rule for the settling bench: the input changes by several codes between conversi
 and the code and the residue of the first conversion after each change are checked.
 
 Case 2: calibrated ENOB takes the stage's errors from the H_i that correct them
--------------------------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The architecture, section 7, builds the ENOB model's per-code offsets from the method-2 steps.
 The correction table comes from the same steps, so the model's offsets cancel by construction.
@@ -124,7 +469,7 @@ the model applies e(k, k_prev) = e(k, k0) + e(k0, k_prev) − e(k0, k0).
 That form is exact for charge coupled from the control lines, which adds up line by line.
 
 Case 3: settling measured from an output that already holds the answer
-----------------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The architecture, section 1, has no output reset in φ1, and section 5 states no history for the settling runs.
 The output then holds the last residue through φ1 and the decision slot.
@@ -168,7 +513,7 @@ with the load connected (−1 V before +1 V and +1 V before −1 V; in the redun
 The long-φ2 run and the settling prediction start from the same previous residue.
 
 Case 4: the redundancy-range settling case never reaches ±Vref
---------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The architecture, section 5, puts the input on thresholds 1 and 15 with the code one step off.
 On threshold 15 the input is 7 Vref/8.5 and the residue is (14.5 − k) Vref.
@@ -201,7 +546,7 @@ Rule for the settling bench: the cal runs use Vid = +7.5 Vref/8.5 with force cod
 with force code 1; a run is void unless its settled residue lies within 5 % of Vref of +Vref and −Vref.
 
 Case 5: the offset rows leave out the loaded threshold ladder
--------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The architecture, section 5, runs the offset bench on mdac_comparator alone, with the taps as ideal sources.
 In the stage, 30 capacitors sampled on vinp or vinn meet taps 3..31 at the start of the decision slot.
@@ -250,7 +595,7 @@ Rule for the stage timing: the comparators latch late enough in the slot for the
 and before the DAC latch at the end of the slot (case 1).
 
 What the studies leave out
---------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - No slewing, no output swing limit: the OTA is one ideal pole.
 - Switches are ideal, 100 Ω on; no charge injection of their own.

@@ -1,97 +1,301 @@
-# mdac_ota: folded-cascode OTA core of the MDAC
+mdac_ota: folded-cascode OTA core
+=================================
 
-Sized by `make views` from specs/mdac_sky130.toml and the gm/ID tables of `make gmid` (tt tables).
-Netlist: cells/mdac_ota.spice. Predictions: views/mdac.predict.toml. Layout: build/gds/mdac_ota.gds (not committed).
-Figures below: commit 9d676b6, this machine, 3.3 V, 27 °C.
+mdac_ota is the OTA core of the MDAC's amplify phase. It is a fully differential folded cascode with one nfet input
+pair and cascoded loads. Its output common mode is set through the port ``cmfb``, which drives the gates of the nfet
+sinks. The stage's switched-capacitor CMFB, not built yet, is to drive ``cmfb``. The ota_gain bench drives it
+from a continuous common-mode loop of its own. Every bias is mirrored inside from the one current into ``ibias``.
 
-## Circuit
+Circuit
+-------
 
-- nfet input pair M1/M2 on tail M0; pfet sources M3/M4 feed the folding nodes fa/fb.
-- pfet cascodes M5/M6 to outn/outp; nfet cascodes M7/M8 on sinks M9/M10, whose gates are the port `cmfb`.
-- One bias input: 0.5 uA into `ibias`. MB1 (diode) mirrors to M0, MB2 and MB4.
-- MB2 feeds the pfet diode MB3, which mirrors to M3/M4 and MB6.
-- MB4 feeds the pfet cascode bias diode MB5 (vbpc).
-- MB6 (1 uA) feeds the wide-swing nfet cascode bias: MB7 (diode, the cascodes' current density) on MB8 (triode).
-  The sinks' VDS follows MB8's VDS at every corner.
-- Mirrors are ratioed by whole fingers of one width and length; the netlist writes fingers as `m`.
-  The kit scales a corner's threshold shift by the instance's w: with `w = 3.5 nf = 7` the tail carried +28 % at fs
-  against `w = 0.5 m = 7` (ngspice .op, fs, 0.5 uA reference). The extraction gives one device a finger, as `m` does.
+The nfet input pair M1/M2 sits on the tail M0. The pfet sources M3/M4 feed the folding nodes fa and fb, and the
+pfet cascodes M5/M6 carry the folded current to outn and outp. On the other side of the outputs, the nfet cascodes
+M7/M8 sit on the sinks M9/M10, whose gates are the port ``cmfb``.
 
-## Stage plan (tool's numbers; architecture section 1)
+The diode MB1 takes the current into ``ibias`` and mirrors it to the tail M0 and to MB2 and MB4. MB2 feeds the pfet
+diode MB3, which mirrors to the sources M3/M4 and to MB6. MB4 feeds the pfet cascode bias diode MB5 (node vbpc).
+MB6 carries twice the bias current into the wide-swing nfet cascode bias, the diode MB7 at the cascodes' current
+density on MB8 in triode. The sinks' VDS follows MB8's VDS at every corner.
 
-| figure | value |
-|---|---|
-| Cu (kT/C, 100 uV of the 120 uV budget, 27 °C) | 49 fF |
-| Cs a side (17 units) | 833 fF |
-| Cf a side | 98 fF |
-| OTA input capacitance Cp (pair cgg + 10 fF wiring) | 24.8 fF |
-| beta = Cf / (Cs + Cp) | 0.114 |
-| tau allowed after slewing (0.8 x 2.2 us / ln 1000) | 0.255 us |
-| GBW target with 1.3 margin | 7.11 MHz |
-| ota_gain bench load a side (back end 500 fF, CMFB 49 fF, Cf in series) | 635.8 fF |
+Mirrors are ratioed by whole fingers of one finger width and one length, and the netlist writes the fingers as
+``m``. The kit scales a corner's threshold shift by the instance's ``w``, so a device written as ``w = 3.5 nf = 7``
+does not behave like ``w = 0.5 m = 7``. In an ngspice ``.op`` at fs with a 0.5 uA reference (commit 9d676b6), the
+tail carried 28 % more current written the first way. The extraction gives each finger a device of its own, as
+``m`` does.
 
-## Devices (w a finger, um)
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 15 15 70
 
-| device | kind | d g s b | w | l | fingers | role |
-|---|---|---|---|---|---|---|
-| M1, M2 | nfet | fa/fb inp/inn tail vss | 1.99 | 1.00 | 4 | pair, gm/ID 18 |
-| M0 | nfet | tail ibias vss vss | 0.50 | 2.00 | 7 | tail, 3.5 uA |
-| M3, M4 | pfet | fa/fb vbp vdd vdd | 1.32 | 2.00 | 8 | sources, 4.0 uA |
-| M5, M6 | pfet | outn/outp vbpc fa/fb vdd | 2.69 | 1.00 | 3 | cascodes, 2.25 uA |
-| M7, M8 | nfet | outn/outp vbnc na/nb vss | 3.36 | 1.00 | 1 | cascodes, 2.25 uA |
-| M9, M10 | nfet | na/nb cmfb vss vss | 2.26 | 2.00 | 1 | sinks on cmfb |
-| MB1, MB2, MB4 | nfet | | 0.50 | 2.00 | 1 | mirror, 0.5 uA each |
-| MB3 | pfet | vbp vbp vdd vdd | 1.32 | 2.00 | 1 | diode |
-| MB5 | pfet | vbpc vbpc vdd vdd | 0.82 | 8.00 | 1 | cascode bias diode |
-| MB6 | pfet | vbnc vbp vdd vdd | 1.32 | 2.00 | 2 | 1.0 uA |
-| MB7 | nfet | vbnc vbnc vbnx vss | 1.49 | 1.00 | 1 | wide-swing diode |
-| MB8 | nfet | vbnx vbnc vss vss | 0.63 | 8.00 | 1 | triode, about 0.36 V |
+   * - port
+     - direction
+     - function
+   * - inp, inn
+     - input
+     - differential input, the gates of M1 and M2
+   * - outp, outn
+     - output
+     - differential output
+   * - cmfb
+     - input
+     - gates of the sinks M9/M10; a higher voltage pulls both outputs down
+   * - ibias
+     - input
+     - bias current into the diode MB1, ``[ota_gain.conditions] ibias_ua`` of views/mdac.predict.toml
+   * - vdd, vss
+     - supply
+     - 3.3 V and ground; the bodies of the pfets and nfets
 
-The search over cascode and source lengths (1, 2, 4, 8 um) takes the smallest gate area that keeps 72 dB
-(66 dB plus the 6 dB margin of the specification) and 50 mV of VDS − VDSAT at every corner of the tables:
-cascodes 1 um, sources and sinks 2 um.
+Sizing
+------
 
-## ota_gain: predicted against the extracted netlist
+``make views`` sizes the core from specs/mdac_sky130.toml and the gm/ID tables that ``make gmid`` builds. It writes
+the sizes to cells/mdac_ota.spice, where ``w`` is the width of one finger and ``m`` the number of fingers, and the
+stage plan, the bench conditions and the predictions at every corner to views/mdac.predict.toml. The design choices
+(gm/ID of each group, the pair's length, the wiring estimates, the saturation margins) are the fields of
+``Choices`` in klamdacsizer/sizing/ota.py.
 
-Run: `signoff run signoff/mdac.toml` (bench ota_gain on build/signoff/mdac/netlists/mdac_ota.spice, Magic's
-extraction with wiring capacitance), commit 9d676b6. Predicted: views/mdac.predict.toml.
+The devices are sized at tt. The cascode and source lengths are searched over 1, 2, 4 and 8 um, and the search
+takes the smallest gate area that keeps two conditions at every corner of the tables. The DC gain stays at or
+above ``ota_gain_min_db`` plus ``gain_margin_db`` of the specification's ``[accuracy]``, and every signal-path
+device keeps more than ``Choices.min_margin_v`` (50 mV) of VDS − VDSAT.
 
-| corner | DC gain dB (pred) | UGF MHz (pred) | PM deg (pred) | current uA (pred) | vocm V | VDS − VDSAT min V | pred_err_pct |
-|---|---|---|---|---|---|---|---|
-| tt | 78.31 (77.68) | 7.54 (7.21) | 86.4 (87.6) | 10.16 (10.5) | 1.6471 | 0.162 | 7.6 |
-| ss | 78.40 (77.59) | 7.47 (7.24) | 86.4 (87.5) | 10.14 (10.5) | 1.6473 | 0.165 | 9.7 |
-| ff | 78.18 (77.79) | 7.60 (7.21) | 86.5 (87.6) | 10.18 (10.5) | 1.6470 | 0.160 | 5.4 |
-| sf | 78.36 (77.96) | 7.60 (7.20) | 86.4 (87.6) | 10.13 (10.5) | 1.6468 | 0.153 | 5.5 |
-| fs | 78.23 (77.55) | 7.47 (7.34) | 86.5 (87.6) | 10.20 (10.5) | 1.6475 | 0.171 | 8.1 |
+.. list-table:: Stage plan and bench conditions, views/mdac.predict.toml
+   :header-rows: 1
+   :widths: 45 25 30
 
-- ota_dc_gain (≥ 66 dB): met at all five corners, 78.18 dB worst (ff).
-- pred_gain (≤ 20 %): met, 9.7 % worst (ss, the DC gain in V/V).
-- The smallest VDS − VDSAT is on a finger of M3/M4 (VDS 0.346 V, VDSAT 0.184 V at tt).
-- Predicted output swing (single-ended, tt): 0.46 V to 2.80 V; the residue needs 0.65 V to 2.65 V at Vref = 2 V.
+   * - figure
+     - key
+     - set by
+   * - unit capacitor Cu
+     - ``[stage] cu_ff``
+     - the Cs whose kT/C noise is ``[noise] sampled_uvrms`` at ``[supply] temp_c``, over 17 units, rounded up
+       to whole fF
+   * - sampling capacitance Cs a side (17 units)
+     - ``[stage] cs_ff``
+     - 17 Cu
+   * - feedback capacitance Cf a side
+     - ``[stage] cf_ff``
+     - 2 Cu
+   * - OTA input capacitance Cp
+     - ``[stage] cp_ff``
+     - the pair's cgg and ``Choices.cwire_in_f``
+   * - feedback factor β
+     - Cf / (Cs + Cp)
+     - from the three keys above
+   * - time constant allowed after slewing
+     - ``[stage] tau_us``
+     - 0.8 φ2 over the number of time constants that ``settling_error_pct_fs`` needs
+   * - GBW target
+     - ``[stage] gbw_target_hz``
+     - 1 / (2π β τ), times ``Choices.gbw_margin``
+   * - ota_gain bench load a side
+     - ``[ota_gain.conditions] cload_ff``
+     - back end, one unit for the CMFB, and (1 − β) Cf for the feedback capacitor
+   * - bias current
+     - ``[ota_gain.conditions] ibias_ua``
+     - ``Choices.ibias_ua``
+   * - currents of a pair device, a source, a cascode
+     - ``[ota] i_pair_ua``, ``i_source_ua``, ``i_cascode_ua``
+     - the tail and the sources take whole fingers of the bias current, the cascodes the difference
 
-## Second opinions (schematic, tt, ngspice by hand on cells/mdac_ota.spice, commit 9d676b6)
+.. list-table:: Devices; w, l and fingers are in cells/mdac_ota.spice
+   :header-rows: 1
+   :widths: 20 10 30 40
 
-| figure | first | second | difference |
-|---|---|---|---|
-| DC gain: probe in unity feedback (benches/ota_gain.sp) against open loop with 1 TH inductors (benches/ota_openloop.sp) | 78.3139 dB | 78.3139 dB | < 0.001 dB (test: 0.5 dB) |
-| UGF open loop against gm1 / (2 pi C) by hand, gm1 32.48 uS, C = 635.8 fF + cgg(M2) 14.8 fF | 7.94 MHz | 7.95 MHz | 0.1 % |
-| DC gain of the sizing's formula against the gm.ro hand calculation from the table (tests/test_sizing.py) | | | within 10 % |
-| VDS − VDSAT of M3 from the post script's `show` reading (extracted, tt) against VDD − v(fa) and @m.xm3[vdsat] by .op (schematic, tt) | 0.3458 − 0.1839 V | 3.3 − 2.95399 = 0.3460 V, 0.1839 V | 0.2 mV |
+   * - device
+     - kind
+     - d g s b
+     - role
+   * - M1, M2
+     - nfet
+     - fa/fb inp/inn tail vss
+     - input pair at ``Choices.gm_id_pair``
+   * - M0
+     - nfet
+     - tail ibias vss vss
+     - tail, 2 × ``i_pair_ua``
+   * - M3, M4
+     - pfet
+     - fa/fb vbp vdd vdd
+     - sources, ``i_source_ua``
+   * - M5, M6
+     - pfet
+     - outn/outp vbpc fa/fb vdd
+     - cascodes, ``i_cascode_ua``
+   * - M7, M8
+     - nfet
+     - outn/outp vbnc na/nb vss
+     - cascodes, ``i_cascode_ua``
+   * - M9, M10
+     - nfet
+     - na/nb cmfb vss vss
+     - sinks on ``cmfb``
+   * - MB1, MB2, MB4
+     - nfet
+     - ibias/vbp/vbpc ibias vss vss
+     - diode and mirrors, ``ibias_ua`` each
+   * - MB3
+     - pfet
+     - vbp vbp vdd vdd
+     - diode of the sources
+   * - MB5
+     - pfet
+     - vbpc vbpc vdd vdd
+     - pfet cascode bias diode
+   * - MB6
+     - pfet
+     - vbnc vbp vdd vdd
+     - nfet cascode bias current, 2 × ``ibias_ua``
+   * - MB7
+     - nfet
+     - vbnc vbnc vbnx vss
+     - wide-swing diode
+   * - MB8
+     - nfet
+     - vbnx vbnc vss vss
+     - triode device under MB7
 
-The probe's UGF (7.69 MHz on the schematic) is 3 % below the open-loop figure; the prediction (7.21 MHz) carries 30 fF of
-output and 10 fF of input wiring that the schematic lacks; the extraction reads 7.54 MHz at tt.
+ota_gain on the extracted netlist
+---------------------------------
 
-## Planted fault ota_pair_quarter (DR12)
+The bench benches/ota_gain.sp places the core in unity-gain differential feedback and reads the loop gain with a
+double-injection probe. Its conditions ``ibias``, ``cload`` and ``vcm`` are ``[ota_gain.conditions]`` of the
+prediction file, and the tests check that the deck and the file agree. The post script
+klamdacsizer/post/ota_gain.py voids a run whose output common mode is more than 50 mV from VCM or whose signal-path
+devices leave saturation. Otherwise it prints ``vds_margin_v`` and ``pred_err_pct`` against ``[ota_gain.CORNER]``.
 
-The pair's finger width cut to a quarter after sizing (tests/faults/ota_pair_quarter.patch).
+The table holds the measured figures of one run. The run is ``signoff run signoff/mdac.toml`` at commit 9d676b6,
+bench ota_gain on build/signoff/mdac/netlists/mdac_ota.spice, the extraction by Magic with wiring capacitance, at
+3.3 V and 27 °C. Its predictions are ``[ota_gain.CORNER] dc_gain_db``, ``ugf_hz``, ``pm_deg`` and ``current_ua`` of
+that commit's views/mdac.predict.toml.
 
-| corner | predicted dB | extracted dB (fault run of signoff, commit 9d676b6) |
-|---|---|---|
-| tt | 75.54 | 75.85 |
-| ss | 75.42 | 75.66 |
-| ff | 75.69 | 75.95 |
-| sf | 75.74 | 75.91 |
-| fs | 75.45 | 75.73 |
+.. list-table:: ota_gain, extracted mdac_ota, commit 9d676b6
+   :header-rows: 1
 
-The gain falls 2.5 dB, well above the 66 dB row: the fault is not caught by ota_dc_gain and stays on signoff/pending
-as a listed miss. The design is not weakened to catch it; the settling part waits for the settling bench.
+   * - corner
+     - DC gain dB
+     - UGF MHz
+     - PM deg
+     - current uA
+     - vocm V
+     - VDS − VDSAT min V
+     - pred_err_pct
+   * - tt
+     - 78.31
+     - 7.54
+     - 86.4
+     - 10.16
+     - 1.6471
+     - 0.162
+     - 7.6
+   * - ss
+     - 78.40
+     - 7.47
+     - 86.4
+     - 10.14
+     - 1.6473
+     - 0.165
+     - 9.7
+   * - ff
+     - 78.18
+     - 7.60
+     - 86.5
+     - 10.18
+     - 1.6470
+     - 0.160
+     - 5.4
+   * - sf
+     - 78.36
+     - 7.60
+     - 86.4
+     - 10.13
+     - 1.6468
+     - 0.153
+     - 5.5
+   * - fs
+     - 78.23
+     - 7.47
+     - 86.5
+     - 10.20
+     - 1.6475
+     - 0.171
+     - 8.1
+
+The row ota_dc_gain (at least 66 dB) is met at all five corners, with 78.18 dB at ff the worst. The row pred_gain
+(at most 20 %) is met, with 9.7 % at ss the worst, where the DC gain is compared in V/V. The smallest VDS − VDSAT is
+on a finger of M3/M4, with VDS 0.346 V and VDSAT 0.184 V at tt.
+
+The predicted single-ended output swing is ``[ota_gain.CORNER] swing_lo_v`` to ``swing_hi_v``. The residue needs
+``[ota_gain.conditions] vcm_v`` ± ``[stage] vref_v`` / 2 at each output.
+
+Second opinions
+---------------
+
+Each figure below comes from ngspice on the schematic cells/mdac_ota.spice at tt, commit 9d676b6, unless the row
+names the extraction. The decks run alone with ``ngspice -b benches/ota_gain.sp`` and
+``ngspice -b benches/ota_openloop.sp`` from a run folder with a ``.spiceinit`` of ``set ngbehavior=hsa``.
+tests/test_ota_gain_bench.py runs both decks. It checks the probe's gain against the open-loop gain within 0.5 dB,
+and the probe's UGF against the hand calculation within 10 %.
+
+.. list-table:: Second opinions, tt
+   :header-rows: 1
+   :widths: 40 20 25 15
+
+   * - figure
+     - first
+     - second
+     - difference
+   * - DC gain by the probe in unity feedback (benches/ota_gain.sp) against the open-loop gain with 1 TH
+       inductors (benches/ota_openloop.sp)
+     - 78.3139 dB
+     - 78.3139 dB
+     - under 0.001 dB (test: 0.5 dB)
+   * - open-loop UGF against the hand calculation gm1 / (2π C), with gm1 = 32.48 uS and C = 635.8 fF of load
+       plus 14.8 fF of cgg(M2)
+     - 7.94 MHz
+     - 7.95 MHz
+     - 0.1 %
+   * - DC gain of the sizing's formula against the gm·ro hand calculation from the table
+       (tests/test_sizing.py)
+     -
+     -
+     - within 10 %
+   * - VDS − VDSAT of M3 from the post script's ``show`` reading (extracted) against VDD − v(fa) and
+       ``@m.xm3[vdsat]`` by ``.op`` (schematic)
+     - 0.3458 − 0.1839 V
+     - 3.3 − 2.95399 = 0.3460 V, 0.1839 V
+     - 0.2 mV
+
+The probe's UGF on the schematic is 7.69 MHz, 3 % below the open-loop figure. The prediction
+``[ota_gain.tt] ugf_hz`` carries the sizing's estimates of output and input wiring (``Choices.cout_f`` and
+``Choices.cwire_in_f``), which the schematic lacks. The extraction reads 7.54 MHz at tt.
+
+Planted fault ota_pair_quarter
+------------------------------
+
+tests/faults/ota_pair_quarter.patch cuts the pair's finger width to a quarter after sizing, in the view writer that
+feeds both the netlist and the layout (finding DR12). The predicted gain of the faulted copy is
+``[ota_pair_quarter.CORNER] dc_gain_db`` of views/mdac.predict.toml. The measured gain comes from the fault run of
+``signoff run signoff/mdac.toml`` at commit 9d676b6, on the extraction.
+
+.. list-table:: ota_pair_quarter, extracted DC gain, commit 9d676b6
+   :header-rows: 1
+
+   * - corner
+     - DC gain dB
+   * - tt
+     - 75.85
+   * - ss
+     - 75.66
+   * - ff
+     - 75.95
+   * - sf
+     - 75.91
+   * - fs
+     - 75.73
+
+The gain falls about 2.5 dB and stays well above the 66 dB row, so ota_dc_gain does not catch the fault. The fault
+stands on signoff/pending as a listed miss, and the design is not weakened to catch it. The settling part of the
+fault waits for the settling bench.
