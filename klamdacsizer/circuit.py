@@ -1,5 +1,3 @@
-"""Devices and cells as the sizing writes them; the netlister and the layout generator read the same objects."""
-
 import dataclasses
 import json
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""The process kit as the project uses it: sky130A's thick-oxide fets, its corners and its model library."""
-
 from .layout import tech
 
 NAME = "sky130A"

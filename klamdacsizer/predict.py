@@ -7,14 +7,14 @@ from pathlib import Path
 # Relative to the project's root, the working folder of the sizing, the tests and signoff's post scripts.
 PREDICTION_FILE = Path("views") / "mdac.predict.toml"
 
-# A condition's name ends in its unit: ibias_ua is the deck's .param ibias, given in uA.
+# A condition's name ends in its unit, so ibias_ua is the deck's .param ibias in uA.
 CONDITION_UNITS = {"v": 1.0, "mv": 1e-3, "a": 1.0, "ma": 1e-3, "ua": 1e-6, "na": 1e-9, "f": 1.0, "pf": 1e-12,
                    "ff": 1e-15, "s": 1.0, "us": 1e-6, "ns": 1e-9, "hz": 1.0, "ohm": 1.0}
 
 LINEAR_UNITS = ("V/V", "Hz", "deg", "uA", "A", "V", "s", "us", "pF", "fF", "%")
 UNITS = ("dB",) + LINEAR_UNITS
 
-# Tables of a bench that are not corners.
+# bench tables that are not corners
 BENCH_TABLES = ("conditions", "compared")
 
 
@@ -41,7 +41,7 @@ def _value(value, where):
     if isinstance(value, float):
         if not math.isfinite(value):
             raise PredictionError(f"{where} = {value!r} is not finite")
-        # repr gives TOML's forms: '2.0', '1e-06', '6072864.0'.
+        # repr gives TOML's forms, such as '2.0', '1e-06' and '6072864.0'.
         return repr(value)
     if isinstance(value, str):
         return json.dumps(value)
@@ -217,11 +217,8 @@ def to_linear(value, unit):
 
 
 def figure_errors(measured, predicted, kinds):
-    """{figure: abs(measured - predicted) / abs(predicted) in percent, in linear units} for each figure of kinds.
-
-    kinds maps each figure's name to its unit. Every named figure must be in both measured and predicted as a
-    finite number; a prediction of zero (in linear form) is an error.
-    """
+    """{figure: abs(measured - predicted) / abs(predicted) in percent, in linear units} of each figure of kinds
+    ({figure: unit}). A missing or non-finite value, or a prediction of zero, is an error."""
     if not kinds:
         raise PredictionError("no figures to compare")
     errors = {}

@@ -1,6 +1,3 @@
-"""Reads and checks the specification file. A missing, garbled or out-of-range field stops with an error that names
-the field and the file; nothing is written."""
-
 import dataclasses
 import math
 import tomllib
@@ -63,7 +60,7 @@ class Spec:
 
 
 def _value(field, raw, where):
-    # TOML's bool is an int in Python; neither it nor a string is a number here.
+    # TOML's bool is an int in Python, and neither it nor a string counts as a number here.
     if isinstance(raw, bool) or not isinstance(raw, (int, float)):
         raise SpecError(f"{where}: {field.name} = {raw!r} is not a number ({field.about})")
     if field.kind is int and (not isinstance(raw, int)):

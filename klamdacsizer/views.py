@@ -122,10 +122,8 @@ def _gds(drawn, libname):
 
 
 def build(spec_path, tables_folder, out=None):
-    """Size the OTA and write its views under out, by default folder(spec_path). Returns the written paths.
-
-    Everything is computed before the first file is written, so a bad input of any kind writes nothing.
-    """
+    """Sizes the OTA and writes its views under out, by default folder(spec_path); returns the written paths.
+    Everything is computed before the first file is written, so a bad input of any kind writes nothing."""
     from .layout import ota as ota_layout
     from .layout.primitives import LayoutError
     from .layout.router import RoutingError

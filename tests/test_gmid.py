@@ -1,5 +1,3 @@
-"""gm/ID tables: the ngspice runner, the sweep parser, the look-up, and table points against single ngspice .op runs."""
-
 import dataclasses
 import shutil
 import struct
@@ -19,7 +17,7 @@ SMALL = build.Grid(widths=(0.42, 2.0, 4.0), lengths=(1.0, 4.0), vds=(0.5, 1.0, 1
 TINY = build.Grid(widths=(0.5, 2.0), lengths=(1.0,), vds=(1.0,), vsb=(0.0, 0.5), vgs_step=0.55)
 
 
-# --- runner -----------------------------------------------------------------------------------------------------
+# runner
 
 def _deck(control):
     return f"* runner test\nr1 1 0 1k\nv1 1 0 1\n.control\nop\n{control}\n.endc\n.end\n"
@@ -88,7 +86,7 @@ def test_run_many_needs_a_whole_count_of_processes(tmp_path):
             runner.run_many([(_deck("print v(1)"), tmp_path / "x")], processes)
 
 
-# --- sweep template and table parser ----------------------------------------------------------------------------
+# sweep template and table parser
 
 def test_render_names_every_width_and_length_and_the_corner():
     deck = build.render("pfet", "ss", SMALL)
@@ -226,7 +224,7 @@ def test_build_writes_every_table_or_none(tmp_path, monkeypatch):
             build.build(tmp_path / "out", ("nfet",), ("tt",), TINY, jobs=jobs)
 
 
-# --- look-up ----------------------------------------------------------------------------------------------------
+# look-up
 
 @pytest.fixture(scope="module")
 def nfet():
@@ -439,7 +437,7 @@ def test_at_gmid_stays_on_the_branch_when_a_higher_value_lies_below_it():
     assert table.at_gmid(gm_id=17.9, l=1.0, vds=1.0, vsb=0.0, w=2.0)["vgs"] > arrays["vgs"][2]
 
 
-# --- table points against single ngspice .op runs (runs ngspice, about 15 s) -------------------------------------
+# table points against single ngspice .op runs (runs ngspice, about 15 s)
 
 def _op_deck(corner, devices):
     """A deck with one fet on its own sources for each (name, device, w, l, vgs, vds, vsb), magnitudes for the pfet,

@@ -1,5 +1,3 @@
-"""Layout generator: rule table, drawn fets, cell json errors, router."""
-
 import dataclasses
 import json
 import re
@@ -19,7 +17,7 @@ CASES = Path(__file__).parent / "cases"
 LAYOUT_SRC = Path(primitives.__file__).parent
 
 
-# ---- rule table ---------------------------------------------------------------------------------------------
+# rule table
 
 def test_rule_table_has_every_rule_the_generator_reads():
     read = set()
@@ -79,7 +77,7 @@ def test_grid_pitch_is_wire_plus_each_layers_spacing(monkeypatch):
     assert cut.pitch_x == g.pitch_x
 
 
-# ---- fets ---------------------------------------------------------------------------------------------------
+# fets
 
 def _gds_gates(layout, cell):
     poly = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["poly"])))
@@ -156,7 +154,7 @@ def test_via_stack_pads_keep_enclosures():
         primitives.via_stack(d, 0, 0, "met2", "met1")
 
 
-# ---- cell json and the entry point ----------------------------------------------------------------------------
+# cell json and the entry point
 
 def _run(tmp_path, text, capsys):
     src = tmp_path / "cell.json"
@@ -215,7 +213,7 @@ def test_entry_point_writes_the_gds(tmp_path, capsys):
     assert labels == set(Cell.read(CASES / "mdac_ota_start.json").ports)
 
 
-# ---- router -------------------------------------------------------------------------------------------------
+# router
 
 def _connected(result, net, pins):
     """True when every pin of the net touches one component of its routed nodes and edges."""

@@ -1,5 +1,3 @@
-"""Short tests of cases.py: the plan's arithmetic, the ENOB estimate, and the readers of the two decks' logs."""
-
 import math
 import sys
 from pathlib import Path

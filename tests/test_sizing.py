@@ -1,10 +1,3 @@
-"""Sizing against hand calculations (kT/C, the GBW that the settling needs, gm1 into the load, the folded cascode's
-DC gain from the gm.ro products of the table, the ENOB that noise and quantization leave), and the limits that stop
-it: temperature, current budget, gain and the phi2 loop's phase margin.
-
-The hand cases use the small tt tables of tests/cases/gmid. The search cases need every corner and length, so they
-use the tables of build/gmid, which `make test` builds before pytest."""
-
 import dataclasses
 import math
 import re
@@ -19,6 +12,7 @@ from klamdacsizer.sizing import ota
 from klamdacsizer.sizing import plan as stage
 
 CASES = Path(__file__).parent / "cases" / "gmid"
+# The search cases need every corner and length, which only the full tables of make gmid hold.
 TABLES = Path(__file__).parent.parent / "build" / "gmid"
 
 

@@ -1,5 +1,3 @@
-"""The specification reader: each field missing, garbled, and just past each of its limits in both directions."""
-
 import re
 import tomllib
 

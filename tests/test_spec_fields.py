@@ -1,9 +1,3 @@
-"""Every field of the specification is used. Moved within its range, each field either makes the sizing stop with an
-error that names it, or moves a predicted figure or a size; the fields with no effect yet are a listed miss.
-
-A phase of [timing] moved alone is refused by the period check, which shows nothing of its own use, so a phase is
-moved with converter.rate_sps following it. The search uses the tables of build/gmid, which `make test` builds."""
-
 import dataclasses
 import math
 from pathlib import Path
@@ -81,6 +75,7 @@ def probed(tmp_path, name, value):
     data = default_data()
     section, key = name.split(".")
     data[section][key] = value
+    # A phase moved alone is refused by the period check, which shows nothing of its own use.
     if name in PHASES:
         data["converter"]["rate_sps"] = 1e6 / sum(data["timing"][phase.split(".")[1]] for phase in PHASES)
     return write(tmp_path / "spec.toml", data)

@@ -9,11 +9,11 @@ from .. import kit, predict
 _ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
                           undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
-# deck: the bench whose conditions it runs with
+# deck and the bench of its conditions
 DECKS = {"ota_gain.sp": "ota_gain", "ota_openloop.sp": "ota_gain"}
 
-# Bench conditions are rendered from the prediction file, so a deck and the file agree to the last digit; the
-# tolerance only absorbs the round trip through decimal text.
+# Bench conditions are rendered from the prediction file, so a deck and the file agree to the last digit, and
+# the tolerance only absorbs the round trip through decimal text.
 REL_TOL = 1e-6
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -68,11 +68,8 @@ def deck_parameters(text):
 
 
 def mismatches(text, wanted, rel=REL_TOL):
-    """Each way the deck's .params differ from wanted ({parameter: SI value}); empty when they agree.
-
-    Every .param line that sets a wanted parameter must hold it within rel of the wanted value, relative to the
-    wanted value and with no absolute floor; a parameter set twice is checked at both places.
-    """
+    """Each way the deck's .params differ from wanted ({parameter: SI value}); empty when they agree. Every .param
+    that sets a wanted parameter is checked, relative to the wanted value with no absolute floor."""
     found = deck_parameters(text)
     problems = []
     for name, want in wanted.items():

@@ -1,5 +1,3 @@
-"""python -m klamdacsizer.gmid --out build/gmid --jobs 4: build the gm/ID tables (all devices, all corners)."""
-
 import argparse
 import sys
 import time
@@ -9,7 +7,8 @@ from klamdacsizer.sim.runner import RunError
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m klamdacsizer.gmid", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python -m klamdacsizer.gmid",
+                                     description="Builds the gm/ID tables, by default of every device and corner.")
     parser.add_argument("--out", required=True, help="folder for {device}_{corner}.npz")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time (default 2)")
     parser.add_argument("--runs", help="folder for the run folders (default OUT/runs)")

@@ -1,11 +1,3 @@
-"""Build the gm/ID tables: one ngspice sweep a device and corner, parsed into {device}_{corner}.npz.
-
-The sweep (sweep.sp.j2) holds one instance per (finger width, length), all on the same nodes, and runs a DC sweep of
-VGS for each (VSB, VDS). The table is per um of width: id, gm, gds, gmbs, cgg are divided by each instance's w.
-The pfet is stored in magnitudes (|VGS|, |VDS|, VSB = body above source); ngspice reports its id, vth, vdsat positive.
-A failed run, or a table that is short, garbled or off the grid, is an error; no table is written then.
-"""
-
 import concurrent.futures
 import dataclasses
 from pathlib import Path
@@ -19,7 +11,7 @@ from klamdacsizer.sim import runner, values
 MODELS = kit.MODELS
 SIGNS = {"nfet": 1, "pfet": -1}
 CORNERS = kit.CORNERS
-# BSIM4 operating-point values recorded for each instance, in this order.
+# BSIM4 op values, in deck order
 QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "vth", "vdsat")
 PER_WIDTH = ("id", "gm", "gds", "gmbs", "cgg")
 BIASES = ("v(g)", "v(d)", "v(b)")
@@ -27,7 +19,7 @@ TABLE_NAME = "sweep.raw"
 TEMPLATE = "sweep.sp.j2"
 FORMAT = 2
 # Finger widths swept, um. The kit's models are binned in w with edges at 0.75, 1 and 3 um, and at the slow and fast
-# corners a model steps by up to 24 % across an edge: 0.74 and 0.75, 0.99 and 1.0 keep each look-up inside one bin.
+# corners a model steps by up to 24 % across an edge, so 0.74 and 0.75, 0.99 and 1.0 keep each look-up in one bin.
 # At 3 um the step is at most 1.8 %, below the error elsewhere. The others sit where the bins curve most in 1/w.
 WIDTHS = (0.42, 0.48, 0.6, 0.74, 0.75, 0.78, 0.85, 0.99, 1.0, 1.4, 2.0, 3.0, 4.0)
 GENERATOR = "klamdacsizer.gmid (sweep.sp.j2, ngspice DC sweeps of BSIM4 op values)"
@@ -140,11 +132,7 @@ def _plot(data, offset, names, source, number):
 
 
 def parse(data, log, device, grid=Grid(), source="the sweep table"):
-    """The sweep's rawfile bytes (and the run's log) as {quantity: array[W, L, VSB, VDS, VGS]}, magnitudes per um.
-
-    Checks: every plot real, with exactly the expected variables; grid.n_vgs points a plot; every value finite;
-    nothing after the last plot; the bias columns on the grid; the log's gmid_rows equal to the points read.
-    """
+    """The sweep's rawfile bytes (and the run's log) as {quantity: array[W, L, VSB, VDS, VGS]}, magnitudes per um."""
     sign = SIGNS[device]
     names = ["v-sweep"] + columns(device, grid)
     n_cols = len(names)
@@ -162,6 +150,7 @@ def parse(data, log, device, grid=Grid(), source="the sweep table"):
     if logged != n_read or n_read != grid.n_rows:
         raise TableError(f"{source}: {n_read} points read, the log counts {logged:g}, the grid needs {grid.n_rows}")
 
+    # biases in magnitudes, VSB with the body below the nfet's source and above the pfet's
     data = np.array(blocks).reshape(len(grid.vsb), len(grid.vds), grid.n_vgs, n_cols)
     vg, vd, vb = (sign * data[..., 1], sign * data[..., 2], -sign * data[..., 3])
     checks = (("VGS", vg, grid.vgs[None, None, :]), ("VDS", vd, np.array(grid.vds)[None, :, None]),
@@ -173,8 +162,8 @@ def parse(data, log, device, grid=Grid(), source="the sweep table"):
     shape = (len(grid.vsb), len(grid.vds), grid.n_vgs, len(grid.widths), len(grid.lengths), len(QUANTITIES))
     per_instance = np.moveaxis(data[..., 4:].reshape(shape), (3, 4), (0, 1))  # [W, L, VSB, VDS, VGS, quantity]
     out = {q: np.ascontiguousarray(per_instance[..., k]) for k, q in enumerate(QUANTITIES)}
-    # ngspice reports the BSIM4 id, vth and vdsat of both types as positive magnitudes (the pfet's too); a value
-    # of the other sign is an error, not a value to fold.
+    # ngspice reports the BSIM4 id, vth and vdsat of the pfet as positive magnitudes too, so a value of the other
+    # sign is an error, not a value to fold.
     for q in ("id", "gm", "gds", "cgg", "vth", "vdsat"):
         if not np.all(out[q] > 0):
             raise TableError(f"{source}: {q} is not positive everywhere; the table cannot be right")
@@ -197,12 +186,8 @@ def table_arrays(device, corner, grid, data):
 
 
 def build(out, devices=tuple(MODELS), corners=CORNERS, grid=Grid(), jobs=2, runs=None, keep_sweeps=False):
-    """Run the sweeps (one ngspice process a device and corner, `jobs` at a time) and write the npz tables.
-
-    Each sweep is parsed as soon as its run ends, while the others run. Every run runs to its end; then the first
-    failure (in the order of the pairs) is raised. Returns {(device, corner): path}. Nothing is written unless every
-    run and every table parse passes.
-    """
+    """Runs the sweeps, `jobs` ngspice processes at a time, and writes the npz tables; returns {(device, corner):
+    path}. Nothing is written unless every run and every parse passes."""
     if int(jobs) != jobs or jobs < 1:
         raise ValueError(f"jobs must be a whole number of at least 1, not {jobs!r}")
     out = Path(out)
@@ -223,7 +208,7 @@ def build(out, devices=tuple(MODELS), corners=CORNERS, grid=Grid(), jobs=2, runs
             except (runner.RunError, TableError, values.ParseError) as error:
                 failures[pair] = error
                 continue
-            # The rawfile (about 13 MB a width) is in the table now; the run folder keeps its deck and log.
+            # The rawfile, about 13 MB a width, is in the table now. The run folder keeps its deck and log.
             if not keep_sweeps:
                 path.unlink()
     if failures:

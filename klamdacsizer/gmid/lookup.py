@@ -1,22 +1,3 @@
-"""Look up a device's operating point in a gm/ID table written by klamdacsizer.gmid.
-
-    t = load("build/gmid", "nfet", "tt")
-    t.at_gmid(gm_id=15.0, l=1.0, vds=1.0, vsb=0.0, w=1.5)
-    t.at_current(id_w=0.5e-6, l=1.0, vds=1.0, vsb=0.0, w=1.5)
-    t.at_vgs(vgs=0.9, l=1.0, vds=1.0, vsb=0.0, w=1.5)
-
-Each returns {id_w (A/um), gm_id (1/V), gds_id (1/V), gmbs_id (1/V), cgg_w (F/um), vgs (V), vth (V), vdsat (V),
-gm_gds (V/V)}; the pfet in magnitudes (|VGS|, |VDS|, VSB = body above source, |id|). id_w and cgg_w are per um of
-total width; w is the width of one finger, in um, and must be given.
-L must be one of t.lengths. Between grid points of VSB, VDS and 1/w the positive values (id, gm, gds, cgg) are
-interpolated in their logarithm and the others linearly: the threshold moves about linearly with VSB and with 1/w
-inside one of the kit's w bins, and the current exponentially with it below strong inversion (linear interpolation
-in VSB read the input pair's current 25 % high at its bias). Outside the grid is an error.
-Along VGS the primary values are interpolated linearly between grid points and the ratios formed from them.
-at_gmid works on the branch where gm/ID falls with VGS (branch_start). at_current works on the whole VGS range
-(id rises with VGS everywhere; a curve where it does not is an error).
-"""
-
 from pathlib import Path
 
 import numpy as np
@@ -44,7 +25,7 @@ def load(folder, device, corner):
     try:
         with np.load(path, allow_pickle=False) as npz:
             arrays = {key: npz[key] for key in npz.files}
-    except Exception as error:  # a garbled file raises one of several types; each is this one error
+    except Exception as error:  # a garbled npz raises any of several types
         raise TableError(f"{path}: not a readable gm/ID table ({type(error).__name__}: {error})") from error
     return Table(arrays, source=str(path), device=device, corner=corner)
 
@@ -61,9 +42,10 @@ def _bracket(grid, x, name, unit="V"):
 
 
 def branch_start(ratio):
-    """Index of the VGS point where the falling branch of gm/ID begins: from there to the largest VGS, gm/ID never
-    rises. Below it lie weak inversion and, for the nfet at L >= 1.5 um (tt, VDS 1 V, VSB 0 V), a rise of gm/ID
-    toward VGS = 0 at currents below 1 nA/um (branch start there: VGS 0.75 V, 7 to 45 nA/um)."""
+    """Index of the VGS point from which gm/ID never rises again up to the largest VGS."""
+    # The branch starts after the last rise. Below it lie weak inversion and, for the nfet at L >= 1.5 um (tt, VDS
+    # 1 V, VSB 0 V), a rise of gm/ID toward VGS = 0 below 1 nA/um. The branch there starts at VGS 0.75 V, at 7 to
+    # 45 nA/um.
     rising = np.nonzero(np.diff(ratio) > 0)[0]
     return int(rising[-1]) + 1 if len(rising) else 0
 
@@ -152,6 +134,10 @@ class Table:
             raise OutOfTable(f"{self.source}: {error}") from None
         i1, j1 = min(i + 1, len(self.vsb) - 1), min(j + 1, len(self.vds) - 1)
         m1 = min(m + 1, len(self.widths) - 1)
+        # The positive values are interpolated in their logarithm across VSB, VDS and 1/w, the others linearly. The
+        # threshold moves about linearly with VSB and with 1/w inside one of the kit's w bins, and the current
+        # exponentially with it below strong inversion. Linear in VSB read the input pair's current 25 % high at its
+        # bias.
         curves = {}
         for key in self.data:
             logarithm = key in POSITIVE
@@ -174,13 +160,15 @@ class Table:
         return self._slabs[name]
 
     def _point(self, curves, index, t):
-        """The result dict at fraction t of the VGS segment from grid point index to index + 1."""
+        """The operating point at fraction t of the VGS segment from grid point index to index + 1: id_w (A/um)
+        and cgg_w (F/um) per um of total width, the ratios in 1/V, the voltages in V, the pfet's in magnitudes."""
         def at(values):
             if t == 0.0:
                 return float(values[index])
             return float(values[index] + t * (values[index + 1] - values[index]))
         p = {key: at(values) for key, values in curves.items()}
         p["vgs"] = at(self.grid["vgs"])
+        # ratios of the interpolated values
         return {
             "id_w": p["id_w"], "gm_id": p["gm_w"] / p["id_w"], "gds_id": p["gds_w"] / p["id_w"],
             "gmbs_id": p["gmbs_w"] / p["id_w"], "cgg_w": p["cgg_w"], "vgs": p["vgs"], "vth": p["vth"],
@@ -227,10 +215,10 @@ class Table:
                              f"{ratio[-1]:.4g} 1/V at VGS = {self.vgs[-1]:g} V ({self._where(l, vds, vsb, w)})")
         if gm_id == ratio[top]:
             return self._point(curves, top, 0.0)
-        # The first segment of the branch whose far end is at or below the target.
+        # first segment reaching the target
         index = top + int(np.argmax(ratio[top + 1:] <= gm_id))
         g0, g1, i0, i1 = gm[index], gm[index + 1], current[index], current[index + 1]
-        # gm/ID along the segment, with gm and id linear in t: (g0 + t dg) / (i0 + t di) = gm_id.
+        # gm and id are linear in t along the segment, so t solves (g0 + t dg) / (i0 + t di) = gm_id.
         denominator = (g1 - g0) - gm_id * (i1 - i0)
         t = 0.0 if denominator == 0 else (gm_id * i0 - g0) / denominator
         return self._point(curves, index, float(np.clip(t, 0.0, 1.0)))

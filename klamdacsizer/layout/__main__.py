@@ -1,9 +1,3 @@
-"""python -m klamdacsizer.layout CELL_JSON OUT_GDS: draws the cell that the json describes into OUT_GDS.
-
-A missing or garbled json, a device the generator cannot draw, or a net the router cannot route ends with
-exit status 1 and a message on stderr, and writes no GDS (a stale OUT_GDS is removed).
-"""
-
 import json
 import os
 import sys
@@ -49,6 +43,7 @@ def main(argv=None):
         return 2
     src, out = argv
     out = Path(out)
+    # A failed run leaves no GDS, not even one from an earlier run.
     if out.exists():
         out.unlink()
     try:

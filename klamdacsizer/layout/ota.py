@@ -1,20 +1,3 @@
-"""Placement and routing of a Cell of thick-oxide fets, as the OTA core mdac_ota is drawn.
-
-Rows, bottom to top: a p+ tap strip (the substrate net), then each nfet row with a p+ tap strip above it; then
-the nwell with an n+ tap strip (the nwell net), each pfet row with an n+ tap strip above it. Rows follow the
-devices' roles (ROW_ROLES); a role absent from the table gets its own row. In a row:
-- a matched pair that shares a source or drain net, with equal W, L and an even nf each, is interleaved ABBA
-  finger by finger (common centroid); the input pair ('pair' role) gets a dummy finger at each row end, all of
-  whose terminals sit on the substrate net;
-- any other matched pair is drawn side by side, the second mirrored about the row's axis (an input pair that
-  cannot interleave keeps its dummies);
-- other devices are drawn one island each, left to right.
-A role's row wider than the fold width (the square root of the rows' footprint, at least 40 um) is folded into
-several rows (plan_rows). Rows are centred on one axis. Rows are stacked as close as the rule table allows plus `channel` free tracks
-between neighbours; the router (router.py) then draws every net on met1 and met2, and every port lands on met2
-at the cell's edge with a pin label. If the router fails, the rows are spread by one more track and it tries again.
-"""
-
 import dataclasses
 import math
 
@@ -28,6 +11,7 @@ ROW_ROLES = {
     "nfet": ["bias", "tail", "pair", "sink_n", "cas_n"],
     "pfet": ["cas_p", "src_p", "bias"],
 }
+
 
 @dataclasses.dataclass
 class RowPlan:
@@ -111,6 +95,8 @@ def _role_groups(kind, members, role):
             done |= {d.name, p.name}
             same = (_nm(d.w_um), _nm(d.l_um), d.nf) == (_nm(p.w_um), _nm(p.l_um), p.nf)
             units = _abba_units(d, p) if same and d.nf % 2 == 0 else None
+            # The input pair gets a dummy finger at each row end, every terminal on the body net, whether it is
+            # interleaved or drawn side by side.
             if units:
                 groups.append(("abba", _nm(d.w_um), _nm(d.l_um), units, d.b if role == "pair" else None))
             else:
@@ -170,10 +156,8 @@ def _pack(islands, limit, grid):
 
 
 def plan_rows(cell, grid, fold_um=None):
-    """Device rows per kind, bottom to top: (role, islands (kind, w, l, fingers)). A role wider than the fold
-    width (by default the square root of the devices' footprint, at least 40 um) is folded into several rows:
-    an ABBA pair by whole A B B A units (each row keeps its dummies), a side-by-side pair by equal finger
-    counts on both sides, single devices by splitting their fingers and packing islands."""
+    """Device rows of each kind, bottom to top, as (role, islands), and the body net of each kind. A role wider
+    than the fold width is folded into several rows, an ABBA pair by whole A B B A units."""
     if not cell.devices:
         raise LayoutError(f"{cell.name}: no devices")
     for d in cell.devices:
@@ -197,7 +181,8 @@ def plan_rows(cell, grid, fold_um=None):
             members = [d for d in devs if d.role == role]
             if members:
                 plan.append((kind, role, _role_groups(kind, members, role)))
-    # fold width: a square of the rows' footprint, each row its widest W plus about 3 um of bars, taps, tracks
+    # The fold width is the side of a square of the rows' footprint, at least 40 um. Each row counts as its widest
+    # W plus about 3 um of gate bars, taps and tracks.
     unfolded = {}
     area = 0.0
     for kind, role, groups in plan:
@@ -231,7 +216,7 @@ def _island_gap(a, b, grid):
     ea = primitives.diff_end(a[2], grid)
     eb = primitives.diff_end(b[2], grid)
     need = ea + eb + tech.nm("hvdifftap.15a")
-    # gate bars reach a contact track's half licon plus li past it; keep li, poly and npc apart too
+    # Gate bars reach half a licon plus li past a contact track, and their li, poly and npc must clear each other.
     reach = tech.nm("licon.1") // 2 + max(tech.nm("licon.15"), primitives.li_end_extension(), tech.nm("licon.8a"))
     need = max(need, 2 * reach + max(tech.nm("npc.2"), tech.nm("poly.2"), tech.nm("li.3")))
     return max(2, int(math.ceil(need / grid.pitch_x)))
@@ -272,7 +257,7 @@ def _extents(drawing, kind):
                 put(layer, box)
             elif layer == "licon":
                 put("licon", box)
-    # poly licons: licons not on diffusion or tap
+    # poly licons
     for box in drawing.shapes.get("licon", []):
         on = any(d.contains(box.center()) for d in drawing.shapes.get("diff", []) + drawing.shapes.get("tap", []))
         if not on:
@@ -324,7 +309,7 @@ def _build_once(cell, channel, margin, fold_um):
     rows, bulks = plan_rows(cell, grid, fold_um)
     rules = tech.stack_gaps()
 
-    # horizontal: every row centred on column 0 (shifted to positive tracks later)
+    # rows centred on column 0
     plans = []
     lo_col, hi_col = 0, 0
     for kind in ("nfet", "pfet"):
@@ -336,7 +321,7 @@ def _build_once(cell, channel, margin, fold_um):
             lo_col = min(lo_col, start)
             hi_col = max(hi_col, start + span)
     tap_lo, tap_hi = lo_col - 1, hi_col + 1
-    col_shift = margin + 1 - tap_lo  # leftmost tap track lands on margin + 1
+    col_shift = margin + 1 - tap_lo
 
     # vertical order
     sequence = []
@@ -379,7 +364,7 @@ def _build_once(cell, channel, margin, fold_um):
     enc = tech.nm("hvdifftap.22")  # the box is far wider than hvi.1
     drawing.add("hvi", feol.enlarged(enc, enc))
 
-    # routing grid: the drawing's tracks plus the margin
+    # routing grid
     all_rows = [n[2] for p in drawing.pins for n in p.nodes]
     cols = tap_hi + col_shift + margin + 2
     n_grid_rows = max(all_rows) + margin + 2
@@ -407,6 +392,7 @@ def _build_once(cell, channel, margin, fold_um):
         router.add_pin(Pin(port, "free", nodes, f"port:{port}"))
     result = router.route()
 
+    # cell shapes and pins
     layout = db.Layout()
     layout.dbu = tech.DBU_UM
     top = layout.create_cell(cell.name)

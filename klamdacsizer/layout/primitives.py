@@ -1,12 +1,3 @@
-"""Drawn primitives of SKY130 thick-oxide fets, taps and via stacks, with klayout.db boxes on the routing grid.
-
-A fet is drawn as islands of fingers: one diffusion strip, vertical poly fingers across it, a licon column in
-every source/drain gap under a met1 strip on a vertical routing track, and poly gate bars above (or below) the
-strip with poly licons on routing tracks. Finger pitch is a whole number of track pitches, so every source/drain
-strip sits on a track and the router reaches it directly. Every dimension comes from the rule table in tech.py.
-Nothing here copies or calls a kit cell or PCell.
-"""
-
 import dataclasses
 import math
 
@@ -35,7 +26,7 @@ class Finger:
 @dataclasses.dataclass
 class DrawnGate:
     device: str
-    box: db.Box  # poly over diffusion: its width is the finger's W (y), its length L (x)
+    box: db.Box  # poly over diffusion, the finger's W along y and its L along x
 
 
 class Drawing:
@@ -77,12 +68,12 @@ def _fit(length, size, space):
     return int((length - size) // (size + space)) + 1
 
 
-# ---- derived dimensions --------------------------------------------------------------------------------------
+# derived dimensions
 
 def gate_to_diff():
     """Distance from a gate bar's track to the diffusion edge facing it (nm)."""
     half = tech.nm("licon.1") // 2
-    li_end = li_end_extension() - tech.nm("licon.5c")  # S/D li reaches this far past the diffusion edge
+    li_end = li_end_extension() - tech.nm("licon.5c")  # source/drain li past the diffusion edge
     need = max(
         tech.nm("licon.14") + half,  # poly licon to diffusion
         tech.nm("licon.9") + tech.nm("psd.5a") + half,  # poly licon to psdm that encloses the pdiff
@@ -98,7 +89,7 @@ def poly_bar_height():
 
 
 def li_end_extension():
-    """li past the end of a licon row: li.5 plus one grid step, so a one-licon li piece clears li.6 (area)."""
+    """li past the end of a licon row: li.5, grown by grid steps until a one-licon li piece clears li.6 (area)."""
     ext = tech.nm("li.5")
     while (tech.nm("licon.1") + 2 * ext) * tech.nm("li.1") * tech.DBU_UM ** 2 <= tech.um("li.6"):
         ext += tech.grid()
@@ -108,6 +99,7 @@ def li_end_extension():
 def finger_pitch_tracks(l_nm, grid):
     """Tracks per finger: gate length plus the narrowest source/drain gap that holds a licon column."""
     sd_min = tech.nm("licon.1") + 2 * tech.nm("licon.11")
+    # A whole number of tracks puts every source/drain strip on a track, where the router reaches it directly.
     return int(math.ceil((l_nm + sd_min) / grid.pitch_x))
 
 
@@ -115,7 +107,7 @@ def tap_height():
     return tech.nm("licon.1") + 2 * tech.nm("licon.7")
 
 
-# ---- fets ---------------------------------------------------------------------------------------------------
+# fets
 
 @dataclasses.dataclass
 class Island:
@@ -161,10 +153,9 @@ def check_size(name, w_nm, l_nm):
 
 
 def draw_island(drawing, kind, w_nm, l_nm, fingers, col0, row_top, row_bottom=None, implants=True):
-    """Draws an island of fingers whose first source/drain strip is on track col0 and whose top gate bars are on
-    row_top; bottom gate bars go on row_bottom (by default the highest track that the rules allow). Returns the
-    Island. Pins and fixed met1 strips go into the drawing. implants=False leaves nsdm/psdm and hvntm to the
-    caller (a row draws one box over all its islands)."""
+    """Draws an island from source/drain track col0 with its top gate bars on row_top and its bottom ones on
+    row_bottom (by default the highest track the rules allow); returns the Island. With implants=False the caller
+    draws one implant box over the row."""
     g = drawing.grid
     if kind not in ("nfet", "pfet"):
         raise LayoutError(f"unknown fet kind {kind}")
@@ -217,7 +208,7 @@ def draw_island(drawing, kind, w_nm, l_nm, fingers, col0, row_top, row_bottom=No
         drawing.add("poly", db.Box(x0, y0, x1, y1))
         drawing.gates.append(DrawnGate(f.device, db.Box(x0, diff_bot, x1, diff_top)))
 
-    # gate bars: consecutive fingers with one gate net on one side
+    # gate bars
     groups = []
     for i, f in enumerate(fingers):
         if groups and groups[-1]["gate"] == f.gate and groups[-1]["side"] == f.side and groups[-1]["last"] == i - 1:
@@ -231,7 +222,8 @@ def draw_island(drawing, kind, w_nm, l_nm, fingers, col0, row_top, row_bottom=No
         cols = [c for c in range(sd_cols[grp["first"]], sd_cols[grp["last"] + 1] + 1)
                 if g.x(c) - reach >= x0 and g.x(c) + reach <= x1]
         if not cols:
-            # one narrow finger: reach over the outer source/drain track on a side free of same-side bars
+            # A narrow finger has no contact track inside its bar, so the bar reaches over an outer source/drain
+            # track on a side free of other bars.
             left_free = not any(o["side"] == grp["side"] and o["last"] == grp["first"] - 1 for o in groups)
             right_free = not any(o["side"] == grp["side"] and o["first"] == grp["last"] + 1 for o in groups)
             if grp["first"] == 0 and left_free:
@@ -274,7 +266,7 @@ def draw_island(drawing, kind, w_nm, l_nm, fingers, col0, row_top, row_bottom=No
         ra = min(rb, int(math.ceil(li_lo / g.pitch_y)))
     if ra > rb:
         raise LayoutError(f"W {w_nm / 1000:.3f} um leaves no track for the source/drain strips")
-    # mcons sit where li and the met1 strip overlap: stretch the li over the strip, short of the gate bars' li
+    # The li is stretched over the met1 strip, short of the gate bars' li, to make room for the mcons.
     win_lo = g.y(ra) - half_wire + tech.nm("m1.4")
     win_hi = g.y(rb) + half_wire - tech.nm("m1.4")
     gate_li_gap = tech.nm("li.1") // 2 + tech.nm("li.3")
@@ -314,11 +306,11 @@ def bottom_track(w_nm, grid):
     return int(math.floor((-dg - w_nm - dg) / grid.pitch_y))
 
 
-# ---- taps ---------------------------------------------------------------------------------------------------
+# taps
 
 def draw_tap(drawing, kind, col0, col1, row, net):
-    """A tap strip along row from track col0 to col1: 'ptap' (p+ in the substrate) or 'ntap' (n+ in the nwell),
-    licons on every track, li along, an li pin on every track."""
+    """A tap strip along row from track col0 to col1, 'ptap' (p+ in the substrate) or 'ntap' (n+ in the nwell),
+    contacted on every track; returns the tap box."""
     g = drawing.grid
     if kind not in ("ptap", "ntap"):
         raise LayoutError(f"unknown tap kind {kind}")
@@ -339,15 +331,14 @@ def draw_tap(drawing, kind, col0, col1, row, net):
     return tap
 
 
-# ---- via stacks ---------------------------------------------------------------------------------------------
+# via stacks
 
 STACK = ["li", "met1", "met2", "met3"]
 
 
 def via_stack(drawing, x, y, bottom, top):
-    """Cuts and landing pads from layer `bottom` up to `top` at (x, y), each pad the smallest square that keeps
-    the cut's enclosure on all sides and the 'two adjacent sides' enclosure, and at least the layer's width and
-    area. Returns the pad boxes by layer."""
+    """Cuts and landing pads from layer `bottom` up to `top` at (x, y); returns the pads by layer. Each pad is the
+    smallest square that keeps both enclosures of the cut on all four sides and the layer's width and area."""
     if bottom not in STACK or top not in STACK or STACK.index(bottom) >= STACK.index(top):
         raise LayoutError(f"no via stack from {bottom} to {top}")
     cuts = {("li", "met1"): ("mcon", "ct.1", ("ct.4", None), ("m1.4", "m1.5")),

@@ -1,16 +1,3 @@
-"""Grid router on met1 and met2: every net of a cell, negotiated congestion, no net left open.
-
-The grid: every wire is `wire` nm wide and centred on a track; a via1 pad is a square of the same size. Vertical
-tracks (met1's preferred direction) are `pitch_x` = wire + met1 spacing apart, horizontal tracks (met2's) are
-`pitch_y` = wire + met2 spacing apart, both spacings read from the rule table in tech.py. Two nets on neighbouring
-tracks are then exactly one minimum spacing apart. A wire runs against its layer's preferred direction only where
-that direction's pitch keeps the layer's own spacing.
-
-Nets are routed one at a time as trees (A* from the tree to the nearest pin still open) and the whole set is
-rerouted with rising cost on shared nodes until no node carries two nets (PathFinder). A net that cannot reach
-one of its pins, or nodes still shared after the last pass, raise RoutingError: nothing is left open.
-"""
-
 import dataclasses
 import heapq
 import math
@@ -54,6 +41,7 @@ def grid_from_rules():
     wire += wire % 10  # even nm and on the 5 nm grid when halved
     pitch_x = tech.snap_up(wire + tech.nm("m1.2"))
     pitch_y = tech.snap_up(wire + tech.nm("m2.2"))
+    # A layer runs the wrong way only where the other pitch keeps its own spacing.
     return Grid(wire, pitch_x, pitch_y,
                 m1_wrong_way=pitch_y - wire >= tech.nm("m1.2"),
                 m2_wrong_way=pitch_x - wire >= tech.nm("m2.2"))
@@ -61,12 +49,9 @@ def grid_from_rules():
 
 @dataclasses.dataclass
 class Pin:
-    """A terminal of a net: the grid nodes where a route may touch it (all already joined by the terminal itself).
-
-    kind 'metal': met1 of the net is drawn on these nodes already (a fixed wire).
-    kind 'li': the terminal is li under these met1 nodes; a used node gets an mcon and a met1 pad.
-    kind 'free': nothing is drawn yet; a used node gets a pad on its layer (a port's landing).
-    """
+    """A terminal of a net: the grid nodes where a route may touch it, all joined by the terminal itself. Kind
+    'metal' has met1 of the net on the nodes already, 'li' is li under them (a used node gets an mcon and a met1
+    pad), and 'free' has nothing drawn yet (a used node gets a pad, as a port's landing does)."""
 
     net: str
     kind: str
@@ -147,7 +132,7 @@ class Router:
             return [(layer, c0, r) for r in range(min(r0, r1), max(r0, r1) + 1)]
         return [(layer, c, r0) for c in range(min(c0, c1), max(c0, c1) + 1)]
 
-    # --- search -----------------------------------------------------------------------------------------
+    # search
 
     def _neighbours(self, node):
         layer, col, row = node
@@ -226,7 +211,7 @@ class Router:
                 pin_of.setdefault(node, pin)
 
         def join(pin, landed):
-            # metal and li pins join with every node (the terminal joins them); a free pin only where it landed
+            # A metal or li pin joins the tree at all its nodes, a free pin only where a route landed on it.
             if pin.kind == "metal":
                 for node in pin.nodes:
                     sources[node] = 0.0
@@ -294,6 +279,7 @@ class Router:
                     if usage[node] == 0:
                         del usage[node]
 
+        # negotiated congestion (PathFinder)
         for npass in range(1, self.max_passes + 1):
             for net in order:
                 if net in routed:
@@ -318,7 +304,7 @@ class Router:
         rows = [n[2] for p in pins for n in p.nodes]
         return (max(cols) - min(cols)) + (max(rows) - min(rows)), len(pins)
 
-    # --- drawing ------------------------------------------------------------------------------------------
+    # drawing
 
     def shapes(self, result):
         """Metal, vias and contacts of the fixed wires and the routes: {layer name: [db.Box]}."""

@@ -1,14 +1,7 @@
-"""SKY130 layers and the design rules that the layout generator reads: one table, every rule cited.
-
-Sources: SkyWater SKY130 design rules, "Periphery Rules" (rule names as the manual writes them, e.g. poly.1a,
-hvdifftap.15b), and the latch-up rules LU.2 and LU.3 as the kit's Magic deck states them. Values are the manual's,
-in um (areas in um2). Geometry is drawn in integer nanometres: `nm(name)` gives a rule in nm.
-"""
-
 import dataclasses
 import math
 
-DBU_UM = 0.001  # one database unit is 1 nm
+DBU_UM = 0.001
 
 
 @dataclasses.dataclass(frozen=True)
@@ -22,7 +15,7 @@ def _periphery(section):
     return f"SkyWater SKY130 design rules, Periphery Rules, section ({section}.-)"
 
 
-# GDS layer/datatype pairs of the kit's layer map.
+# kit GDS layer map
 LAYERS = {
     "nwell": (64, 20),
     "diff": (65, 20),
@@ -134,7 +127,7 @@ RULES = {
     "m3.2": Rule(0.300, "met3 to met3 spacing", _periphery("m3")),
     "m3.4": Rule(0.065, "met3 enclosure of via2", _periphery("m3")),
     "m3.6": Rule(0.240, "met3 area (um2)", _periphery("m3")),
-    # latch-up: distance from any diffusion to a contacted tap of its well
+    # latch-up
     "LU.2": Rule(15.0, "n+ diffusion to contacted p+ tap distance, at most",
                  "SkyWater SKY130 design rules, latch-up rules, LU.2 (as the kit's Magic deck checks it)"),
     "LU.3": Rule(15.0, "p+ diffusion to contacted n+ tap distance, at most",

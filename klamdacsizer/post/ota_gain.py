@@ -12,10 +12,10 @@ from ..sim import values
 BENCH = "ota_gain"
 DUT_INSTANCE = "xdut"
 DUT_CELL = "mdac_ota"
-# Every figure of the bench, deck and post together: a void run prints each as failed.
+# A void run prints every figure of the bench, deck and post as failed.
 FIGURES = ("dc_gain_db", "ugf_hz", "pm_deg", "vocm_v", "current_ua", "vds_margin_v", "pred_err_pct")
 VCM_LIMIT_V = 0.050
-# what signoff leaves in the run folder: the deck's output, the netlist simulated and the deck that was run
+# log, netlist and deck of a run
 RUN_FILES = ("run.log", "cells.spice", "run.sp")
 # A device with less drain current than this is a dummy (an off device leaks picoamperes).
 MIN_CURRENT_A = 1e-9
@@ -42,7 +42,7 @@ class Mosfet:
 
     @property
     def margin_v(self):
-        # abs(): an extracted device may have drain and source exchanged; ngspice then reports VDS < 0.
+        # An extracted device may have drain and source exchanged, and ngspice then reports VDS < 0.
         return abs(self.vds_v) - abs(self.vdsat_v)
 
 
@@ -93,7 +93,7 @@ def read_mosfets(text, source="run.log"):
         elif _SHOW_HEADER.match(line):
             block = None
         elif line.startswith("Note: "):
-            # ngspice's notes go to stderr; when both streams share the log, one may land between show's lines.
+            # ngspice writes notes to stderr, and where both streams share the log one may land among show's lines.
             continue
         else:
             raise PostError(f"{where}: unparsed line in the MOSFET operating points: {line.strip()[:120]!r}")
@@ -183,11 +183,8 @@ def read_devices(text, cell=DUT_CELL, source="cells.spice"):
 
 
 def saturation(mosfets, devices, signal_path):
-    """[(margin_v, Mosfet, Device)] of the counted devices, smallest margin first.
-
-    Every MOSFET of the run must be a fet of the netlist and the other way round; every signal-path net must have
-    a counted device on its drain or source side. Anything else is an error.
-    """
+    """[(margin_v, Mosfet, Device)] of the counted devices, smallest margin first. The run's MOSFETs and the
+    netlist's fets must be the same, and every signal-path net needs a counted device on its drain or source."""
     by_name = {m.instance: m for m in mosfets}
     if extra := sorted(set(by_name) - set(devices)):
         raise PostError(f"run.log lists devices that cells.spice's {DUT_CELL} does not hold: {', '.join(extra)}")

@@ -1,10 +1,3 @@
-"""Run ngspice decks: one deck a folder, one thread a run, fixed seed; a failed run is an exception naming its folder.
-
-run() writes the folder's .spiceinit and the deck, runs `ngspice -b`, and returns the log text (stdout and stderr,
-also kept as ngspice.log in the folder). run_many() runs a list of decks side by side with a given count of processes.
-There is no time limit: a run ends when ngspice ends.
-"""
-
 import concurrent.futures
 import re
 import shutil
@@ -35,28 +28,25 @@ class RunError(RuntimeError):
 
 
 def error_lines(text):
-    """The lines of an ngspice log that report an error (carriage returns split lines too).
-
-    The 'Circuit: <title>' line echoes the deck's title and is not read.
-    """
+    """The lines of an ngspice log that report an error. Carriage returns split lines too, and the 'Circuit:'
+    line, an echo of the deck's title, is not read."""
     return [line.strip() for line in re.split(r"[\r\n]+", text)
             if not line.startswith("Circuit: ") and any(pattern.search(line) for pattern in ERROR_PATTERNS)]
 
 
 def run(deck, folder, outputs=(), ngspice="ngspice"):
-    """Run the deck text in folder (created if missing) and return the log text.
-
-    outputs: file names (relative to folder) that the deck must write; they are removed before the run so a file
-    left by an earlier run never passes for this one's.
-    """
+    """Runs the deck text in folder and returns the log; outputs are the files, relative to folder, that the deck
+    must write."""
     folder = Path(folder)
     if shutil.which(ngspice) is None:
         raise RunError(f"{folder}: ngspice ({ngspice}) is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
+    # Outputs of an earlier run are removed, so that none passes for this one's.
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / DECK).write_text(deck)
+    # No time-out: a run ends when ngspice ends.
     done = subprocess.run([ngspice, "-b", DECK], cwd=folder, stdin=subprocess.DEVNULL,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, check=False)
     text = done.stdout.decode("utf-8", errors="replace")
@@ -71,11 +61,8 @@ def run(deck, folder, outputs=(), ngspice="ngspice"):
 
 
 def run_many(jobs, processes, ngspice="ngspice"):
-    """Run (deck, folder) or (deck, folder, outputs) jobs, at most `processes` at a time; logs in the jobs' order.
-
-    Every job runs to its end; then the first failure (in the jobs' order) is raised, naming its folder and
-    counting the others.
-    """
+    """Runs (deck, folder) or (deck, folder, outputs) jobs, at most `processes` at a time, and returns their logs
+    in the jobs' order. The first failure is raised only after every job has ended."""
     if int(processes) != processes or processes < 1:
         raise ValueError(f"processes must be a whole number of at least 1, not {processes!r}")
     jobs = [tuple(job) for job in jobs]

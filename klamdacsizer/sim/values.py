@@ -1,5 +1,3 @@
-"""The 'name = value' lines that ngspice's print, echo and meas write."""
-
 import math
 import re
 
@@ -12,11 +10,8 @@ class ParseError(ValueError):
 
 
 def read(text, wanted, source="the log"):
-    """{name: float} for each wanted name; its last 'name = number' line wins.
-
-    A wanted name that is missing, or whose line does not hold one finite number, is an error. 'name = failed'
-    (a failed measure) is an error too: a figure that was not measured is never a zero.
-    """
+    """{name: float} of each wanted name from its last 'name = number' line. A missing name, a line without one
+    finite number, or 'name = failed' from a failed measure is an error, never a zero."""
     found = {}
     for line in text.splitlines():
         match = _LINE.match(line)

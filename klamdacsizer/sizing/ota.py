@@ -1,15 +1,3 @@
-"""Folded-cascode OTA core (cell mdac_ota) from the stage plan and the gm/ID tables.
-
-Topology: nfet input pair M1/M2 on tail M0; pfet current sources M3/M4 feed the folding nodes fa/fb; pfet cascodes
-M5/M6 to outn/outp; nfet cascodes M7/M8 on nfet sinks M9/M10, whose gates are the CMFB input `cmfb`. Every bias comes
-from the one current into `ibias`: MB1 (diode) mirrors to the tail M0, to MB2 (feeds the pfet diode MB3, which mirrors
-to M3/M4 and MB6) and to MB4 (feeds the pfet cascode bias diode MB5); MB6 feeds the nfet cascode bias, a wide-swing
-pair: MB7 (diode, the cascodes' current density) on MB8 (gate on vbnc, in triode), so that the sinks' VDS follows
-MB8's VDS at every corner. A plain nfet diode would need a finger narrower than the kit's 0.42 um at 0.5 uA.
-
-Mirrors are ratioed by whole fingers of one finger width and one length, so their ratios are exact in the layout.
-"""
-
 import dataclasses
 import math
 
@@ -19,7 +7,7 @@ from . import plan as stage
 
 PORTS = ("inp", "inn", "outp", "outn", "cmfb", "ibias", "vdd", "vss")
 SIGNAL_PATH = ("tail", "fa", "fb", "outp", "outn", "na", "nb")
-GRID_UM = 0.01            # sizes are snapped to 10 nm
+GRID_UM = 0.01
 W_FINGER_MAX_UM = 4.0     # fingers wider than this are split
 CJ_F_PER_UM = 1.0e-15     # drain junction and overlap estimate per um of width, for the folding and sink nodes
 GAIN_DEVICES = {"M1": "input pair", "M3": "pfet source", "M5": "pfet cascode", "M7": "nfet cascode",
@@ -76,23 +64,23 @@ SEARCH = Search()
 class Choices:
     """Design choices of the sizing, each a number a designer would set."""
 
-    gm_id_pair: float = 18.0       # moderate inversion: gm per current near the top of the thick-oxide table
+    gm_id_pair: float = 18.0       # moderate inversion, near the top of the thick-oxide table
     l_pair: float = 1.0
     w_pair_finger: float = 2.0     # the pair takes the even finger count nearest to this finger width
     gm_id_cas: float = 14.0
-    gm_id_src: float = 9.0         # current sources in strong inversion: small gm per current, low noise
+    gm_id_src: float = 9.0         # strong inversion for the current sources, for small gm per current and low noise
     fold_ratio: float = 1.25       # cascode-branch current over the pair's branch current
     ibias_ua: float = 0.5          # current into the ibias pin
-    nbias_fingers: int = 2         # MB6 fingers: the nfet cascode bias branch carries this many times ibias
+    nbias_fingers: int = 2         # MB6 fingers, so the nfet cascode bias branch carries this many times ibias
     sat_margin_v: float = 0.2      # VDS - VDSAT that the bias keeps on each source and sink at tt
     min_margin_v: float = 0.05     # VDS - VDSAT that every signal-path device keeps at every corner
     gbw_margin: float = 1.3        # GBW over the settling target at tt, for the slow corner and the extraction
     cout_f: float = 30e-15         # OTA output and wiring capacitance a side, before layout (estimate)
     cwire_in_f: float = 10e-15     # wiring at each OTA input, before layout (estimate)
-    # Phase margin of the phi2 loop at the feedback factor beta, at every corner. The settling's tau = 1 / (beta
-    # 2 pi GBW) is that of one pole. At 76 deg the second pole is 4 times the loop's crossover and the closed-loop
-    # poles are real, the slower one at or above the crossover, so that tau is an upper bound. Below 76 deg the
-    # poles are complex, and below 63 deg their envelope decays more slowly than tau.
+    # Phase margin of the phi2 loop at every corner. At 76 deg the second pole is 4 times the loop's crossover and
+    # the closed-loop poles are real, the slower one at or above the crossover, so the one-pole tau = 1 / (beta
+    # 2 pi GBW) of the settling is an upper bound. Below 76 deg the poles are complex, and below 63 deg their
+    # envelope decays more slowly than tau.
     pm_loop_min_deg: float = 76.0
 
 
@@ -141,7 +129,7 @@ class Op:
 class Prediction:
     corner: str
     dc_gain_vv: float
-    ugf_hz: float                  # the ota_gain bench: unity feedback, its load
+    ugf_hz: float                  # in the ota_gain bench, unity feedback with its load
     pm_deg: float
     current_ua: float              # delivered by VDD and IBIAS
     swing_lo_v: float
@@ -149,7 +137,7 @@ class Prediction:
     vds_margin_v: float
     cmfb_v: float
     gm1_s: float
-    beta: float                    # the phi2 loop: the plan's feedback factor with this corner's input capacitance
+    beta: float                    # the phi2 loop's feedback factor with this corner's input capacitance
     loop_crossover_hz: float
     pm_loop_deg: float
     current_signal_ua: float       # VDD into the sources M3/M4
@@ -172,7 +160,7 @@ class OtaDesign:
     cp_f: float             # summing-node capacitance of the OTA input
     gbw_target_hz: float
     predictions: dict       # corner: Prediction
-    quarter: dict           # corner: Prediction of the copy with the pair's W cut to a quarter (DR12)
+    quarter: dict           # corner: Prediction of the copy with the pair's W cut to a quarter
     quarter_reason: str = ""  # why quarter is empty
 
 
@@ -312,7 +300,7 @@ def _branch_sizes(spec, tables, choices, plan, currents, pair, fingers, lc, ls, 
         cascode_p = _at_gmid(p, i_cas, choices.gm_id_cas, lc, vds_c, vsb_c, search)
         w_nfet_finger, w_pfet_finger = unit_nfet.w_finger_um, unit_pfet.w_finger_um
         source = DeviceSize(w_pfet_finger, ls, nf_src)
-        # bias points at tt: each source and sink keeps sat_margin above its VDSAT
+        # bias points at tt
         vsd3 = _at_current(p, i_src, source, vds_s, 0.0)["vdsat"] + choices.sat_margin_v
         v_fa = vdd - vsd3
         vsg5 = _at_current(p, i_cas, cascode_p, v_fa - vcm, vdd - v_fa)["vgs"]
@@ -321,7 +309,9 @@ def _branch_sizes(spec, tables, choices, plan, currents, pair, fingers, lc, ls, 
         vgs7 = _at_current(n, i_cas, cascode_n, vcm - vds9, vds9)["vgs"]
         vbnc = vds9 + vgs7
         b5 = _at_bias(p, vdd - vbpc, vdd - vbpc, ib, search)
-        # MB7 at the cascodes' current density drops VGS7; MB8, gate on vbnc, drops vds9 in triode.
+        # The nfet cascode bias is a wide-swing pair, MB7 at the cascodes' current density on MB8 in triode, so
+        # the sinks' VDS follows MB8's at every corner. A plain nfet diode would need a finger narrower than the
+        # kit's 0.42 um at 0.5 uA.
         i_nb = choices.nbias_fingers * ib
         w7, nf7 = _split(cascode_n.w_total_um * i_nb / i_cas)
         _fits(w7)
@@ -459,10 +449,10 @@ def predict(spec, corner_tables, sizes, choices, plan, cp_f, corner="", search=S
     def margin(crossover):
         return 90.0 - sum(math.degrees(math.atan(crossover / pole)) for pole in poles)
 
-    # ota_gain bench: unity feedback, so the input's own capacitance loads the output
+    # The ota_gain bench has unity feedback, so the input's own capacitance loads the output.
     c_out = bench_load_f(plan, cp_f) + choices.cout_f + ops["M1"].cgg + choices.cwire_in_f
     ugf = gm1 / (2 * math.pi * c_out)
-    # phi2 loop: the summing node carries this corner's input capacitance
+    # phi2 loop at this corner's input capacitance
     cp_corner = ops["M1"].cgg + choices.cwire_in_f
     beta = stage.feedback_factor(plan, cp_corner)
     crossover = beta * gm1 / (2 * math.pi * stage.load_f(plan, cp_corner, choices.cout_f))
@@ -555,7 +545,8 @@ def size(spec, tables, choices=Choices(), search=SEARCH):
     plan = stage.stage_plan(spec)
     nfet = tables["tt"]["nfet"]
     vdd, vcm = spec["supply.vdd_v"], plan.vcm_v
-    # pair: iterate the summing-node capacitance, which sets beta and so the GBW that the settling needs
+    # The pair's capacitance on the summing node sets beta and so the GBW that the settling needs, so the two
+    # are iterated.
     cp_f, v_tail, v_fa = 0.0, search.v_tail_v, vdd - search.fold_below_vdd_v
     for _ in range(search.cp_steps):
         gbw_target = stage.gbw_hz(plan, cp_f) * choices.gbw_margin
@@ -565,7 +556,8 @@ def size(spec, tables, choices=Choices(), search=SEARCH):
         if abs(new_cp - cp_f) < search.cp_tolerance_f:
             break
         cp_f = new_cp
-    # mirrors: one finger of the nfet family carries ibias; the tail takes whole fingers (rounded up, for gm)
+    # Mirrors are ratioed by whole fingers of one width and length, so their ratios are exact in the layout. One
+    # nfet finger carries ibias, and the tail's finger count is rounded up for gm.
     ib = choices.ibias_ua * 1e-6
     nf_tail = math.ceil(2 * i_pair / ib - 1e-9)
     i_pair = nf_tail * ib / 2
@@ -638,7 +630,7 @@ def cell(sizes):
 
 
 def with_pair_width(sizes, factor):
-    """A copy whose input pair has its finger width multiplied by factor, all else as sized (DR12's faulted copy)."""
+    """A copy whose input pair has its finger width multiplied by factor, all else as sized."""
     devices = dict(sizes.devices)
     for name in ("M1", "M2"):
         devices[name] = dataclasses.replace(devices[name], w_finger_um=_snap(devices[name].w_finger_um * factor))

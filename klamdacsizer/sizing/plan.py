@@ -1,7 +1,3 @@
-"""The stage plan of architecture section 1, recomputed from the specification: unit capacitor from the kT/C
-budget, feedback factor, effective load in the amplify phase, the OTA bandwidth that the settling needs, and the
-ENOB that the noise budget and the back end's quantization leave."""
-
 import dataclasses
 import math
 
@@ -64,8 +60,8 @@ def stage_plan(spec):
     # An input full scale of +-2^(bits - 1) / gain Vref keeps the residue inside +-Vref / 2.
     full_scale = 2 ** (spec["converter.stage_bits"] - 1) / gain * VREF_PLAN_V
     quantization = quantization_uvrms(VREF_PLAN_V, spec["converter.backend_bits"], gain)
-    # Settling: the residue error at the end of phi2 against a step of Vref (the largest normal-mode step) is
-    # error_pct_fs of FS = 2 Vref, so the exponential needs ln(Vref / (pct/100 * 2 Vref)) time constants.
+    # The residue error at the end of phi2 against a step of Vref, the largest normal-mode step, is error_pct_fs
+    # of FS = 2 Vref, so the exponential needs ln(Vref / (pct/100 * 2 Vref)) time constants.
     fraction = spec["accuracy.settling_error_pct_fs"] / 100 * 2
     settle_tau = math.log(1 / fraction)
     slew = SLEW_SHARE * spec["timing.phi2_us"] * 1e-6
