@@ -8,8 +8,7 @@ signoff/pending until its finding is covered in full.
 
 The rows come from four sources. DR1 to DR13 are round 1, a reading of the whole plan. R2.1 to R2.5 are the five
 cases of round 2, whose studies and figures follow the table. DR14 and DR15 are round 3, a reading of the plan
-around the built OTA core. I6.1 to I6.7 are the items of the current repair issue, whose fixes and covering tests
-are filled in as they land.
+around the built OTA core. I6.1 to I6.7 are the items of the repair issue that followed the OTA core.
 
 Severity and status
 -------------------
@@ -278,18 +277,29 @@ Review table
      - On a fresh clone with an empty HOME, the README's ``make test`` stops at once with "No module named
        pytest". ``make`` passes only because the machine's system python3 carries numpy, jinja2 and klayout.
      - medium
-     - to be filled
-     - to be filled
-     - open
+     - The Makefile makes build/venv from pyproject.toml on first use (its dependencies and the test extra; the
+       project itself is not installed, so signoff's fault copies import their own patched sources) and puts it
+       first on PATH for every recipe, post script and signoff bench. ``make`` runs the main job and ``make test``
+       the tests. .ci/run installs make, patch and python3-venv where they are missing and calls ``make test``.
+     - A fresh clone with an empty HOME under ``env -i`` with only PATH and PDK_ROOT runs ``make`` and then
+       ``make test``, with the wall time of each in doc/budget.rst. .ci/run on a fresh clone.
+     - covered
    * - I6.2
      - bench conditions from the sizing
      - The benches hold ``cload=635.8f`` as a fixed number. With ``noise.budget_uvrms = 90`` and
        ``sampled_uvrms = 75`` the sizing's load is 740.9 fF, and pred_gain misses at 18.4 to 22.9 %. The guarding
        test's ``pytest.approx`` has an absolute tolerance of 1e-12, which accepts any load within 1 pF.
      - high
-     - to be filled
-     - to be filled
-     - open
+     - klamdacsizer/benches renders benches/ota_gain.sp and benches/ota_openloop.sp from the prediction file's
+       ``[ota_gain.conditions]`` and the kit's library line. The committed decks are compared by ``[[rebuilt]]``.
+       predict.py reads each bench's conditions, compared figures and units from ``[BENCH.conditions]``,
+       ``[BENCH.compared]`` and ``[BENCH.CORNER]``. The post script checks the deck that ran against the
+       conditions, relative tolerance 1e-6 and no absolute one.
+     - tests/test_ota_gain_bench.py: ``test_load_just_past_the_tolerance_fails`` (both directions, and just
+       inside), ``test_load_of_another_sizing_fails`` (635.8 fF against 740.9 fF),
+       ``test_missing_or_garbled_parameter_fails``. tests/test_ota_gain_post.py:
+       ``test_deck_run_with_another_load_fails``. ``signoff run``: rebuilt passes for ``benches/*.sp``.
+     - covered
    * - I6.3
      - every field of the specification used or refused
      - ``current_budget_ua = 5`` gives an OTA of 10.5 uA, and ``= 12`` with ``settling_error_pct_fs = 0.01``
@@ -299,43 +309,79 @@ Review table
        gain reached nor the limiting device. 80 dB passes with the phase margin at 64°, and with 0.01 %FS at
        51°, with no floor.
      - high
-     - to be filled
-     - to be filled
-     - open
+     - The sizing predicts the current that VDD and IBIAS deliver at every corner, each mirror at its own VDS, and
+       stops naming ``supply.current_budget_ua`` with the total and each part's share. It stops naming
+       ``supply.temp_c`` when a table was swept at another temperature. ``backend_bits`` with the noise budget
+       and Vref gives the predicted ENOB limit ``[stage] enob_limit_bits``. The gain error names
+       ``accuracy.ota_gain_min_db`` and ``gain_margin_db``, the gain needed, the best worst-corner gain and the
+       device whose gds limits it. ``Choices.pm_loop_min_deg`` (76°) floors the amplify-phase loop's phase
+       margin. ``rate_sps`` is used only by the check that the phases fill its period.
+       ``capacitor.unit_sigma_pct``, ``timing.phi1_us``, ``decision_us`` and ``gap_us`` drive nothing yet and the
+       OTA's own noise is not yet budgeted, all for the stage sizing.
+     - tests/test_sizing.py: ``test_budget_below_the_ota_alone``, ``test_budget_below_the_faster_ota``,
+       ``test_budget_just_above_the_total_passes_and_just_below_fails``,
+       ``test_tables_at_another_temperature_are_refused``, ``test_gain_out_of_reach_names_fields_gain_and_device``,
+       ``test_gain_floor_just_below_the_best_passes_and_just_above_fails``,
+       ``test_pm_floor_just_below_the_design_passes``, ``test_pm_floor_just_above_the_best_fails``,
+       ``test_enob_limit_by_hand``. tests/test_spec_fields.py moves every field and lists the four fields without
+       effect. The floor never binds in the cases above: the φ2 loop keeps 86° at 80 dB and 0.01 %FS, where the
+       unity-feedback bench shows 58°.
+     - open: the four listed fields and the OTA's noise wait for the stage sizing (klamdacsizer:step:sizing)
    * - I6.4
      - a specification's views are its own
      - ``SPEC=variant.toml make views`` wrote into the default build/. A later ``signoff sim`` paired the
        variant's layout with the committed default netlist, and measured 11.1 uA where the default schematic
        gives 10.16 uA.
      - high
-     - to be filled
-     - to be filled
-     - open
+     - ``klamdacsizer views`` writes the embedded specification's views under build/ and any other's under
+       build/specs/PATH/, and refuses a specification outside the project. Every view names its specification
+       (netlist header, deck title line, sizing record, prediction file, GDS library name), and the prediction file
+       holds its values in ``[spec]``.
+     - tests/test_views.py: ``test_two_specifications_keep_their_own_views``,
+       ``test_two_files_of_one_name_get_folders_of_their_own``,
+       ``test_specification_outside_the_project_writes_nothing``.
+     - covered
    * - I6.5
      - R/C extraction
      - signoff/mdac.toml left ``parasitics`` at "c". A random open and short draw on the OTA layout (20 faults,
        fixed seed) showed that a deleted contact leaves the simulated netlist identical.
      - high
-     - to be filled
-     - to be filled
-     - open
+     - ``parasitics = "rc"`` for every cell in ``[library]`` of signoff/mdac.toml. The post script reads a
+       resistive extraction's ``NET__*`` pieces as their net. No cell has needed "c" so far.
+     - ``signoff run signoff/mdac.toml`` at commit ae05d11: mdac_ota passes drc, lvs and pex, ota_dc_gain
+       77.98 to 78.41 dB and pred_gain 6.2 to 7.9 % at five corners (doc/ota.rst).
+       ``make -C studies/rc_contact`` takes one contact of a row out of the layout (seed 1): 0 lines of the "c"
+       extraction change and 3 of the "rc" extraction. Seeds 2 to 5 change 0 to 2 lines of "c" and 4 to 2048 of
+       "rc". tests/test_ota_gain_post.py: ``test_pieces_of_a_resistive_extraction_count_as_their_net``.
+     - covered
    * - I6.6
      - one documents folder, one kit module, the style
      - docs/ and doc/ both held review findings. Kit facts were scattered: model names, corners, the library
        path, a ``W_MIN`` that repeats a rule, and stack rules in layout/ota.py. Sizing devices were positional
        tuples, and ``w_nm`` meant two things. Files carried ruled lines and summarizing headers.
      - medium
-     - to be filled
-     - to be filled
-     - open
+     - All documents are in doc/, in reStructuredText. klamdacsizer/kit.py holds the model names, corners,
+       temperature, the model library line and the narrowest finger (read from the rule table); the stack gaps
+       moved into layout/tech.py. Sizing devices are ``DeviceSize`` records, the guesses and bounds of the search
+       are one ``Search`` table, and the sizing's finger widths are ``w_nfet_finger`` and ``w_pfet_finger``.
+       Ruled lines and summarizing headers were removed.
+     - No test: a change of structure, read in the diff.
+     - covered
    * - I6.7
      - gm/ID tables at the finger widths used
      - The tables are swept at a 2 um finger. A 0.5 um finger shifts about 40 % more at the corners than the
        table says.
      - medium
-     - to be filled
-     - to be filled
-     - open
+     - The tables are swept at 13 finger widths from 0.42 to 4 um, on both sides of the kit's bin edges at 0.75, 1
+       and 3 um. Between grid points the positive values (id, gm, gds, cgg) are interpolated in their logarithm
+       across VSB, VDS and 1/w, the others linearly. A linear blend across VSB read the input pair's current
+       19 % high.
+     - tests/test_gmid.py: ``test_interpolated_width_matches_a_single_op`` (fs, nfet 0.82 um and pfet 0.5 um
+       within 2 % on id and gm, where the 2 um table misses by 27 % and 67 %),
+       ``test_current_between_two_vsb_points_matches_a_single_op`` (tt, the pair's bias: −2.3 % where a linear
+       blend reads +18.8 %). ``signoff run`` at commit ae05d11: pred_gain 7.9 % worst against 9.7 % (C extraction,
+       commit 9d676b6) and 10.9 % (R/C, 2 um tables), the current within 1.8 % against 3 to 5 %.
+     - covered
 
 Rounds 1 and 3
 --------------
