@@ -11,10 +11,10 @@ Measurement
 
 Each figure is the wall or CPU time of the whole process, the median of the counted runs. Each run started after
 the one before it had finished, with nothing else running beside it. ``/usr/bin/time -v COMMAND`` gives the same
-figures. The machine has 8 cores (Intel Xeon, 2.0 GHz) and 24 GiB. The runs used a clone of commit 9d676b6 with
-its venv on PATH and an empty HOME.
+figures. The machine has 8 cores (Intel Xeon, 2.0 GHz) and 24 GiB. The runs used a clone of commit f89610b with its
+venv on PATH and an empty HOME.
 
-.. list-table:: Parts of .ci/run, commit 9d676b6
+.. list-table:: Parts of .ci/run, commit f89610b
    :header-rows: 1
    :widths: 20 30 6 16 10 18
 
@@ -24,59 +24,74 @@ its venv on PATH and an empty HOME.
      - wall s, median (min to max)
      - CPU s, median
      - cores it uses
-   * - gm/ID tables, 10 sweeps
-     - ``rm -rf build/gmid && make gmid JOBS=4``
-     - 2
-     - 91.4 (82.0 to 100.8)
-     - 207.7
-     - 4 ngspice processes, one thread each
-   * - views (sizing, netlist, predictions, GDS)
+   * - gm/ID tables, 10 sweeps of 13 finger widths and 10 lengths
+     - ``make gmid`` (8 sweeps at once on 8 cores)
+     - 1
+     - 219.8
+     - 1106
+     - 8 ngspice processes, one thread each
+   * - views (sizing, netlist, decks, predictions, GDS)
      - ``make views``, tables present
      - 3
-     - 15.7 (15.3 to 20.7)
-     - 16.6
+     - 8.3 (7.5 to 9.2)
+     - 9.0
      - 1
-   * - pytest, 221 tests
-     - ``python3 -m pytest -q``
+   * - pytest, 337 tests
+     - ``build/venv/bin/python -m pytest -q``
      - 3
-     - 39.9 (39.5 to 40.9)
-     - 57.6
-     - up to 2 ngspice processes at once
-   * - signoff, group drawn (drc, lvs, pex, lef)
+     - 147.2 (143.4 to 159.7)
+     - 192.3
+     - up to 3 ngspice processes at once
+   * - signoff, group drawn (drc, lvs, R/C pex, lef)
      - ``signoff run signoff/mdac.toml --only drawn``
      - 3
-     - 9.3 (8.8 to 9.3)
-     - 13.2
+     - 5.7 (5.6 to 6.1)
+     - 10.2
      - signoff's choice
    * - signoff, group spec (ota_gain at 5 corners)
      - ``signoff run signoff/mdac.toml --only spec``
      - 3
-     - 3.9 (3.1 to 4.0)
-     - 9.2
+     - 7.1 (6.5 to 7.2)
+     - 22.1
      - signoff's choice
    * - signoff, group project (lock, rebuilt, goals, faults)
      - ``signoff run signoff/mdac.toml --only project``
      - 3
-     - 40.1 (37.8 to 41.8)
-     - 91.3
+     - 43.1 (43.0 to 44.4)
+     - 92.9
      - signoff's choice
    * - signoff, whole run
      - ``signoff run signoff/mdac.toml``
      - 3
-     - 31.9 (31.5 to 33.3)
-     - 78.9
+     - 62.5 (50.9 to 67.8)
+     - 118.8
      - signoff's choice
-   * - .ci/run, whole (venv, pip, make test)
-     - ``HOME=$(mktemp -d) bash .ci/run`` on a fresh clone
-     - 1
-     - 215
-     - 375 (user)
-     -
+
+The tables take 1.6 GB of memory while they are parsed, and each process that loads all ten (the views, the
+sizing tests) about 1.1 GB. On 2 cores the tables alone should take about 9 minutes, from their CPU time; no
+2-core machine was measured.
+
+Set-up on a fresh machine
+-------------------------
+
+A fresh clone of commit 3f47f33, with an empty HOME, ran the README's two commands under ``env -i`` with only PATH
+and PDK_ROOT set. Both exited 0. ``make`` made the venv from pyproject.toml, built the tables, sized the stage and
+copied the views. ``make test`` then ran pytest, the views and the whole signoff run, with the verdict SIGNOFF OPEN.
+
+.. list-table:: Fresh clone, commit 3f47f33, one run each
+   :header-rows: 1
+
+   * - command
+     - wall s
+   * - ``env -i PATH=... PDK_ROOT=... HOME=EMPTY make``
+     - 287
+   * - ``env -i PATH=... PDK_ROOT=... HOME=EMPTY make test``, after it
+     - 181
 
 Benches and faults
 ------------------
 
-.. list-table:: Benches of the signoff group spec, commit 9d676b6
+.. list-table:: Benches of the signoff group spec, commit f89610b
    :header-rows: 1
 
    * - bench
@@ -90,11 +105,11 @@ Benches and faults
      - 5
      - 1
      - none (``.op`` and two AC runs)
-     - 3.9 s of wall time for the group, the 5 runs side by side
+     - 7.1 s of wall time for the group, the 5 runs side by side on the R/C extraction
 
 The signoff group project holds 8 fault entries. Three of them run (ota_pair_quarter_gain,
 ota_pair_quarter_settling and router_spacing_cut). Each copies the project, applies its patch, runs ``make views``
-(about 16 s) and then its one check. The other 5 stop at their missing patch.
+(about 10 s) and then its one check. The other 5 stop at their missing patch.
 
 Not measured yet
 ----------------
