@@ -560,3 +560,8 @@ def test_current_between_two_vsb_points_matches_a_single_op(vsb_runs):
     assert at_current["vgs"] == pytest.approx(vgs, abs=0.002)
     low, high = (table.at_vgs(vgs=vgs, l=l, vds=vds, vsb=x, w=w)["id_w"] * w for x in (0.5, 0.75))
     assert (low + high) / 2 / op["n_id"] - 1 > 0.1
+
+
+def test_sweep_runs_at_the_temperature_asked_for():
+    assert "\n.temp 125\n" in build.render("nfet", "tt", dataclasses.replace(SMALL, temp=125.0))
+    assert "\n.temp 27\n" in build.render("nfet", "tt", SMALL)

@@ -219,7 +219,7 @@ def test_tables_at_another_temperature_are_refused(tt):
     with pytest.raises(ota.SizingError) as error:
         ota.design(spec, {"tt": tt})
     message = str(error.value)
-    assert "supply.temp_c" in message and "125 C" in message and "27 C" in message
+    assert "supply.temp_c" in message and "125 C" in message and "27 C" in message and "--temp 125" in message
     assert error.value.limit == "supply.temp_c"
 
 

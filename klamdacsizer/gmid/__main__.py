@@ -21,11 +21,12 @@ def main(argv=None):
     parser.add_argument("--vds", nargs="+", type=float, default=list(grid.vds), help="|VDS| values, V")
     parser.add_argument("--vsb", nargs="+", type=float, default=list(grid.vsb), help="VSB values, V")
     parser.add_argument("--vgs-step", type=float, default=grid.vgs_step, help="|VGS| step, V (0 to 3.3 V)")
+    parser.add_argument("--temp", type=float, default=grid.temp, help="temperature of the sweeps, C")
     args = parser.parse_args(argv)
     start = time.monotonic()
     try:
         grid = build.Grid(widths=tuple(args.widths), lengths=tuple(args.lengths), vds=tuple(args.vds),
-                          vsb=tuple(args.vsb), vgs_step=args.vgs_step)
+                          vsb=tuple(args.vsb), vgs_step=args.vgs_step, temp=args.temp)
         written = build.build(args.out, args.devices, args.corners, grid, args.jobs, args.runs, args.keep_sweeps)
     except (RunError, build.TableError, ValueError) as error:
         print(f"gmid: {error}", file=sys.stderr)

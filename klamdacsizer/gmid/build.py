@@ -40,7 +40,7 @@ class Grid:
     vds: tuple = (0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.25, 1.65, 2.0, 2.5, 3.3)
     vsb: tuple = (0.0, 0.25, 0.5, 0.75, 1.0, 1.5)
     nf: int = 1
-    temp: float = 27.0
+    temp: float = kit.TEMP_C
 
     def __post_init__(self):
         for name in ("widths", "lengths", "vds", "vsb"):

@@ -240,7 +240,8 @@ def check_temperature(spec, tables):
         for kind, table in kinds.items():
             if abs(table.temp_c - want) > 1e-6:
                 raise SizingError(f"supply.temp_c = {want:g} C, but the gm/ID table {kind} {corner} is swept at "
-                                  f"{table.temp_c:g} C ({table.source}); sweep the tables at {want:g} C",
+                                  f"{table.temp_c:g} C ({table.source}); sweep tables at {want:g} C with "
+                                  f"python -m klamdacsizer.gmid --temp {want:g} --out FOLDER",
                                   "supply.temp_c", table.temp_c)
 
 
