@@ -88,6 +88,9 @@ copied the views. ``make test`` then ran pytest, the views and the whole signoff
    * - ``env -i PATH=... PDK_ROOT=... HOME=EMPTY make test``, after it
      - 181
 
+The whole CI run, ``HOME=$(mktemp -d) bash .ci/run`` on a fresh clone of commit 5143e32 beside the locked
+specification, took 347 s of wall time and ended SIGNOFF OPEN with exit 0.
+
 Benches and faults
 ------------------
 
