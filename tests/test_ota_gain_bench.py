@@ -150,3 +150,13 @@ def test_probe_gain_equals_open_loop_gain_and_hand_ugf(tmp_path):
     c_total_f = cload_f + (open_loop["cgg2_ff"] + abs(open_loop["cdd6_ff"]) + abs(open_loop["cdd8_ff"])) * 1e-15
     hand_ugf_hz = open_loop["gm1_us"] * 1e-6 / (2 * math.pi * c_total_f)
     assert probe["ugf_hz"] == pytest.approx(hand_ugf_hz, rel=0.10), (probe, open_loop, hand_ugf_hz)
+
+
+def test_continuation_joins_the_line_above_past_a_comment():
+    text = ".param vdd=3.3\n* a note\n+ cload=635.8f ; trailing\n"
+    assert benches.deck_parameters(text) == {"vdd": ["3.3"], "cload": ["635.8f"]}
+
+
+def test_continuation_with_no_line_before_fails():
+    with pytest.raises(benches.DeckError, match="continuation"):
+        benches.deck_parameters("+ cload=635.8f\n")

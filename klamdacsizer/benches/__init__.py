@@ -43,21 +43,26 @@ def spice_text(value, unit):
     return f"{value:.12g}{_PREFIX[scale]}"
 
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
+def logical_lines(text, source="the deck"):
+    """(line number, text) of each SPICE line with its '+' continuations joined and comments dropped."""
+    joined = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        stripped = raw.split(";", 1)[0].split(" $ ", 1)[0].strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise DeckError(f"{source}:{number}: a continuation line with no line before it")
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:])
         else:
-            lines.append(line)
-    return lines
+            joined.append((number, stripped))
+    return joined
 
 
 def deck_parameters(text):
     """{name (lower case): [value text of each .param that sets it, in order]}."""
     found = {}
-    for line in _logical_lines(text):
+    for _, line in logical_lines(text):
         words = line.split(None, 1)
         if not words or words[0].lower() != ".param":
             continue

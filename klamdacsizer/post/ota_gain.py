@@ -124,27 +124,14 @@ def read_mosfets(text, source="run.log"):
     return mosfets
 
 
-def _logical_lines(text):
-    """(line number, text) of each SPICE line with its '+' continuations joined and comments dropped."""
-    joined = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split(";", 1)[0].split(" $ ", 1)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise PostError(f"line {number}: a continuation line with no line before it")
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:])
-        else:
-            joined.append((number, stripped))
-    return joined
-
-
 def read_devices(text, cell=DUT_CELL, source="cells.spice"):
     """{instance (lower case): Device} of the kit fets in subcircuit cell; X instances with four nets."""
     devices, inside, found = {}, False, False
-    for number, line in _logical_lines(text):
+    try:
+        lines = benches.logical_lines(text, source)
+    except benches.DeckError as error:
+        raise PostError(str(error)) from None
+    for number, line in lines:
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
