@@ -324,8 +324,9 @@ Review table
        ``test_gain_floor_just_below_the_best_passes_and_just_above_fails``,
        ``test_pm_floor_just_below_the_design_passes``, ``test_pm_floor_just_above_the_best_fails``,
        ``test_enob_limit_by_hand``. tests/test_spec_fields.py moves every field and lists the four fields without
-       effect. The floor never binds in the cases above: the φ2 loop keeps 86° at 80 dB and 0.01 %FS, where the
-       unity-feedback bench shows 58°.
+       effect. The floor never binds in the cases above: the predictions of ``klamdacsizer views`` at commit
+       8667b39 with ``ota_gain_min_db = 80`` and ``settling_error_pct_fs = 0.01`` give the φ2 loop 86.5 to
+       86.6° at the five corners, where the unity-feedback bench shows 61.1 to 62.3°.
      - open: the four listed fields and the OTA's noise wait for the stage sizing (klamdacsizer:step:sizing)
    * - I6.4
      - a specification's views are its own
