@@ -38,6 +38,7 @@ gmid: | $(VENV)/ready
 # where the copy's times are newer than the tables'.
 $(TABLES): | $(VENV)/ready
 	$(PYTHON) -m klamdacsizer.gmid --out build/gmid --jobs $(JOBS)
+	$(PYTHON) -m klamdacsizer.gmid.noise --out build/gmid --jobs $(JOBS)
 	touch $@
 
 views: | $(VENV)/ready $(TABLES)

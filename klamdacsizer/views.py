@@ -1,12 +1,14 @@
+import dataclasses
 import json
 import os
 import tempfile
+import types
 from pathlib import Path
 
 from . import benches, kit, netlist, predict
 from . import spec as spec_module
 from .gmid import lookup
-from .sizing import ota
+from .sizing import noise, ota, stage
 
 GENERATOR = "klamdacsizer.views (make views) from {spec}"
 BUILD = Path("build")
@@ -25,6 +27,7 @@ def _tables(folder):
         raise ViewError(f"{error}{hint}") from None
 
 
+STAGE_CELL = types.SimpleNamespace(name="mdac_stage", ports=stage.PORTS)
 SIGNIFICANT = 5  # digits kept in the prediction file, so that a rebuild on another machine writes the same text
 
 
@@ -59,8 +62,21 @@ def folder(spec_path):
     return OTHER_SPECS / (name.with_suffix("") if name.suffix == ".toml" else name)
 
 
-def predictions(design, spec, name):
-    """The prediction file's data: the specification, the stage plan, and each bench's conditions and figures."""
+# The current bench converts a fixed input a little off zero, so the comparators split and the DAC draws charge. The
+# first period is a warm-up: the operating point leaves each comparator's output latch at its metastable point,
+# drawing current from VDD until the first strobe.
+CURRENT_VID_V = 0.1
+CURRENT_RUN = {"release_ns": 5.0, "start_us": 5.0, "measured_us": 10.0, "step_ns": 10.0}
+
+
+def _corner_tables(corners, figures):
+    return {corner: figures(corner) for corner in corners}
+
+
+def predictions(stage_design, spec, name):
+    """The prediction file's data: the specification, the stage plan, each part's sizes and figures, and each
+    bench's conditions and figures."""
+    design = stage_design.ota
 
     def figures(p):
         return {"dc_gain_db": p.dc_gain_db, "dc_gain_vv": p.dc_gain_vv, "ugf_hz": p.ugf_hz, "pm_deg": p.pm_deg,
@@ -68,32 +84,89 @@ def predictions(design, spec, name):
                 "swing_hi_v": p.swing_hi_v, "vds_margin_v": p.vds_margin_v, "cmfb_v": p.cmfb_v, "gm1_us": p.gm1_s * 1e6,
                 "current_signal_ua": p.current_signal_ua, "current_bias_ua": p.current_bias_ua,
                 "current_ibias_ua": p.current_ibias_ua, "beta": p.beta, "loop_crossover_hz": p.loop_crossover_hz,
-                "pm_loop_deg": p.pm_loop_deg}
+                "pm_loop_deg": p.pm_loop_deg, "gain_peak_vv": p.gain_peak_vv, "gain_extreme_db": p.gain_extreme_db,
+                "gain_side_lo_vv": p.gain_side_lo_vv, "gain_side_hi_vv": p.gain_side_hi_vv,
+                "swing_bounded": p.swing_bounded}
 
     values = {"file": name}
     for key, value in spec.values.items():
         section, _, field = key.partition(".")
         values.setdefault(section, {})[field] = value
     plan = design.plan
+    corners = stage_design.corners
+    vdd = spec["supply.vdd_v"]
+    references = {"vcm_v": plan.vcm_v, "vrefp_v": plan.vcm_v + plan.vref_v / 2, "vrefn_v": plan.vcm_v - plan.vref_v / 2}
     ota_gain = {
         "cell": design.cell.name,
         "decks": [f"benches/{deck}" for deck, bench in benches.DECKS.items() if bench == "ota_gain"],
         "signal_path": list(design.cell.signal_path),
-        "conditions": {"vdd_v": spec["supply.vdd_v"], "ibias_ua": round(design.currents["ibias"] * 1e6, 6),
+        "conditions": {"vdd_v": vdd, "ibias_ua": round(design.currents["ibias"] * 1e6, 6),
                        "cload_ff": round(design.cload_f * 1e15, 1), "vcm_v": plan.vcm_v},
         "compared": {"dc_gain_db": "dB", "ugf_hz": "Hz", "pm_deg": "deg", "current_ua": "uA"},
         **{corner: figures(p) for corner, p in design.predictions.items()},
     }
+    switch_set = stage_design.switches
+    ron = {key: switch_set.switches[key].corners["tt"].ron_ohm for key in ("dac_p", "dac_n", "feedback")}
+    loopgain = {
+        "cell": design.cell.name,
+        "decks": [f"benches/{deck}" for deck, bench in benches.DECKS.items() if bench == "loopgain"],
+        "signal_path": list(design.cell.signal_path),
+        "conditions": {"vdd_v": vdd, "ibias_ua": round(design.currents["ibias"] * 1e6, 6), **references,
+                       "cload_ff": spec["load.backend_ff"],
+                       "csense_ff": round(stage_design.array.corners["tt"].cu_f * 1e15, 2),
+                       "ron_dac_p_ohm": round(ron["dac_p"]), "ron_dac_n_ohm": round(ron["dac_n"]),
+                       "ron_feedback_ohm": round(ron["feedback"])},
+        "compared": {"crossover_hz": "Hz", "pm_deg": "deg"},
+        **_corner_tables(corners, stage_design.loop),
+    }
+    current = {
+        "cell": "mdac_stage",
+        "decks": [f"benches/{deck}" for deck, bench in benches.DECKS.items() if bench == "current"],
+        "signal_path": list(design.cell.signal_path),
+        "conditions": {"vdd_v": vdd, "ibias_ua": round(design.currents["ibias"] * 1e6, 6), **references,
+                       "vid_v": CURRENT_VID_V, "cload_ff": spec["load.backend_ff"],
+                       **stage_design.timing.conditions(), **CURRENT_RUN},
+        "compared": {"total_ua": "uA", "vdd_ua": "uA", "ibias_ua": "uA", "vrefp_ua": "uA"},
+        **_corner_tables(corners, stage_design.current),
+    }
+    settling_design = stage_design.settling
+    settling = {
+        "cell": "mdac_stage",
+        "decks": [f"benches/{deck}" for deck, bench in benches.DECKS.items() if bench == "settling"],
+        "signal_path": list(design.cell.signal_path),
+        **settling_design.table(),
+        "conditions": settling_design.conditions,
+        "compared": {"settling_time_us": "us", "tau_us": "us"},
+        **_corner_tables(corners, settling_design.figures),
+    }
+    switch_tables = {"summary": _corner_tables(corners, switch_set.figures)}
+    for key, one in switch_set.switches.items():
+        switch_tables[key] = {"about": one.about, **one.sizes(), **_corner_tables(corners, one.figures)}
     return {"spec": values, **_rounded({
         "stage": {"cu_ff": plan.cu_f * 1e15, "cs_ff": plan.cs_f * 1e15, "cf_ff": plan.cf_f * 1e15, "gain": plan.gain,
                   "vref_v": plan.vref_v, "tau_us": plan.tau_s * 1e6, "cp_ff": design.cp_f * 1e15,
                   "gbw_target_hz": design.gbw_target_hz, "full_scale_v": plan.full_scale_v,
                   "quantization_uvrms": plan.quantization_uvrms, "enob_limit_bits": plan.enob_limit_bits},
+        "timing": stage_design.timing.conditions(),
         "ota": {"i_pair_ua": design.currents["pair"] * 1e6, "i_source_ua": design.currents["source"] * 1e6,
                 "i_cascode_ua": design.currents["cascode"] * 1e6},
+        "noise": {**dataclasses.asdict(design.noise_split), "lowest_bin_hz": noise.lowest_bin_hz(spec),
+                  **_corner_tables(corners, stage_design.noise)},
+        "array": {**stage_design.array.table(), **_corner_tables(corners, stage_design.array.figures)},
+        "switches": switch_tables,
+        "comparator": {**stage_design.comparator.table(), **_corner_tables(corners, stage_design.comparator.figures)},
+        "ladder": {**stage_design.comparator.ladder.table(),
+                   **_corner_tables(corners, stage_design.comparator.ladder.figures)},
+        "cmfb": {**stage_design.cmfb.table(), **_corner_tables(corners, stage_design.cmfb.figures)},
+        "logic": {**stage_design.logic.table(), **_corner_tables(corners, stage_design.logic.figures)},
         "ota_gain": ota_gain,
         "ota_pair_quarter": ({corner: figures(p) for corner, p in design.quarter.items()} if design.quarter
                              else {"not_predicted": design.quarter_reason}),
+        "loopgain": loopgain,
+        "current": current,
+        "settling": settling,
+        "ota_pair_quarter_settling": (_corner_tables(tuple(design.quarter), settling_design.quarter_figures)
+                                      if design.quarter else {"not_predicted": design.quarter_reason}),
     })}
 
 
@@ -135,19 +208,29 @@ def build(spec_path, tables_folder, out=None):
     out = folder(spec_path) if out is None else Path(out)
     tables = _tables(tables_folder)
     try:
-        design, sizes = ota.design(spec, tables)
+        stage_design = stage.design(spec, tables)
     except (ota.SizingError, lookup.OutOfTable) as error:
         raise ViewError(f"{spec_path}: {error}") from None
+    design, sizes = stage_design.ota, stage_design.ota_sizes
     cell = design.cell
-    generator = GENERATOR.format(spec=shown(spec_path))
+    source = shown(spec_path)
+    generator = GENERATOR.format(spec=source)
+    cells = Path(out) / "views" / "cells"
     texts = {
-        Path(out) / "views" / "cells" / f"{cell.name}.spice": netlist.render(cell, source=shown(spec_path)),
+        cells / f"{cell.name}.spice": netlist.render(cell, source=source),
+        cells / "mdac_array.spice": netlist.render_template("mdac_array", source=source,
+                                                            **stage_design.array.context()),
     }
-    data = predictions(design, spec, shown(spec_path))
+    texts[cells / "mdac_comparator.spice"] = netlist.render_template("mdac_comparator", source=source,
+                                                                      **stage_design.comparator.context())
+    texts[cells / "mdac_stage.spice"] = netlist.render_template("mdac_stage", source=source, **stage.context(stage_design))
+    data = predictions(stage_design, spec, source)
     texts[Path(out) / "views" / "views" / "mdac.predict.toml"] = predict.dumps(data, generator)
-    for deck in benches.DECKS:
-        texts[Path(out) / "views" / "benches" / deck] = benches.render(deck, data, cell, shown(spec_path))
-    record = {"spec": shown(spec_path), **json.loads(cell.to_json())}
+    for deck, bench in benches.DECKS.items():
+        if bench in data:
+            dut = cell if data[bench].get("cell") == cell.name else STAGE_CELL
+            texts[Path(out) / "views" / "benches" / deck] = benches.render(deck, data, dut, source)
+    record = {"spec": source, **json.loads(cell.to_json())}
     texts[Path(out) / "sizing" / f"{cell.name}.json"] = json.dumps(record, indent=1) + "\n"
     try:
         drawn = ota_layout.build(cell)

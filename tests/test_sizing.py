@@ -67,16 +67,28 @@ SHORT = dataclasses.replace(ota.SEARCH, lengths=(1.0, 2.0, 8.0))
 # hand calculations
 
 def test_ktc_capacitor_by_hand():
-    # 2 k T / v^2 at 27 C and 100 uV: 2 * 1.380649e-23 * 300.15 / 1e-8 = 0.8288 pF; 17 units: 48.75 fF -> 49 fF.
-    plan = stage.stage_plan(spec_module.load())
+    # 2 k T / v^2 at 27 C and 100 uV: 2 * 1.380649e-23 * 300.15 / 1e-8 = 0.8288 pF; sqrt(2 k T / 833 fF) = 99.75 uV,
+    # and 101.2 uV with 24.8 fF on the summing node: sqrt(2 k T 857.8 fF) / 833 fF.
     assert stage.ktc_cs(100.0, 27.0) == pytest.approx(0.8288e-12, rel=1e-3)
+    assert stage.ktc_noise_uvrms(833e-15, 27.0) == pytest.approx(99.75, rel=1e-3)
+    assert stage.ktc_noise_uvrms(833e-15, 27.0, 24.8e-15) == pytest.approx(101.2, rel=1e-3)
+    # 85 uV with the 80 fF estimate: Cs = (kT + sqrt(kT^2 + 2 kT Cp v^2)) / v^2 = (4.1441e-21 + 4.6866e-21) /
+    # 7.225e-9 = 1.2222 pF; 17 units: 71.9 fF -> 72 fF, 1224 fF a side, 84.93 uV.
+    plan = stage.stage_plan(spec_module.load())
+    assert stage.ktc_cs(85.0, 27.0, 80e-15) == pytest.approx(1.2222e-12, rel=1e-3)
     assert plan.dac_units == 15
-    assert plan.cu_f == pytest.approx(49e-15)
-    assert plan.cs_f == pytest.approx(17 * 49e-15)
-    assert plan.cf_f == pytest.approx(2 * 49e-15)
+    assert plan.cu_f == pytest.approx(72e-15, rel=1e-9)
+    assert plan.cs_f == pytest.approx(17 * 72e-15, rel=1e-9)
+    assert plan.cf_f == pytest.approx(2 * 72e-15, rel=1e-9)
     assert plan.gain == pytest.approx(8.5)
-    # sqrt(2 k T / 833 fF) = 99.75 uV
-    assert stage.ktc_noise_uvrms(plan.cs_f, 27.0) == pytest.approx(99.75, rel=1e-3)
+    assert stage.ktc_noise_uvrms(plan.cs_f, 27.0, 80e-15) == pytest.approx(84.93, rel=1e-3)
+
+
+@pytest.mark.parametrize("sampled, cu_ff", [(85.0, 72), (84.9, 73)])
+def test_unit_capacitor_rounds_up_just_past_a_whole_ff(sampled, cu_ff):
+    # 85 uV needs 71.9 fF; 84.9 uV needs 72.1 fF, which rounds up to 73 fF.
+    plan = stage.stage_plan(with_values(noise__sampled_uvrms=sampled))
+    assert plan.cu_f == pytest.approx(cu_ff * 1e-15, rel=1e-9)
 
 
 def test_gbw_by_hand():
@@ -84,11 +96,11 @@ def test_gbw_by_hand():
     # tau: (2.2 us - 0.44 us) / ln(1 / (0.0005 * 2)) = 1.76 us / 6.9078 = 0.25479 us
     assert plan.tau_s == pytest.approx(1.76e-6 / math.log(1000), rel=1e-6)
     cp = 25e-15
-    beta = 98e-15 / (833e-15 + 25e-15)
+    beta = 144e-15 / (1224e-15 + 25e-15)
     assert stage.feedback_factor(plan, cp) == pytest.approx(beta, rel=1e-9)
     assert stage.gbw_hz(plan, cp) == pytest.approx(1 / (2 * math.pi * beta * 0.25479e-6), rel=1e-4)
-    # Load a side: back end 500 fF, CMFB 49 fF, OTA output 30 fF, and Cf (98 fF) in series with the rest.
-    assert stage.load_f(plan, cp, 30e-15) == pytest.approx((500 + 49 + 30 + (1 - beta) * 98) * 1e-15, rel=1e-9)
+    # Load a side: back end 500 fF, CMFB 72 fF, OTA output 30 fF, and Cf (144 fF) in series with the rest.
+    assert stage.load_f(plan, cp, 30e-15) == pytest.approx((500 + 72 + 30 + (1 - beta) * 144) * 1e-15, rel=1e-9)
 
 
 def test_enob_limit_by_hand():
@@ -113,7 +125,7 @@ def test_enob_follows_backend_bits_and_noise():
 
 def test_pair_gm_into_the_load_by_hand(tt):
     plan = stage.stage_plan(spec_module.load())
-    choices = ota.Choices()
+    choices = dataclasses.replace(ota.Choices(), l_pair=1.0)  # the case tables hold L = 1 and 4 um
     gbw, cp = 7.0e6, 25e-15
     current, pair, cgg = ota._pair_size(tt["nfet"], plan, choices, gbw, cp, 1.65, 0.5)
     c_load = stage.load_f(plan, cp, choices.cout_f)
@@ -195,9 +207,9 @@ def test_limiting_device_in_both_orders(hand_ops, worse, better):
 def test_ugf_of_the_bench_by_hand():
     plan = stage.stage_plan(spec_module.load())
     cp = 25e-15
-    # The bench load is the stage's phi2 load outside the OTA: 500 + 49 + (1 - beta) 98 fF.
-    beta = 98 / (833 + 25)
-    assert ota.bench_load_f(plan, cp) == pytest.approx((500 + 49 + (1 - beta) * 98) * 1e-15, rel=1e-9)
+    # The bench load is the stage's phi2 load outside the OTA: 500 + 72 + (1 - beta) 144 fF.
+    beta = 144 / (1224 + 25)
+    assert ota.bench_load_f(plan, cp) == pytest.approx((500 + 72 + (1 - beta) * 144) * 1e-15, rel=1e-9)
 
 
 def test_pair_width_copy_cuts_only_the_pair():
@@ -267,8 +279,9 @@ def test_loop_crosses_at_beta_times_the_gbw(default):
     # sees nearly the same load, and keeps more phase there.
     result, _ = default
     for p in result.predictions.values():
-        assert p.beta == pytest.approx(98 / (833 + result.cp_f * 1e15), rel=0.02)
-        assert p.loop_crossover_hz == pytest.approx(p.beta * p.ugf_hz, rel=0.10)
+        assert p.beta == pytest.approx(144 / (1224 + result.cp_f * 1e15), rel=0.02)
+        # The bench's unity feedback puts the pair's gate (about 70 fF at L = 2 um) on the output as well.
+        assert p.loop_crossover_hz == pytest.approx(p.beta * p.ugf_hz, rel=0.15)
         assert p.pm_loop_deg > p.pm_deg
 
 
@@ -334,11 +347,12 @@ def test_gain_floor_just_below_the_best_passes_and_just_above_fails(tables):
 
 @pytest.mark.parametrize("settling", [0.05, 0.01])
 def test_high_gain_keeps_the_loop_floor_and_predicts_the_bench_pm(tables, settling):
-    result, _ = design(with_values(accuracy__ota_gain_min_db=80.0, accuracy__settling_error_pct_fs=settling), tables)
+    result, _ = design(with_values(accuracy__ota_gain_min_db=74.0, accuracy__settling_error_pct_fs=settling), tables)
     for p in result.predictions.values():
         assert p.pm_loop_deg >= result.choices.pm_loop_min_deg
         assert 0 < p.pm_deg < p.pm_loop_deg
-        assert p.dc_gain_db >= 86.0
+        assert p.dc_gain_db >= 80.0
+        assert p.gain_extreme_db >= 74.0
 
 
 def test_pm_floor_just_below_the_design_passes(default, tables):
@@ -361,3 +375,37 @@ def test_pm_floor_just_above_the_best_fails(tables):
     choices = dataclasses.replace(ota.Choices(), pm_loop_min_deg=best - 0.01)
     result, _ = design(spec_module.load(), tables, choices, SHORT)
     assert min(p.pm_loop_deg for p in result.predictions.values()) >= best - 0.01
+
+
+# gain over the output swing
+
+def test_default_keeps_the_gain_at_the_swing_extremes(default):
+    result, _ = default
+    for p in result.predictions.values():
+        assert p.gain_extreme_db >= spec_module.load()["accuracy.ota_gain_min_db"]
+        assert p.gain_extreme_vv < p.gain_peak_vv
+        assert p.gain_extreme_vv == pytest.approx((p.gain_side_lo_vv + p.gain_side_hi_vv) / 2, rel=1e-12)
+        assert p.swing_lo_v < 1.65 < p.swing_hi_v
+        assert p.swing_lo_v + p.swing_hi_v == pytest.approx(3.3, abs=1e-9)
+
+
+def test_swing_gain_just_below_the_best_passes_and_just_above_fails(tables):
+    # With no margin on the peak, the gain at VCM -+ Vref/2 is the limit that binds.
+    error = refusal(with_values(accuracy__ota_gain_min_db=80.0, accuracy__gain_margin_db=0.0), tables, search=SHORT)
+    assert error.limit == "accuracy.ota_gain_min_db" and "VCM -+ Vref/2" in str(error)
+    best = error.best
+    result, _ = design(with_values(accuracy__ota_gain_min_db=best - 0.01, accuracy__gain_margin_db=0.0), tables,
+                       search=SHORT)
+    assert min(p.gain_extreme_db for p in result.predictions.values()) >= best - 0.01
+    error = refusal(with_values(accuracy__ota_gain_min_db=best + 0.01, accuracy__gain_margin_db=0.0), tables,
+                    search=SHORT)
+    assert "VCM -+ Vref/2" in str(error) and error.best == pytest.approx(best)
+
+
+def test_matched_devices_have_two_fingers_and_the_reference_is_not_one(default):
+    result, sizes = default
+    for name in ("M1", "M3", "M5", "M7", "M9", "MB1", "MB2", "MB3", "MB4"):
+        assert sizes.devices[name].fingers >= 2, name
+    fold = sizes.devices["M3"].fingers / sizes.devices["M0"].fingers
+    assert fold >= result.choices.fold_ratio
+    assert (fold - 1) / (fold - 0.5) > 0.3

@@ -4,10 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from klamdacsizer import kit
+from klamdacsizer import kit, views
 from klamdacsizer import spec as spec_module
 from klamdacsizer.gmid import lookup
-from klamdacsizer.sizing import ota
+from klamdacsizer.sizing import ota, stage
 
 TABLES = Path(__file__).parent.parent / "build" / "gmid"
 PHASES = ("timing.phi1_us", "timing.decision_us", "timing.phi2_us", "timing.gap_us")
@@ -31,14 +31,11 @@ PROBES = {
     "accuracy.gain_margin_db": 20.0,
 }
 
-WITHOUT_EFFECT = {
-    "capacitor.unit_sigma_pct": "capacitor mismatch of the array and the step heights: the stage sizing, not built yet",
-    "timing.phi1_us": "sampling switches and the input's settling in phi1: the stage sizing, not built yet",
-    "timing.decision_us": "comparator regeneration and DAC set-up: the stage sizing, not built yet",
-    "timing.gap_us": "non-overlap of the stage's clock phases: the stage's benches, not built yet",
-}
+WITHOUT_EFFECT = {}
 
 REFUSED = {
+    "supply.vdd_v": "the tables' VDS and VGS sweeps end at 3.3 V",
+    "accuracy.ota_gain_min_db": "a limit: 80 dB at the output extremes of a +-Vref residue is out of the core's reach",
     "converter.rate_sps": "only checked: the four phases must fill its period",
     "supply.current_budget_ua": "a limit: 5 uA is below what the OTA alone draws",
     "supply.temp_c": "the tables are swept at 27 C only",
@@ -81,36 +78,40 @@ def probed(tmp_path, name, value):
     return write(tmp_path / "spec.toml", data)
 
 
-def figures(result, sizes):
-    """Every predicted figure and size of a design, flat."""
-    found = {f"plan.{key}": value for key, value in dataclasses.asdict(result.plan).items()}
-    found |= {"cp_f": result.cp_f, "gbw_target_hz": result.gbw_target_hz, "cload_f": result.cload_f}
-    for table, predictions in (("ota", result.predictions), ("quarter", result.quarter)):
-        for corner, prediction in predictions.items():
-            for field in dataclasses.fields(prediction):
-                value = getattr(prediction, field.name)
-                if isinstance(value, float):
-                    found[f"{table}.{corner}.{field.name}"] = value
-    for name, size in sizes.devices.items():
+def flat(data, prefix=""):
+    found = {}
+    for key, value in data.items():
+        if isinstance(value, dict):
+            found |= flat(value, f"{prefix}{key}.")
+        elif isinstance(value, (int, float)) and not isinstance(value, bool):
+            found[f"{prefix}{key}"] = value
+    return found
+
+
+def figures(result):
+    """Every number of the prediction file but the specification's own values, and every OTA size, flat."""
+    data = views.predictions(result, result.spec, "spec.toml")
+    del data["spec"]
+    found = flat(data)
+    for name, size in result.ota_sizes.devices.items():
         for field, value in dataclasses.asdict(size).items():
             found[f"{name}.{field}"] = value
-    found |= {f"current.{name}": value for name, value in result.currents.items()}
     return found
 
 
 @pytest.fixture(scope="module")
 def default(tables):
-    return figures(*ota.design(spec_module.load(), tables))
+    return figures(stage.design(spec_module.load(), tables))
 
 
 def outcome(path, tables, default, name):
     """'refused', 'changes' or 'none'. A refusal that does not name the field is a failure of its own."""
     try:
-        result = ota.design(spec_module.load(path), tables)
+        result = stage.design(spec_module.load(path), tables)
     except (spec_module.SpecError, ota.SizingError) as error:
         assert name in str(error), f"{name} refused without being named: {error}"
         return "refused"
-    moved = figures(*result)
+    moved = figures(result)
     same = moved.keys() == default.keys() and all(
         math.isclose(moved[key], default[key], rel_tol=1e-9, abs_tol=0.0) for key in default)
     return "none" if same else "changes"

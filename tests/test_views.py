@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from klamdacsizer import cli, predict, spec, views
+from klamdacsizer import benches, cli, predict, spec, views
 
 TABLES = Path(__file__).resolve().parent.parent / "build" / "gmid"
 
@@ -97,16 +97,22 @@ def recorded(root, name):
 
 
 def test_two_specifications_keep_their_own_views(tmp_path, monkeypatch):
-    # The variant is the default with a 90 uV budget and 75 uV sampled: a larger unit capacitor and bench load.
+    # The variant is the default with a 125 uV budget and 80 uV sampled: a larger unit capacitor and bench load.
     monkeypatch.chdir(tmp_path)
     (tmp_path / "variants").mkdir()
     variant = tmp_path / "variants" / "mdac_sky130.toml"
-    variant.write_text(spec.DEFAULT.read_text().replace("budget_uvrms = 120.0", "budget_uvrms = 90.0")
-                       .replace("sampled_uvrms = 100.0", "sampled_uvrms = 75.0"))
+    text = spec.DEFAULT.read_text()
+    moved = text.replace("budget_uvrms = 120.0", "budget_uvrms = 125.0").replace("sampled_uvrms = 85.0",
+                                                                               "sampled_uvrms = 80.0")
+    assert moved.count("125.0") == 1 and moved.count("80.0") == 1 and moved != text
+    variant.write_text(moved)
     assert cli.main(["views", "--tables", str(TABLES)]) == 0
     default = tmp_path / "build"
     before = {path: path.read_bytes() for path in default.rglob("*") if path.is_file()}
-    assert len(before) == 6
+    views = {f"views/cells/{name}.spice" for name in ("mdac_ota", "mdac_array", "mdac_comparator", "mdac_stage")}
+    views |= {"views/views/mdac.predict.toml", "sizing/mdac_ota.json", "gds/mdac_ota.gds"}
+    views |= {f"views/benches/{deck}" for deck in benches.DECKS}
+    assert {path.relative_to(default).as_posix() for path in before} == views
     assert cli.main(["views", "--spec", "variants/mdac_sky130.toml", "--tables", str(TABLES)]) == 0
     other = tmp_path / "build" / "specs" / "variants" / "mdac_sky130"
     assert {path: path.read_bytes() for path in default.rglob("*") if path.is_file() and other not in path.parents} \
@@ -120,7 +126,7 @@ def test_two_specifications_keep_their_own_views(tmp_path, monkeypatch):
         assert all(f" {name} " in names[view] or f" {name};" in names[view] for view in
                    ("generator line", "netlist", "ota_gain.sp", "ota_openloop.sp")), names
         assert names["gds"].endswith(f" {name}"), names
-        assert data["spec"]["noise"]["budget_uvrms"] == (120.0 if root == default else 90.0)
+        assert data["spec"]["noise"]["budget_uvrms"] == (120.0 if root == default else 125.0)
     loads = [predict.conditions(recorded(root, "")[1], "ota_gain")["cload_ff"] for root in (default, other)]
     assert loads[0] < loads[1]
     deck = (other / "views" / "benches" / "ota_gain.sp").read_text()

@@ -10,7 +10,8 @@ _ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent /
                           undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 # deck and the bench of its conditions
-DECKS = {"ota_gain.sp": "ota_gain", "ota_openloop.sp": "ota_gain"}
+DECKS = {"ota_gain.sp": "ota_gain", "ota_openloop.sp": "ota_gain", "loopgain.sp": "loopgain",
+         "current.sp": "current", "settling.sp": "settling"}
 
 # Bench conditions are rendered from the prediction file, so a deck and the file agree to the last digit, and
 # the tolerance only absorbs the round trip through decimal text.
@@ -108,4 +109,4 @@ def render(deck, data, cell, spec, corner="tt", command="make views"):
         params.append((parameter, spice_text(value, name.rpartition("_")[2])))
     return _ENV.get_template(f"{deck}.j2").render(
         bench=bench, deck=deck.removesuffix(".sp"), cell=cell, spec=spec, command=command, params=params,
-        library=kit.library_line(corner), models=kit.MODELS)
+        library=kit.library_line(corner), models=kit.MODELS, data=data)

@@ -22,6 +22,7 @@ MIN_CURRENT_A = 1e-9
 
 BEGIN = "ota_gain: mosfet operating points begin"
 END = "ota_gain: mosfet operating points end"
+MARKERS = "{bench}: mosfet operating points {edge}"
 SHOW_ROWS = ("device", "model", "id", "vds", "vdsat")
 _SHOW_HEADER = re.compile(r"^\s*\w+: Berkeley .*IGFET Model")
 _FET_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.IGNORECASE)
@@ -68,9 +69,11 @@ def _float(word, where):
     return value
 
 
-def read_mosfets(text, source="run.log"):
-    """The MOSFETs of the deck's show block, between its begin and end lines. Every line there must be read."""
+def read_mosfets(text, source="run.log", bench="ota_gain"):
+    """The MOSFETs of the deck's show block, between the bench's begin and end lines. Every line there must be
+    read."""
     lines = text.splitlines()
+    BEGIN, END = (MARKERS.format(bench=bench, edge=edge) for edge in ("begin", "end"))
     starts = [n for n, line in enumerate(lines) if line.strip() == BEGIN]
     ends = [n for n, line in enumerate(lines) if line.strip() == END]
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:

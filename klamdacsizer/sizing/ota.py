@@ -1,8 +1,13 @@
 import dataclasses
 import math
 
+from pathlib import Path
+
 from .. import kit
 from ..circuit import Cell, Device
+from ..gmid import lookup
+from ..gmid import noise as noise_tables_module
+from . import noise as noise_module
 from . import plan as stage
 
 PORTS = ("inp", "inn", "outp", "outn", "cmfb", "ibias", "vdd", "vss")
@@ -55,6 +60,9 @@ class Search:
     sweeps: int = 8                         # Gauss-Seidel sweeps of the operating point at one corner
     settled_v: float = 1e-3                 # largest node move in the last sweep of a settled operating point
     gds_step: float = 0.01                  # relative step of a device's gds in the gain's sensitivity
+    swing_steps: int = 14                   # bisection steps of the output range's edge
+    swing_peak_points: int = 8              # output offsets where the gain's peak is sought
+    vds_table_min_v: float = 0.1            # a cascode's VDS below this is outside the tables: no gain there
 
 
 SEARCH = Search()
@@ -65,18 +73,32 @@ class Choices:
     """Design choices of the sizing, each a number a designer would set."""
 
     gm_id_pair: float = 18.0       # moderate inversion, near the top of the thick-oxide table
-    l_pair: float = 1.0
+    # The pair's flicker noise goes as 1 / (W L): at 2 um it has four times the area of a 1 um pair at the same
+    # gm/ID, for about 25 fF more on the summing node.
+    l_pair: float = 2.0
     w_pair_finger: float = 2.0     # the pair takes the even finger count nearest to this finger width
     gm_id_cas: float = 14.0
-    gm_id_src: float = 9.0         # strong inversion for the current sources, for small gm per current and low noise
-    fold_ratio: float = 1.25       # cascode-branch current over the pair's branch current
+    # Sources and sinks in strong inversion: their thermal noise at the input goes as their gm over gm1, and the
+    # sinks' flicker as its square. Lower would take more VDSAT than the swing to 0.65 V leaves the sinks.
+    gm_id_src: float = 7.0
+    # Source current over tail current. A cascode keeps (r - 1) / (r - 1/2) of its current while the pair is
+    # fully steered: 38 % at 1.3 (1.10 kept 16 %). More costs current and sink noise in proportion.
+    fold_ratio: float = 1.3
     ibias_ua: float = 0.5          # current into the ibias pin
-    nbias_fingers: int = 2         # MB6 fingers, so the nfet cascode bias branch carries this many times ibias
-    sat_margin_v: float = 0.2      # VDS - VDSAT that the bias keeps on each source and sink at tt
+    # Fingers of the reference diode MB1. Each mirror finger carries ibias / ref_fingers, so the reference can
+    # be interleaved with the tail it sets.
+    ref_fingers: int = 2
+    matched_fingers: int = 2       # fewest fingers of a device that is matched to another, for interleaving
+    nbias_fingers: int = 2         # MB6 carries this many times ibias, for the nfet cascode bias branch
+    sat_margin_v: float = 0.1      # VDS - VDSAT that the bias keeps on each source and sink at tt
     min_margin_v: float = 0.05     # VDS - VDSAT that every signal-path device keeps at every corner
     gbw_margin: float = 1.3        # GBW over the settling target at tt, for the slow corner and the extraction
-    cout_f: float = 30e-15         # OTA output and wiring capacitance a side, before layout (estimate)
+    # OTA output wiring a side before layout: the extraction of the core found about 5 fF, doubled for the
+    # stage's routing to the array and the back end.
+    cout_f: float = 10e-15
     cwire_in_f: float = 10e-15     # wiring at each OTA input, before layout (estimate)
+    # Drop of the gain from its peak that bounds the predicted output range, dB.
+    swing_drop_db: float = 6.0
     # Phase margin of the phi2 loop at every corner. At 76 deg the second pole is 4 times the loop's crossover and
     # the closed-loop poles are real, the slower one at or above the crossover, so the one-pole tau = 1 / (beta
     # 2 pi GBW) of the settling is an upper bound. Below 76 deg the poles are complex, and below 63 deg their
@@ -132,8 +154,8 @@ class Prediction:
     ugf_hz: float                  # in the ota_gain bench, unity feedback with its load
     pm_deg: float
     current_ua: float              # delivered by VDD and IBIAS
-    swing_lo_v: float
-    swing_hi_v: float
+    swing_lo_v: float              # output range, a side, where the differential gain stays within swing_drop_db
+    swing_hi_v: float              # of its peak, the other side mirrored about VCM
     vds_margin_v: float
     cmfb_v: float
     gm1_s: float
@@ -143,11 +165,20 @@ class Prediction:
     current_signal_ua: float       # VDD into the sources M3/M4
     current_bias_ua: float         # VDD into the MB3, MB5 and MB6 branches
     current_ibias_ua: float        # the ibias pin
+    gain_peak_vv: float = 0.0      # largest differential gain over the output offsets searched
+    gain_extreme_vv: float = 0.0   # differential gain with one output at VCM - Vref/2 and the other at VCM + Vref/2
+    gain_side_lo_vv: float = 0.0   # gm1 times the output resistance of a side at VCM - Vref/2
+    gain_side_hi_vv: float = 0.0   # gm1 times the output resistance of a side at VCM + Vref/2
+    swing_bounded: bool = False    # the range ends where the tables end, not where the gain falls
     ops: dict = dataclasses.field(default_factory=dict, repr=False)
 
     @property
     def dc_gain_db(self):
         return 20 * math.log10(self.dc_gain_vv)
+
+    @property
+    def gain_extreme_db(self):
+        return 20 * math.log10(self.gain_extreme_vv) if self.gain_extreme_vv > 0 else -math.inf
 
 
 @dataclasses.dataclass
@@ -162,6 +193,8 @@ class OtaDesign:
     predictions: dict       # corner: Prediction
     quarter: dict           # corner: Prediction of the copy with the pair's W cut to a quarter
     quarter_reason: str = ""  # why quarter is empty
+    noise: dict = dataclasses.field(default_factory=dict)  # corner: noise.NoisePrediction
+    noise_split: noise_module.Split = None
 
 
 # look-ups at the device's finger width
@@ -185,8 +218,8 @@ def _snap(value):
     return round(value / GRID_UM) * GRID_UM
 
 
-def _split(width):
-    fingers = max(1, math.ceil(width / W_FINGER_MAX_UM - 1e-9))
+def _split(width, least=1):
+    fingers = max(least, math.ceil(width / W_FINGER_MAX_UM - 1e-9))
     return _snap(width / fingers), fingers
 
 
@@ -213,6 +246,11 @@ def dc_gain(ops):
     return ops["M1"].gm * output_resistance(ops)
 
 
+def side_gain(ops, m5, m7):
+    """gm1 times a side's output resistance with its cascodes at other operating points (the output moved)."""
+    return dc_gain(dict(ops, M5=m5, M7=m7))
+
+
 def gain_sensitivity(ops, step=SEARCH.gds_step):
     """d ln A / d ln gds of each device of the gain formula, by a relative step of that device's gds alone."""
     base = math.log(dc_gain(ops))
@@ -232,6 +270,19 @@ def limiting_device(ops):
 
 
 # sizing at tt
+
+def check_supply(spec, tables):
+    """Every device's VDS and VGS must lie inside the tables' sweeps, which end below the supply of some
+    specifications."""
+    vdd = spec["supply.vdd_v"]
+    for corner, kinds in tables.items():
+        for kind, table in kinds.items():
+            reach = min(table.vds[-1], table.vgs[-1])
+            if vdd > reach + 1e-9:
+                raise SizingError(f"supply.vdd_v = {vdd:g} V lies beyond the gm/ID table {kind} {corner}, whose VDS "
+                                  f"and VGS sweeps end at {reach:g} V ({table.source}); a node at the supply can't "
+                                  f"be looked up", "supply.vdd_v", reach)
+
 
 def check_temperature(spec, tables):
     """The tables must be swept at the specification's temperature."""
@@ -260,13 +311,13 @@ def _pair_size(nfet, plan, choices, gbw_target, cp_f, vds, vsb, search=SEARCH):
     return current, DeviceSize(w_finger, choices.l_pair, fingers), point["cgg_w"] * width
 
 
-def _at_gmid(table, current, gm_id, l_um, vds, vsb, search, one_finger=False):
-    """The size that carries current at gm_id: look-ups at the last finger width, a fixed count. A mirror's unit
-    (one_finger) is never split, so a unit wider than W_FINGER_MAX_UM is an error."""
+def _at_gmid(table, current, gm_id, l_um, vds, vsb, search, one_finger=False, least=1):
+    """The size that carries current at gm_id in at least `least` fingers: look-ups at the last finger width, a
+    fixed count. A mirror's unit (one_finger) is never split, so a unit wider than W_FINGER_MAX_UM is an error."""
     w_finger = search.w_finger_guess_um
     for _ in range(search.width_steps):
         width = current / table.at_gmid(gm_id=gm_id, l=l_um, vds=vds, vsb=vsb, w=w_finger)["id_w"]
-        w_finger, fingers = (_snap(width), 1) if one_finger else _split(width)
+        w_finger, fingers = (_snap(width), 1) if one_finger else _split(width, least)
         _fits(w_finger)
     return DeviceSize(w_finger, l_um, fingers)
 
@@ -292,13 +343,15 @@ def _branch_sizes(spec, tables, choices, plan, currents, pair, fingers, lc, ls, 
     vdd, vcm = spec["supply.vdd_v"], plan.vcm_v
     ib, i_pair, i_src, i_cas = currents
     nf_tail, nf_src = fingers
+    unit = ib / choices.ref_fingers
+    least = choices.matched_fingers
     vds_s, vds_c, vsb_c = search.vds_source_v, search.vds_cascode_v, search.vsb_cascode_v
     try:
-        unit_nfet = _at_gmid(n, ib, choices.gm_id_src, ls, vds_s, 0.0, search, one_finger=True)
-        unit_pfet = _at_gmid(p, ib, choices.gm_id_src, ls, vds_s, 0.0, search, one_finger=True)
-        sink = _at_gmid(n, i_cas, choices.gm_id_src, ls, vds_s, 0.0, search)
-        cascode_n = _at_gmid(n, i_cas, choices.gm_id_cas, lc, vds_c, vsb_c, search)
-        cascode_p = _at_gmid(p, i_cas, choices.gm_id_cas, lc, vds_c, vsb_c, search)
+        unit_nfet = _at_gmid(n, unit, choices.gm_id_src, ls, vds_s, 0.0, search, one_finger=True)
+        unit_pfet = _at_gmid(p, unit, choices.gm_id_src, ls, vds_s, 0.0, search, one_finger=True)
+        sink = _at_gmid(n, i_cas, choices.gm_id_src, ls, vds_s, 0.0, search, least=least)
+        cascode_n = _at_gmid(n, i_cas, choices.gm_id_cas, lc, vds_c, vsb_c, search, least=least)
+        cascode_p = _at_gmid(p, i_cas, choices.gm_id_cas, lc, vds_c, vsb_c, search, least=least)
         w_nfet_finger, w_pfet_finger = unit_nfet.w_finger_um, unit_pfet.w_finger_um
         source = DeviceSize(w_pfet_finger, ls, nf_src)
         # bias points at tt
@@ -321,6 +374,7 @@ def _branch_sizes(spec, tables, choices, plan, currents, pair, fingers, lc, ls, 
         return None
     if b5 is None or b8 is None:
         return None
+    mirror_n = DeviceSize(w_nfet_finger, ls, choices.ref_fingers)
     devices = {
         "M1": pair, "M2": pair,
         "M0": DeviceSize(w_nfet_finger, ls, nf_tail),
@@ -328,8 +382,9 @@ def _branch_sizes(spec, tables, choices, plan, currents, pair, fingers, lc, ls, 
         "M5": cascode_p, "M6": cascode_p,
         "M7": cascode_n, "M8": cascode_n,
         "M9": sink, "M10": sink,
-        "MB1": unit_nfet, "MB2": unit_nfet, "MB4": unit_nfet,
-        "MB3": unit_pfet, "MB6": DeviceSize(w_pfet_finger, ls, choices.nbias_fingers),
+        "MB1": mirror_n, "MB2": mirror_n, "MB4": mirror_n,
+        "MB3": DeviceSize(w_pfet_finger, ls, choices.ref_fingers),
+        "MB6": DeviceSize(w_pfet_finger, ls, choices.nbias_fingers * choices.ref_fingers),
         "MB5": b5, "MB7": DeviceSize(w7, lc, nf7), "MB8": b8,
     }
     return Sizes(devices, ib, i_pair, i_src, i_cas)
@@ -423,6 +478,42 @@ def operating_point(spec, corner_tables, sizes, plan, search=SEARCH):
     return voltages, currents
 
 
+def output_swing(corner_tables, sizes, plan, choices, ops, voltages, currents, vdd, search=SEARCH):
+    """The differential gain with the outputs at VCM +- x, each side's cascodes at their own VDS and the folding
+    and sink nodes held by them: its peak, its value at x = Vref / 2, and the range of x where it stays within
+    swing_drop_db of the peak (bisection, a fixed count). A cascode with less VDS than the tables hold gives that
+    side no gain."""
+    n, p = corner_tables["nfet"], corner_tables["pfet"]
+    d, vcm = sizes.devices, plan.vcm_v
+    v_fa, v_na, i_cas = voltages["fa"], voltages["na"], currents["cascode"]
+
+    def side(v):
+        if v_fa - v < search.vds_table_min_v or v - v_na < search.vds_table_min_v:
+            return 0.0
+        m5 = _op(p, i_cas, d["M5"], v_fa - v, vdd - v_fa)
+        m7 = _op(n, i_cas, d["M7"], v - v_na, v_na)
+        return side_gain(ops, m5, m7)
+
+    def gain(x):
+        return (side(vcm + x) + side(vcm - x)) / 2
+
+    top = max(0.0, min(vcm - v_na, v_fa - vcm) - search.vds_table_min_v)
+    peak = max(gain(top * k / (search.swing_peak_points - 1)) for k in range(search.swing_peak_points))
+    floor = peak * 10 ** (-choices.swing_drop_db / 20)
+    bounded = gain(top) >= floor
+    if bounded:
+        edge = top
+    else:
+        low, high = 0.0, top
+        for _ in range(search.swing_steps):
+            middle = (low + high) / 2
+            low, high = (middle, high) if gain(middle) >= floor else (low, middle)
+        edge = low
+    half = plan.vref_v / 2
+    return {"swing_lo_v": vcm - edge, "swing_hi_v": vcm + edge, "swing_bounded": bounded, "gain_peak_vv": peak,
+            "gain_extreme_vv": gain(half), "gain_side_lo_vv": side(vcm - half), "gain_side_hi_vv": side(vcm + half)}
+
+
 def predict(spec, corner_tables, sizes, choices, plan, cp_f, corner="", search=SEARCH):
     """DC gain, UGF and PM in the ota_gain bench, the phi2 loop's crossover and PM, the currents, swing, saturation
     margin and CMFB voltage at one corner."""
@@ -460,9 +551,9 @@ def predict(spec, corner_tables, sizes, choices, plan, cp_f, corner="", search=S
     signal = 2 * i_src
     bias = currents["MB2"] + currents["MB4"] + currents["MB6"]
     ibias = currents["ibias"]
+    swing = output_swing(corner_tables, sizes, plan, choices, ops, voltages, currents, vdd, search)
     return Prediction(corner=corner, dc_gain_vv=gain, ugf_hz=ugf, pm_deg=margin(ugf),
-                      current_ua=(signal + bias + ibias) * 1e6,
-                      swing_lo_v=v_na + ops["M7"].vdsat, swing_hi_v=v_fa - ops["M5"].vdsat,
+                      current_ua=(signal + bias + ibias) * 1e6, **swing,
                       vds_margin_v=min(op.vds - op.vdsat for op in ops.values()),
                       cmfb_v=_at_current(n, i_cas, d["M9"], v_na, 0.0)["vgs"], gm1_s=gm1,
                       beta=beta, loop_crossover_hz=crossover, pm_loop_deg=margin(crossover),
@@ -480,30 +571,60 @@ class Trial:
     predictions: dict
     lc: float
     ls: float
+    noise: dict = dataclasses.field(default_factory=dict)
 
     def worst(self, figure, most=False):
         pick = max if most else min
         return pick(self.predictions.values(), key=lambda p: getattr(p, figure))
+
+    def noisiest(self):
+        """(corner, prediction) of the most OTA noise."""
+        return max(self.noise.items(), key=lambda item: math.hypot(item[1].ota_thermal_uvrms,
+                                                                   item[1].ota_flicker_uvrms))
 
     @property
     def where(self):
         return f"cascodes L = {self.lc:g} um, sources L = {self.ls:g} um"
 
 
-def _checks(spec, choices):
+def _ota_noise(prediction):
+    return math.hypot(prediction.ota_thermal_uvrms, prediction.ota_flicker_uvrms)
+
+
+def _checks(spec, choices, split):
     """(name, passes) of each limit a trial must keep, in the order an error names the first one none keeps."""
     need_db = spec["accuracy.ota_gain_min_db"] + spec["accuracy.gain_margin_db"]
     return (
         ("saturation", lambda t: t.worst("vds_margin_v").vds_margin_v > choices.min_margin_v),
         ("gain", lambda t: t.worst("dc_gain_vv").dc_gain_db >= need_db),
+        ("swing gain", lambda t: t.worst("gain_extreme_vv").gain_extreme_db >= spec["accuracy.ota_gain_min_db"]),
         ("phase margin", lambda t: t.worst("pm_loop_deg").pm_loop_deg >= choices.pm_loop_min_deg),
+        ("noise", lambda t: _ota_noise(t.noisiest()[1]) <= split.ota_uvrms),
         ("current", lambda t: t.worst("current_ua", most=True).current_ua <= spec["supply.current_budget_ua"]),
     )
 
 
-def _refusal(spec, choices, check, trials, search):
+def _refusal(spec, choices, check, trials, search, split):
     """The error for the first limit that no trial keeps, with the best figure the search reached."""
     lengths = ", ".join(f"{length:g}" for length in search.lengths)
+    if check == "swing gain":
+        best = max(trials, key=lambda t: t.worst("gain_extreme_vv").gain_extreme_vv)
+        p = best.worst("gain_extreme_vv")
+        return SizingError(
+            f"accuracy.ota_gain_min_db = {spec['accuracy.ota_gain_min_db']:g} dB must hold with the outputs at "
+            f"VCM -+ Vref/2 at every corner; the best worst-corner gain there over the cascode and source lengths "
+            f"{lengths} um is {p.gain_extreme_db:.2f} dB at {p.corner} ({best.where}; a side at the low end "
+            f"{_db(p.gain_side_lo_vv)}, at the high end {_db(p.gain_side_hi_vv)})", "accuracy.ota_gain_min_db",
+            p.gain_extreme_db)
+    if check == "noise":
+        best = min(trials, key=lambda t: _ota_noise(t.noisiest()[1]))
+        corner, p = best.noisiest()
+        return SizingError(
+            f"noise.budget_uvrms = {split.budget_uvrms:g} uV less noise.sampled_uvrms = {split.ktc_uvrms:g} uV and "
+            f"NoiseChoices.switch_uvrms = {split.switch_uvrms:g} uV leaves the OTA {split.ota_uvrms:.2f} uV; the "
+            f"quietest OTA over the cascode and source lengths {lengths} um has {_ota_noise(p):.2f} uV at {corner} "
+            f"({best.where}; thermal {p.ota_thermal_uvrms:.2f} uV, flicker {p.ota_flicker_uvrms:.2f} uV)",
+            "noise.budget_uvrms", _ota_noise(p))
     if check == "saturation":
         best = max(trials, key=lambda t: t.worst("vds_margin_v").vds_margin_v)
         p = best.worst("vds_margin_v")
@@ -539,10 +660,22 @@ def _refusal(spec, choices, check, trials, search):
                        "supply.current_budget_ua", p.current_ua)
 
 
-def size(spec, tables, choices=Choices(), search=SEARCH):
+def _db(gain):
+    return f"{20 * math.log10(gain):.2f} dB" if gain > 0 else "no gain"
+
+
+def size(spec, tables, choices=Choices(), search=SEARCH, noise_tables=None, noise_choices=None):
     """Sizes of the OTA at tt and their predictions at every corner. The cascode and source lengths are searched;
     the smallest gate area that keeps every limit of _checks at every corner is taken."""
     check_temperature(spec, tables)
+    check_supply(spec, tables)
+    noise_choices = noise_choices or noise_module.NoiseChoices()
+    try:
+        split = noise_module.split(spec, noise_choices)
+    except noise_module.NoiseBudgetError as error:
+        raise SizingError(str(error), "noise.sampled_uvrms", spec["noise.sampled_uvrms"]) from None
+    if noise_tables is None:
+        noise_tables = load_noise_tables(tables)
     plan = stage.stage_plan(spec)
     nfet = tables["tt"]["nfet"]
     vdd, vcm = spec["supply.vdd_v"], plan.vcm_v
@@ -557,13 +690,15 @@ def size(spec, tables, choices=Choices(), search=SEARCH):
         if abs(new_cp - cp_f) < search.cp_tolerance_f:
             break
         cp_f = new_cp
-    # Mirrors are ratioed by whole fingers of one width and length, so their ratios are exact in the layout. One
-    # nfet finger carries ibias, and the tail's finger count is rounded up for gm.
+    # Mirrors are ratioed by whole fingers of one width and length, so their ratios are exact in the layout. A
+    # finger carries ibias / ref_fingers; the tail's finger count is rounded up to an even count for gm, and the
+    # sources' to the fold ratio.
     ib = choices.ibias_ua * 1e-6
-    nf_tail = math.ceil(2 * i_pair / ib - 1e-9)
-    i_pair = nf_tail * ib / 2
-    nf_src = math.ceil((1 + choices.fold_ratio) * i_pair / ib - 1e-9)
-    i_src = nf_src * ib
+    unit = ib / choices.ref_fingers
+    nf_tail = 2 * math.ceil(i_pair / unit - 1e-9)
+    i_pair = nf_tail * unit / 2
+    nf_src = max(choices.matched_fingers, math.ceil(choices.fold_ratio * nf_tail - 1e-9))
+    i_src = nf_src * unit
     currents = (ib, i_pair, i_src, i_src - i_pair)
     candidates = []
     for lc in search.lengths:
@@ -574,26 +709,29 @@ def size(spec, tables, choices=Choices(), search=SEARCH):
     if not candidates:
         lengths = ", ".join(f"{length:g}" for length in search.lengths)
         raise SizingError(f"no cascode and source length in {lengths} um sizes the OTA's branches within the tables")
-    checks = _checks(spec, choices)
+    checks = _checks(spec, choices, split)
     trials = []
     for _, lc, ls, sizes in sorted(candidates, key=lambda c: c[0]):
         try:
             predictions = {corner: predict(spec, tables[corner], sizes, choices, plan, cp_f, corner, search)
                            for corner in tables}
+            noise = {corner: noise_module.predict(spec, plan, noise_tables[corner], p, sizes.devices,
+                                                  p.ops["M1"].cgg + choices.cwire_in_f, noise_choices)
+                     for corner, p in predictions.items()}
         except NotSettled:
             raise
         except ValueError:
             continue
-        trial = Trial(sizes, predictions, lc, ls)
+        trial = Trial(sizes, predictions, lc, ls, noise)
         if all(passes(trial) for _, passes in checks):
-            return plan, cp_f, gbw_target, sizes, predictions
+            return plan, cp_f, gbw_target, sizes, predictions, noise, split
         trials.append(trial)
     if not trials:
         raise SizingError("no size of the search has an operating point inside the tables at every corner")
     for check, passes in checks:
         kept = [trial for trial in trials if passes(trial)]
         if not kept:
-            raise _refusal(spec, choices, check, trials, search)
+            raise _refusal(spec, choices, check, trials, search, split)
         trials = kept
     raise AssertionError("a trial keeps every limit but was not taken")
 
@@ -638,10 +776,25 @@ def with_pair_width(sizes, factor):
     return dataclasses.replace(sizes, devices=devices)
 
 
-def design(spec, tables, choices=Choices(), search=SEARCH):
+def load_noise_tables(tables, folder=None):
+    """{corner: {kind: NoiseTable}} for the corners of tables, from folder or else the gm/ID tables' own folder.
+    A missing or garbled noise table stops the sizing: the noise check can't run without it."""
+    found = {}
+    for corner, kinds in tables.items():
+        where = Path(folder) if folder is not None else Path(kinds["nfet"].source).parent
+        try:
+            found[corner] = {kind: noise_tables_module.load(where, kind, corner) for kind in ("nfet", "pfet")}
+        except lookup.TableError as error:
+            raise SizingError(f"the noise check needs the noise tables: {error}", "noise tables") from None
+    return found
+
+
+def design(spec, tables, choices=Choices(), search=SEARCH, noise_tables=None, noise_choices=None):
     """The sized OTA with its predictions at every corner, and those of the quarter-width pair copy. That copy is
-    left unpredicted, with the reason in quarter_reason, where its finger is narrower than the kit allows."""
-    plan, cp_f, gbw_target, sizes, predictions = size(spec, tables, choices, search)
+    left unpredicted, with the reason in quarter_reason, where its finger is narrower than the kit allows. The
+    noise tables are read from the gm/ID tables' folder unless given."""
+    plan, cp_f, gbw_target, sizes, predictions, noise, split = size(spec, tables, choices, search, noise_tables,
+                                                                    noise_choices)
     quarter = with_pair_width(sizes, 0.25)
     faulted, reason = {}, ""
     if quarter.devices["M1"].w_finger_um < kit.W_MIN_UM:
@@ -655,4 +808,4 @@ def design(spec, tables, choices=Choices(), search=SEARCH):
             raise SizingError(f"the copy with the pair's W cut to a quarter can't be predicted: {error}") from None
     currents = {"ibias": sizes.ibias_a, "pair": sizes.i_pair_a, "source": sizes.i_src_a, "cascode": sizes.i_cas_a}
     return OtaDesign(cell(sizes), plan, choices, currents, bench_load_f(plan, cp_f), cp_f, gbw_target, predictions,
-                     faulted, reason), sizes
+                     faulted, reason, noise, split), sizes

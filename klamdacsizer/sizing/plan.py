@@ -7,6 +7,9 @@ VCM_V = 1.65              # common mode of the plan at 3.3 V
 VREF_PLAN_V = 2.0         # differential reference of the plan
 CU_STEP_F = 1e-15         # the unit capacitor is rounded up to whole fF
 SLEW_SHARE = 0.2          # share of phi2 set aside for slewing and the non-linear start
+# Summing-node parasitic that the sampled noise is sized with: the 2 um input pair's gate capacitance (about 70 fF) and the
+# wiring, as the noise bench sees them on the top plates. The OTA's own prediction replaces it at each corner.
+CP_ESTIMATE_F = 80e-15
 
 
 @dataclasses.dataclass(frozen=True)
@@ -28,15 +31,17 @@ class StagePlan:
     enob_limit_bits: float  # ENOB of a full-scale sine with the noise budget and the quantization alone
 
 
-def ktc_cs(sampled_uvrms, temp_c):
-    """Sampling capacitance a side for the differential input-referred kT/C noise v^2 = 2 kT / Cs."""
-    kelvin = temp_c + 273.15
-    return 2 * K_BOLTZMANN * kelvin / (sampled_uvrms * 1e-6) ** 2
+def ktc_cs(sampled_uvrms, temp_c, cp_f=0.0):
+    """Sampling capacitance a side for the differential input-referred sampled noise v^2 = 2 kT (Cs + Cp) / Cs^2:
+    the top plates sample kT (Cs + Cp) of charge a side, and phi2 refers it to the input over Cs."""
+    kT = K_BOLTZMANN * (temp_c + 273.15)
+    v2 = (sampled_uvrms * 1e-6) ** 2
+    return (kT + math.sqrt(kT ** 2 + 2 * kT * cp_f * v2)) / v2
 
 
-def ktc_noise_uvrms(cs_f, temp_c):
-    """Differential input-referred sampled noise of Cs a side, uV rms."""
-    return math.sqrt(2 * K_BOLTZMANN * (temp_c + 273.15) / cs_f) * 1e6
+def ktc_noise_uvrms(cs_f, temp_c, cp_f=0.0):
+    """Differential input-referred sampled noise of Cs a side with Cp on the summing node, uV rms."""
+    return math.sqrt(2 * K_BOLTZMANN * (temp_c + 273.15) * (cs_f + cp_f)) / cs_f * 1e6
 
 
 def quantization_uvrms(vref_v, backend_bits, gain):
@@ -54,7 +59,7 @@ def enob_bits(full_scale_v, noise_uvrms, quantization_uvrms):
 def stage_plan(spec):
     dac_units = 2 ** spec["converter.stage_bits"] - 1
     units = dac_units + FEEDBACK_UNITS
-    cs_min = ktc_cs(spec["noise.sampled_uvrms"], spec["supply.temp_c"])
+    cs_min = ktc_cs(spec["noise.sampled_uvrms"], spec["supply.temp_c"], CP_ESTIMATE_F)
     cu = math.ceil(cs_min / units / CU_STEP_F - 1e-9) * CU_STEP_F
     gain = units / FEEDBACK_UNITS
     # An input full scale of +-2^(bits - 1) / gain Vref keeps the residue inside +-Vref / 2.

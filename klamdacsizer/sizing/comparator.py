@@ -1,0 +1,396 @@
+import dataclasses
+import math
+
+from .. import kit
+from . import ladder as ladder_sizing
+from . import plan as stage
+from . import switches as switch_sizing
+from . import timing as clocks
+from .ota import CJ_F_PER_UM, DeviceSize, SizingError
+
+PORTS = ("vinp", "vinn", "tapp", "tapn", "vcm", "p1", "p1b", "p1e", "p1eb", "lat", "dout", "vdd", "vss")
+THRESHOLDS = (1, 8, 15)
+GRID_UM = 0.01
+EPSILON_OX_F_PER_M = 3.9 * 8.8541878128e-12
+MODELS = {"nfet": kit.MODELS["nfet"], "pfet": kit.MODELS["pfet"]}
+KIT_NAMES = ("sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5", "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5",
+             "sw_tox_hv_nom", "sw_mm_cmim", "sw_cap_mim_ca", "sw_cap_mim_dw")
+CAPACITOR_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+# name: kind, drain, gate, source, body, group
+NETS = {
+    "MSVP": ("nfet", "bp", "p1", "vinp", "vss", "input switches"),
+    "MSVPB": ("pfet", "bp", "p1b", "vinp", "vdd", "input switches"),
+    "MSVN": ("nfet", "bn", "p1", "vinn", "vss", "input switches"),
+    "MSVNB": ("pfet", "bn", "p1b", "vinn", "vdd", "input switches"),
+    "MSTP": ("nfet", "bp", "p1b", "tapp", "vss", "tap switches"),
+    "MSTPB": ("pfet", "bp", "p1", "tapp", "vdd", "tap switches"),
+    "MSTN": ("nfet", "bn", "p1b", "tapn", "vss", "tap switches"),
+    "MSTNB": ("pfet", "bn", "p1", "tapn", "vdd", "tap switches"),
+    "MSCP": ("nfet", "ap", "p1e", "vcm", "vss", "plate switches"),
+    "MSCPB": ("pfet", "ap", "p1eb", "vcm", "vdd", "plate switches"),
+    "MSCN": ("nfet", "an", "p1e", "vcm", "vss", "plate switches"),
+    "MSCNB": ("pfet", "an", "p1eb", "vcm", "vdd", "plate switches"),
+    "M0": ("nfet", "tail", "lat", "vss", "vss", "latch"),
+    "M1": ("nfet", "dp", "ap", "tail", "vss", "latch"),
+    "M2": ("nfet", "dn", "an", "tail", "vss", "latch"),
+    "M3": ("nfet", "op", "on", "dp", "vss", "latch"),
+    "M4": ("nfet", "on", "op", "dn", "vss", "latch"),
+    "M5": ("pfet", "op", "on", "vdd", "vdd", "latch"),
+    "M6": ("pfet", "on", "op", "vdd", "vdd", "latch"),
+    "M7": ("pfet", "op", "lat", "vdd", "vdd", "latch"),
+    "M8": ("pfet", "on", "lat", "vdd", "vdd", "latch"),
+    "M9": ("pfet", "dp", "lat", "vdd", "vdd", "latch"),
+    "M10": ("pfet", "dn", "lat", "vdd", "vdd", "latch"),
+    # The latch outputs see inverters, whose input capacitance is the same on both sides whatever the held code.
+    "MBPP": ("pfet", "opb", "op", "vdd", "vdd", "latch output inverters"),
+    "MBPN": ("nfet", "opb", "op", "vss", "vss", "latch output inverters"),
+    "MBNP": ("pfet", "onb", "on", "vdd", "vdd", "latch output inverters"),
+    "MBNN": ("nfet", "onb", "on", "vss", "vss", "latch output inverters"),
+    "MRA1": ("pfet", "ya", "opb", "vdd", "vdd", "set-reset latch"),
+    "MRA2": ("pfet", "q", "qb", "ya", "vdd", "set-reset latch"),
+    "MRA3": ("nfet", "q", "opb", "vss", "vss", "set-reset latch"),
+    "MRA4": ("nfet", "q", "qb", "vss", "vss", "set-reset latch"),
+    "MRB1": ("pfet", "yb", "onb", "vdd", "vdd", "set-reset latch"),
+    "MRB2": ("pfet", "qb", "q", "yb", "vdd", "set-reset latch"),
+    "MRB3": ("nfet", "qb", "onb", "vss", "vss", "set-reset latch"),
+    "MRB4": ("nfet", "qb", "q", "vss", "vss", "set-reset latch"),
+    "MIP": ("pfet", "dout", "qb", "vdd", "vdd", "output inverter and its dummy"),
+    "MIN": ("nfet", "dout", "qb", "vss", "vss", "output inverter and its dummy"),
+    "MIPD": ("pfet", "qd", "q", "vdd", "vdd", "output inverter and its dummy"),
+    "MIND": ("nfet", "qd", "q", "vss", "vss", "output inverter and its dummy"),
+}
+ROLES = {"MSV": "vin_switch", "MST": "tap_switch", "MSC": "plate_switch", "M0": "tail", "M1": "pair", "M2": "pair",
+         "M3": "latch_n", "M4": "latch_n", "M5": "latch_p", "M6": "latch_p", "M7": "reset", "M8": "reset",
+         "M9": "reset", "M10": "reset", "MB": "logic", "MR": "logic", "MI": "logic"}
+CLOCKS = ("p1", "p1b", "p1e", "p1eb", "lat")
+DYNAMIC_NODES = ("op", "on", "dp", "dn", "tail", "opb", "onb", "q", "qb", "ya", "yb", "dout", "qd")
+
+
+def role(name):
+    if name in ROLES:
+        return ROLES[name]
+    return ROLES[name[:3] if name.startswith("MS") else name[:2]]
+
+
+@dataclasses.dataclass(frozen=True)
+class Choices:
+    """Design choices of the comparator, each a number a designer would set."""
+
+    cin_units: int = 1              # input capacitor a side, in array units drawn as the array draws one
+    pair: tuple = (4.0, 2.0)        # latch input pair w, L in um, one finger each
+    tail: tuple = (0.42, 8.0)       # a weak tail: a slow common-mode kick on the floating plates when lat rises
+    latch_n: tuple = (1.0, 1.0)
+    latch_p: tuple = (1.0, 1.0)
+    reset: tuple = (0.42, 0.5)
+    switch_accuracy: float = 1e-4   # settling of each gate's node in its phase
+    logic_n: tuple = (0.42, 0.5)
+    logic_p: tuple = (0.84, 0.5)
+    offset_limit_mv: float = 21.0   # |mean| + 3 sigma at every threshold and corner
+    cm_error_mv: float = 50.0       # input common mode against the taps' mid, which capacitor mismatch turns into offset
+    injection_share: float = 0.5    # share of a plate switch's channel charge that reaches the floating plate
+    cplate_wire_f: float = 3e-15    # wiring of the latch-side plate (estimate)
+    cbottom_f: float = 1.5e-15      # bottom plate to substrate and wiring, per array unit (estimate)
+    # The latch pair's VTH is looked up at the table's largest VSB: its source starts near VDD when lat rises.
+    latch_vsb_v: float = 1.5
+
+
+def gates(spec, tables, choices, unit_f, mismatch):
+    """The transmission gates by the switch sizing: {role: (nfet DeviceSize, pfet DeviceSize)}. The input and tap
+    gates' pfets conduct as their nfets do at the mirrored voltage of the outer taps at tt, so the latch's kick
+    meets the same hold on both bottom plates at thresholds 1 and 15."""
+    n, p = tables["tt"]["nfet"], tables["tt"]["pfet"]
+    vdd, vcm, vref = spec["supply.vdd_v"], stage.VCM_V, stage.VREF_PLAN_V
+    l = switch_sizing.CHOICES.l_um
+    v = vcm - vref / 2 + vref * ladder_sizing.comparator_taps(1)[0] / ladder_sizing.SEGMENTS
+    g_n, _ = switch_sizing.conductance_w(n, vdd - v, v, l, kit.W_MIN_UM)
+    g_p, _ = switch_sizing.conductance_w(p, vdd - v, v, l, kit.W_MIN_UM)
+    matched = dataclasses.replace(switch_sizing.CHOICES, p_to_n=g_n / g_p)
+    timing = clocks.timing(spec)
+    cin = choices.cin_units * unit_f
+    pair = mismatch.cox_f_um2 * choices.pair[0] * choices.pair[1]
+    low, high = vcm - vref / 2, vcm + vref / 2
+    found = {}
+    for role, cap, time_s, gate_choices, v_low, v_high in (
+            ("vin_switch", cin + choices.cin_units * choices.cbottom_f, timing.phi1_us * 1e-6, matched, low, high),
+            ("tap_switch", cin, timing.lat_delay_ns * 1e-9, matched, low, high),
+            ("plate_switch", cin + pair + choices.cplate_wire_f, timing.phi1_us * 1e-6,
+             dataclasses.replace(switch_sizing.CHOICES, p_to_n=1.0), vcm, vcm)):
+        n_size, p_size, _ = switch_sizing.size_gate(tables, "tg", cap, time_s, choices.switch_accuracy, v_low,
+                                                    v_high, vdd, gate_choices)
+        found[role] = (n_size, p_size)
+    return found
+
+
+@dataclasses.dataclass(frozen=True)
+class Mismatch:
+    """The kit's matching and oxide parameters, with the files they were read from."""
+
+    avt_n_v_um: float
+    avt_p_v_um: float
+    tox_m: float
+    cmim_pct_um: float
+    cmim_f_um2: float
+    cmim_dw_um: float
+    files: tuple
+
+    @property
+    def cox_f_um2(self):
+        return EPSILON_OX_F_PER_M / self.tox_m * 1e-12
+
+
+def kit_mismatch(corner="tt", root=None):
+    values = ladder_sizing.kit_parameters(corner, KIT_NAMES, root)
+    return Mismatch(avt_n_v_um=values[KIT_NAMES[0]][0], avt_p_v_um=values[KIT_NAMES[1]][0],
+                    tox_m=values["sw_tox_hv_nom"][0], cmim_pct_um=values["sw_mm_cmim"][0] * 100,
+                    cmim_f_um2=values["sw_cap_mim_ca"][0], cmim_dw_um=values["sw_cap_mim_dw"][0] * 1e6,
+                    files=tuple(sorted({source for _, source in values.values()})))
+
+
+@dataclasses.dataclass(frozen=True)
+class Sizes:
+    devices: dict                   # name: DeviceSize
+    unit_w_um: float
+    unit_l_um: float
+    cin_units: int
+
+
+@dataclasses.dataclass(frozen=True)
+class ComparatorCorner:
+    cin_f: float
+    cplate_f: float                 # the floating plate's capacitance to ground, the pair's gate included
+    cbottom_f: float
+    attenuation: float              # cin / (cin + cplate)
+    v_tail_v: float                 # tail node when lat rises
+    gm_id_pair: float
+    front_gain: float               # (gm/ID of the pair) times VTH of the latch pair
+    sigma_mv: dict                  # term: sigma at the comparator's input, common to the thresholds
+    sigma_cap_mv: float
+    injection_cm_mv: float          # step of both plates when p1e falls
+    offset: dict                    # k: {mean_mv, sigma_mv, sigma_with_ladder_mv, worst_mv, ...}
+    current_vdd_ua: float
+    current_clocks_ua: float
+    clock_load_ff: dict
+
+
+@dataclasses.dataclass(frozen=True)
+class ComparatorDesign:
+    sizes: Sizes
+    choices: Choices
+    mismatch: Mismatch
+    ladder: ladder_sizing.LadderDesign
+    corners: dict                   # corner: ComparatorCorner
+
+    def figures(self, corner):
+        if corner not in self.corners:
+            raise KeyError(f"the comparator has no figures at corner {corner!r}")
+        at = self.corners[corner]
+        found = {"cin_ff": at.cin_f * 1e15, "cplate_ff": at.cplate_f * 1e15, "attenuation": at.attenuation,
+                 "gm_id_pair": at.gm_id_pair, "front_gain": at.front_gain, "injection_cm_mv": at.injection_cm_mv,
+                 "sigma_cap_mv": at.sigma_cap_mv, "current_vdd_ua": at.current_vdd_ua,
+                 "current_clocks_ua": at.current_clocks_ua, "current_ua": at.current_vdd_ua + at.current_clocks_ua,
+                 "current_all_ua": ladder_sizing.COMPARATORS * (at.current_vdd_ua + at.current_clocks_ua)}
+        found.update({f"sigma_{term}_mv": value for term, value in at.sigma_mv.items()})
+        found.update({f"c_{port}_ff": value for port, value in at.clock_load_ff.items()})
+        for k in THRESHOLDS:
+            for name, value in at.offset[k].items():
+                found[f"k{k}_{name}"] = value
+        return found
+
+    def threshold_shifts_mv(self, corner):
+        """{k: the predicted mean shift of threshold k at corner} for every comparator of the stage."""
+        if corner not in self.corners:
+            raise KeyError(f"the comparator has no figures at corner {corner!r}")
+        at = self.ladder.corners[corner]
+        return {k: at.shift_mv[k] + at.bias_shift_mv[k] for k in range(1, ladder_sizing.COMPARATORS + 1)}
+
+    def table(self):
+        s = self.sizes
+        found = {"cin_units": s.cin_units, "unit_w_um": s.unit_w_um, "unit_l_um": s.unit_l_um,
+                 "avt_n_mv_um": self.mismatch.avt_n_v_um * 1e3, "avt_p_mv_um": self.mismatch.avt_p_v_um * 1e3,
+                 "cox_ff_um2": self.mismatch.cox_f_um2 * 1e15, "cmim_pelgrom_pct_um": self.mismatch.cmim_pct_um,
+                 "offset_limit_mv": self.choices.offset_limit_mv, "kit_files": list(self.mismatch.files)}
+        for name, size in s.devices.items():
+            found[f"{name.lower()}_w_um"] = size.w_finger_um
+            found[f"{name.lower()}_l_um"] = size.l_um
+        return found
+
+    def context(self):
+        """The template's names: device lines by group, the input capacitor units and their drawn size."""
+        groups = {}
+        for name, (kind, drain, gate, source, body, group) in NETS.items():
+            size = self.sizes.devices[name]
+            groups.setdefault(group, []).append(
+                {"name": name, "nets": f"{drain} {gate} {source} {body}", "model": MODELS[kind],
+                 "w": f"{size.w_finger_um:.3f}", "l": f"{size.l_um:.3f}", "m": size.fingers})
+        return {"ports": " ".join(PORTS), "groups": list(groups.items()), "cin_units": self.sizes.cin_units,
+                "cap_model": CAPACITOR_MODEL, "cap_w": f"{self.sizes.unit_w_um:.2f}",
+                "cap_l": f"{self.sizes.unit_l_um:.2f}"}
+
+
+# sizes
+
+def sizes(unit_w_um, unit_l_um, switches, choices):
+    pick = {"pair": choices.pair, "tail": choices.tail, "latch_n": choices.latch_n, "latch_p": choices.latch_p,
+            "reset": choices.reset}
+    devices = {}
+    for name, (kind, *_ ) in NETS.items():
+        part = role(name)
+        if part in switches:
+            n, p = switches[part]
+            devices[name] = n if kind == "nfet" else p
+        elif part == "logic":
+            w, l = choices.logic_n if kind == "nfet" else choices.logic_p
+            devices[name] = DeviceSize(w, l, 1)
+        else:
+            w, l = pick[part]
+            devices[name] = DeviceSize(w, l, 1)
+    for name, size in devices.items():
+        if size.w_finger_um < kit.W_MIN_UM - 1e-9:
+            raise SizingError(f"{name} ({role(name)}) is {size.w_finger_um:g} um wide, narrower than the kit's "
+                              f"{kit.W_MIN_UM:g} um", f"Choices.{role(name)}", size.w_finger_um)
+    return Sizes(devices, unit_w_um, unit_l_um, choices.cin_units)
+
+
+# prediction at one corner
+
+def _tail_node(tables, s, vcm, vdd, steps=40):
+    """Tail voltage when lat rises: the tail (gate at VDD) carries both halves of the pair (gates at VCM, drains
+    at VDD), by bisection over a fixed count of steps inside the tables' VDS range."""
+    n = tables["nfet"]
+    tail, pair = s.devices["M0"], s.devices["M1"]
+    low, high = n.vds[0], vcm - 0.1
+
+    def excess(vt):
+        i_tail = n.at_vgs(vgs=vdd, l=tail.l_um, vds=vt, vsb=0.0, w=tail.w_finger_um)["id_w"] * tail.w_total_um
+        point = n.at_vgs(vgs=vcm - vt, l=pair.l_um, vds=vdd - vt, vsb=min(vt, n.vsb[-1]), w=pair.w_finger_um)
+        return i_tail - 2 * point["id_w"] * pair.w_total_um
+
+    if excess(low) > 0:
+        raise SizingError(f"the tail ({tail.w_finger_um:g}/{tail.l_um:g} um) holds its node below the tables' "
+                          f"{low:g} V when lat rises at {n.corner}: the pair starts in triode of the tables' reach",
+                          "Choices.tail", low)
+    for _ in range(steps):
+        middle = (low + high) / 2
+        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+    vt = (low + high) / 2
+    point = n.at_vgs(vgs=vcm - vt, l=pair.l_um, vds=vdd - vt, vsb=min(vt, n.vsb[-1]), w=pair.w_finger_um)
+    return vt, point
+
+
+def _gate_f(size, mismatch):
+    return mismatch.cox_f_um2 * size.w_total_um * size.l_um
+
+
+def _node_capacitance(s, mismatch, node):
+    """Gates on the node (whole oxide) and drains or sources on it (junction estimate)."""
+    total = 0.0
+    for name, (kind, drain, gate, source, body, group) in NETS.items():
+        size = s.devices[name]
+        if gate == node:
+            total += _gate_f(size, mismatch)
+        total += CJ_F_PER_UM * size.w_total_um * ((drain == node) + (source == node))
+    return total
+
+
+def predict(spec, tables, s, choices, mismatch, ladder, corner):
+    n, p = tables["nfet"], tables["pfet"]
+    vdd, vcm, rate = spec["supply.vdd_v"], stage.VCM_V, spec["converter.rate_sps"]
+    d = s.devices
+    vt, point = _tail_node(tables, s, vcm, vdd)
+    load = tap_load(spec, tables, s, choices, mismatch)
+    cin, cplate, cbottom = load.cin_f, load.cplate_f, load.cbottom_f
+    attenuation = cin / (cin + cplate)
+    latch = d["M3"]
+    vth_latch = n.at_vgs(vgs=vdd / 2, l=latch.l_um, vds=vdd / 2, vsb=choices.latch_vsb_v,
+                         w=latch.w_finger_um)["vth"]
+    front_gain = point["gm_id"] * vth_latch
+
+    def avt_sigma(avt, size):
+        return avt / math.sqrt(size.w_total_um * size.l_um)
+
+    an, ap = mismatch.avt_n_v_um, mismatch.avt_p_v_um
+    pair = math.sqrt(2) * avt_sigma(an, d["M1"])
+    latch_terms = math.sqrt(2 * avt_sigma(an, d["M3"]) ** 2 + 2 * avt_sigma(ap, d["M5"]) ** 2) / front_gain
+    # Channel-charge mismatch of the plate switches from their VTH mismatch.
+    n_switch, p_switch = d["MSCP"], d["MSCPB"]
+    charge_sigma = choices.injection_share * mismatch.cox_f_um2 * math.hypot(
+        an * math.sqrt(n_switch.w_total_um * n_switch.l_um), ap * math.sqrt(p_switch.w_total_um * p_switch.l_um))
+    injection = math.sqrt(2) * charge_sigma / (cin + cplate)
+    sigma_v = {"pair": pair / attenuation, "latch": latch_terms / attenuation, "injection": injection / attenuation}
+    unit_sigma = mismatch.cmim_pct_um / 100 / math.sqrt((s.unit_w_um + mismatch.cmim_dw_um) *
+                                                        (s.unit_l_um + mismatch.cmim_dw_um))
+    cap = math.sqrt(2) * unit_sigma / math.sqrt(s.cin_units) * (1 - attenuation) * choices.cm_error_mv * 1e-3
+    sigma_v["capacitor"] = cap
+    # both plates alike, so common mode
+    injection_cm, _, _ = switch_sizing.injection(tables, "tg", n_switch, p_switch, vcm, vdd, cin + cplate)
+    common = math.sqrt(sum(value ** 2 for value in sigma_v.values()))
+    at_ladder = ladder.corners[corner]
+    offset = {}
+    for k in THRESHOLDS:
+        mean = at_ladder.shift_mv[k] + at_ladder.bias_shift_mv[k]
+        sigma = common * 1e3
+        with_ladder = math.hypot(sigma, at_ladder.sigma_mv[k])
+        # The plate switches' injection and the common mode reach both sides alike, so their mean terms are zero.
+        offset[k] = {"mean_mv": mean, "ladder_load_mv": at_ladder.shift_mv[k],
+                     "ladder_bias_mv": at_ladder.bias_shift_mv[k], "injection_mean_mv": 0.0,
+                     "common_mode_mean_mv": 0.0, "sigma_mv": sigma,
+                     "ladder_sigma_mv": at_ladder.sigma_mv[k], "sigma_with_ladder_mv": with_ladder,
+                     "worst_mv": abs(mean) + 3 * with_ladder}
+    charge = sum(_node_capacitance(s, mismatch, node) for node in DYNAMIC_NODES) * vdd
+    clock_load = {port: _node_capacitance(s, mismatch, port) * 1e15 for port in CLOCKS}
+    return ComparatorCorner(
+        cin_f=cin, cplate_f=cplate, cbottom_f=cbottom, attenuation=attenuation, v_tail_v=vt,
+        gm_id_pair=point["gm_id"], front_gain=front_gain, sigma_mv={k: v * 1e3 for k, v in sigma_v.items()},
+        sigma_cap_mv=cap * 1e3, injection_cm_mv=injection_cm * 1e3, offset=offset,
+        current_vdd_ua=charge * rate * 1e6,
+        current_clocks_ua=sum(clock_load.values()) * 1e-15 * vdd * rate * 1e6, clock_load_ff=clock_load)
+
+
+def tap_load(spec, tables, s, choices, mismatch):
+    """The comparator's load on a tap at one corner, for the ladder."""
+    vdd, vcm = spec["supply.vdd_v"], stage.VCM_V
+    d = s.devices
+    unit_f = mismatch.cmim_f_um2 * (s.unit_w_um + mismatch.cmim_dw_um) * (s.unit_l_um + mismatch.cmim_dw_um)
+    _, point = _tail_node(tables, s, vcm, vdd)
+    cplate = (point["cgg_w"] * d["M1"].w_total_um + CJ_F_PER_UM * (d["MSCP"].w_total_um + d["MSCPB"].w_total_um)
+              + choices.cplate_wire_f)
+    cbottom = (s.cin_units * choices.cbottom_f
+               + CJ_F_PER_UM * sum(d[x].w_total_um for x in ("MSVP", "MSVPB", "MSTP", "MSTPB")))
+    return ladder_sizing.TapLoad(cin_f=s.cin_units * unit_f, cplate_f=cplate, cbottom_f=cbottom)
+
+
+def check(design):
+    """SizingError naming the choice that fails when |mean| + 3 sigma passes the limit at any threshold and corner."""
+    limit = design.choices.offset_limit_mv
+    corner, k = max(((c, k) for c in design.corners for k in THRESHOLDS),
+                    key=lambda ck: design.corners[ck[0]].offset[ck[1]]["worst_mv"])
+    at = design.corners[corner]
+    worst = at.offset[k]
+    if worst["worst_mv"] <= limit:
+        return design
+    terms = dict(at.sigma_mv, ladder=worst["ladder_sigma_mv"])
+    term = max(terms, key=terms.get)
+    choice = {"pair": "Choices.pair", "latch": "Choices.latch_n", "injection": "Choices.injection_share",
+              "capacitor": "Choices.cin_units", "ladder": "LadderChoices.model"}[term]
+    raise SizingError(f"Choices.offset_limit_mv = {limit:g} mV: |mean| + 3 sigma is {worst['worst_mv']:.3g} mV at "
+                      f"threshold {k}, {corner} (mean {worst['mean_mv']:.3g} mV, sigma "
+                      f"{worst['sigma_with_ladder_mv']:.3g} mV); the largest term is {term}, "
+                      f"{terms[term]:.3g} mV: change {choice}", choice, worst["worst_mv"])
+
+
+def size(spec, tables, unit_w_um, unit_l_um, choices=Choices(), ladder_choices=ladder_sizing.LadderChoices(),
+         switches=None, root=None):
+    """The comparator around the array's unit (drawn unit_w_um by unit_l_um), its ladder, and their figures at
+    every corner of tables. switches(spec, tables, choices), where given, replaces the switch sizing's gates."""
+    if choices.cin_units < 1 or int(choices.cin_units) != choices.cin_units:
+        raise SizingError(f"Choices.cin_units = {choices.cin_units!r} is not a whole number of units",
+                          "Choices.cin_units", choices.cin_units)
+    mismatch = kit_mismatch("tt", root)
+    unit_f = mismatch.cmim_f_um2 * (unit_w_um + mismatch.cmim_dw_um) * (unit_l_um + mismatch.cmim_dw_um)
+    found = switches(spec, tables, choices) if switches else gates(spec, tables, choices, unit_f, mismatch)
+    s = sizes(unit_w_um, unit_l_um, found, choices)
+    loads = {corner: tap_load(spec, tables[corner], s, choices, mismatch) for corner in tables}
+    ladder = ladder_sizing.size(spec, loads, ladder_choices, root)
+    corners = {corner: predict(spec, tables[corner], s, choices, mismatch, ladder, corner) for corner in tables}
+    return check(ComparatorDesign(s, choices, mismatch, ladder, corners))
