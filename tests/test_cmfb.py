@@ -1,15 +1,27 @@
 import dataclasses
 import math
+import os
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from klamdacsizer import kit
+from klamdacsizer import kit, predict
 from klamdacsizer import spec as spec_module
 from klamdacsizer.gmid import lookup
+from klamdacsizer.sim import values
 from klamdacsizer.sizing import cmfb, ota
 
-TABLES = Path(__file__).parent.parent / "build" / "gmid"
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "build" / "gmid"
+REPLICA = ("XMR1", "XMR2", "XMR3", "XMR4")
+REPLICA_TOLERANCE_MV = 2.0
+SIGN_FLOOR_MV = 1.0
+HELD_MV = 2.0
+LOOP_GAIN = 1000.0
+PRINTED = ["vb_v", "cmfb_v", "vocm_v"]
 
 
 @pytest.fixture(scope="module")
@@ -94,3 +106,162 @@ def test_output_switch_without_a_pfet_is_refused(tables, sized):
 def test_unknown_corner_has_no_figures(sized):
     with pytest.raises(KeyError):
         sized[3].figures("nokit")
+
+
+def replica_lines(netlist):
+    """The replica's instance lines MR1 to MR4 of the stage netlist, each with its continuation lines."""
+    found = {}
+    name = None
+    for line in netlist.splitlines():
+        if line.startswith("+") and name is not None:
+            found[name] += " " + line[1:].strip()
+            continue
+        words = line.split(maxsplit=1)
+        name = words[0].upper() if words and words[0].upper() in REPLICA else None
+        if name in found:
+            raise ValueError(f"the stage netlist has {name} twice")
+        if name is not None:
+            found[name] = line.strip()
+    if missing := [name for name in REPLICA if name not in found]:
+        raise ValueError(f"the stage netlist has no {', '.join(missing)}")
+    return [found[name] for name in REPLICA]
+
+
+def replica_deck(corner, conditions, ota_netlist, replica):
+    vdd, ibias, vcm = conditions["vdd"], conditions["ibias"], conditions["vcm"]
+    half = vdd / 2
+    return "\n".join([
+        "* replica reference of the SC CMFB against the operating point of mdac_ota",
+        kit.library_line(corner),
+        f".include {ota_netlist}",
+        f".param vdd={vdd!r} ibias={ibias!r} vcm={vcm!r}",
+        "vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+        "iibias 0 ibias {ibias}",
+        "xdut outn outp outp outn cmfb ibias vdd vss mdac_ota",
+        # ngspice pastes a brace expression into a B source without parentheses, so that {vdd/2} as a divisor
+        # divides by vdd and then by 2; the loop's bounds and gain are written as numbers.
+        f"bcmfb cmfb 0 v = {half!r}*(1 + tanh({LOOP_GAIN!r}*((v(outp) + v(outn))/2 - {vcm!r})/{half!r}))",
+        *replica,
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let vb_v = v(vb)",
+        "let cmfb_v = v(cmfb)",
+        "let vocm_v = (v(outp) + v(outn))/2",
+        "print vb_v cmfb_v vocm_v",
+        ".endc",
+        ".end",
+        ""])
+
+
+def run_op(deck, folder):
+    if not shutil.which("ngspice"):
+        raise AssertionError("ngspice is not on PATH")
+    if not os.environ.get("PDK_ROOT"):
+        raise AssertionError("PDK_ROOT is not set: the deck reads $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / "replica.sp").write_text(deck)
+    # A guard against a hung process only; a time-out fails the test.
+    done = subprocess.run(["ngspice", "-b", "replica.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    assert done.returncode == 0, f"ngspice exited with {done.returncode}:\n{log[-2000:]}"
+    assert not re.search(r"^\s*error", log, re.I | re.M), f"ngspice error:\n{log[-2000:]}"
+    return log
+
+
+def replica_misses(measured, predicted, tolerance_mv=REPLICA_TOLERANCE_MV):
+    """What of the .op's vb, cmfb and their difference the prediction misses by more than tolerance_mv."""
+    misses = []
+    for name in ("vb_v", "cmfb_v"):
+        off_mv = (measured[name] - predicted[name]) * 1e3
+        if not abs(off_mv) <= tolerance_mv:
+            misses.append(f"{name} is {measured[name]:.6g} V by .op, {predicted[name]:.6g} V predicted")
+    error_mv = (measured["cmfb_v"] - measured["vb_v"]) * 1e3
+    expected_mv = predicted["reference_error_mv"]
+    if not abs(error_mv - expected_mv) <= tolerance_mv:
+        misses.append(f"reference_error_mv is {error_mv:.4g} by .op, {expected_mv:.4g} predicted")
+    # A predicted error under SIGN_FLOOR_MV has no sign worth comparing.
+    if abs(expected_mv) > SIGN_FLOOR_MV and error_mv * expected_mv <= 0:
+        misses.append(f"reference_error_mv has the sign of {error_mv:.4g} by .op, of {expected_mv:.4g} predicted")
+    return misses
+
+
+PREDICTED_TT = {"vb_v": 1.0563, "cmfb_v": 1.0518, "reference_error_mv": -4.5}
+
+
+def measured_as(predicted, vb_shift_mv=0.0, cmfb_shift_mv=0.0):
+    return {"vb_v": predicted["vb_v"] + vb_shift_mv * 1e-3, "cmfb_v": predicted["cmfb_v"] + cmfb_shift_mv * 1e-3}
+
+
+def test_replica_agreement_is_no_miss():
+    assert replica_misses(measured_as(PREDICTED_TT), PREDICTED_TT) == []
+
+
+@pytest.mark.parametrize("name, shift_mv, missed", [
+    ("vb_v", 2.1, True), ("vb_v", -2.1, True), ("vb_v", 1.9, False), ("vb_v", -1.9, False),
+    ("cmfb_v", 2.1, True), ("cmfb_v", -2.1, True), ("cmfb_v", 1.9, False), ("cmfb_v", -1.9, False)])
+def test_replica_node_just_past_the_tolerance_is_a_miss(name, shift_mv, missed):
+    measured = measured_as(PREDICTED_TT, **{f"{name.removesuffix('_v')}_shift_mv": shift_mv})
+    misses = replica_misses(measured, PREDICTED_TT)
+    assert any(miss.startswith(f"{name} ") for miss in misses) is missed
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5, -1.0])
+def test_reference_error_off_by_a_factor_of_two_or_in_sign_is_a_miss(scale):
+    change_mv = PREDICTED_TT["reference_error_mv"] * (scale - 1)
+    measured = measured_as(PREDICTED_TT, cmfb_shift_mv=change_mv / 2, vb_shift_mv=-change_mv / 2)
+    misses = replica_misses(measured, PREDICTED_TT)
+    assert any(miss.startswith("reference_error_mv ") for miss in misses), misses
+
+
+@pytest.mark.parametrize("first, second", [(-4.5, 4.5), (4.5, -4.5)])
+def test_reference_error_of_the_other_sign_is_a_miss_in_both_orders(first, second):
+    predicted = {"vb_v": 1.0, "cmfb_v": 1.0 + first * 1e-3, "reference_error_mv": first}
+    measured = {"vb_v": 1.0, "cmfb_v": 1.0 + second * 1e-3}
+    misses = replica_misses(measured, predicted, tolerance_mv=10.0)
+    assert misses == [f"reference_error_mv has the sign of {second:.4g} by .op, of {first:.4g} predicted"]
+
+
+@pytest.mark.parametrize("expected_mv, missed", [(1.1, True), (-1.1, True), (0.9, False), (-0.9, False)])
+def test_reference_error_just_past_the_sign_floor_keeps_its_sign(expected_mv, missed):
+    predicted = {"vb_v": 1.0, "cmfb_v": 1.0 + expected_mv * 1e-3, "reference_error_mv": expected_mv}
+    measured = {"vb_v": 1.0, "cmfb_v": 1.0 - math.copysign(0.1e-3, expected_mv)}
+    misses = replica_misses(measured, predicted)
+    assert len(misses) == missed and all("sign" in miss for miss in misses), misses
+
+
+def test_replica_lines_are_read_with_their_continuations():
+    netlist = ("XMR1 rp ibias vss vss n w=1 l=8 m=1\nXMR2 rp rp vdd vdd p w=1\n+ l=8 m=2\n"
+               "* XMR9 a comment\nxmr3 vb rp vdd vdd p w=1 l=8 m=13\nXMR4 vb vb vss vss n w=3 l=8 m=1\n")
+    assert replica_lines(netlist) == ["XMR1 rp ibias vss vss n w=1 l=8 m=1", "XMR2 rp rp vdd vdd p w=1 l=8 m=2",
+                                      "xmr3 vb rp vdd vdd p w=1 l=8 m=13", "XMR4 vb vb vss vss n w=3 l=8 m=1"]
+
+
+@pytest.mark.parametrize("netlist, problem", [
+    ("XMR1 a\nXMR2 b\nXMR4 d\n", "no XMR3"),
+    ("", "no XMR1, XMR2, XMR3, XMR4"),
+    ("XMR1 a\nXMR2 b\nXMR3 c\nXMR4 d\nXMR2 e\n", "XMR2 twice"),
+])
+def test_missing_or_doubled_replica_line_fails(netlist, problem):
+    with pytest.raises(ValueError, match=problem):
+        replica_lines(netlist)
+
+
+@pytest.mark.parametrize("log", ["vb_v = 1.056354e+00\nvocm_v = 1.65e+00\n",
+                                 "vb_v = 1.056354e+00\ncmfb_v = failed\nvocm_v = 1.65e+00\n"])
+def test_replica_log_without_a_value_fails(log):
+    with pytest.raises(values.ParseError, match="cmfb_v"):
+        values.read(log, PRINTED, "replica run.log")
+
+
+def test_replica_reference_against_the_operating_point_of_the_core(tmp_path):
+    data = predict.read(ROOT / predict.PREDICTION_FILE)
+    predicted = predict.figures(data, "cmfb", "tt", ["vb_v", "cmfb_v", "reference_error_mv"])
+    conditions = predict.parameters(data, "ota_gain")
+    replica = replica_lines((ROOT / "cells" / "mdac_stage.spice").read_text())
+    deck = replica_deck("tt", conditions, ROOT / "cells" / "mdac_ota.spice", replica)
+    measured = values.read(run_op(deck, tmp_path), PRINTED, "replica run.log")
+    assert abs(measured["vocm_v"] - conditions["vcm"]) * 1e3 < HELD_MV, measured
+    assert replica_misses(measured, predicted) == [], (measured, predicted)

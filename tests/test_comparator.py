@@ -147,6 +147,86 @@ def test_template_writes_every_device_and_unit(design):
 def test_decision_sense_of_the_netlist():
     # dout is high when on falls, which the pair does when an is above ap, that is vinp - vinn above tapp - tapn
     nets = comparator.NETS
-    assert nets["M1"][2] == "ap" and nets["M1"][1] == "dp" and nets["M3"][1] == "op"
+    assert nets["M1"][2] == "gp" and nets["MGP"][1:4] == ("gp", "lat", "ap")
+    assert nets["M1"][1] == "dp" and nets["M3"][1] == "op"
     assert nets["MBNN"][2] == "on" and nets["MRB3"][2] == "onb" and nets["MIN"][2] == "qb"
     assert nets["MSTP"][3] == "tapp" and nets["MSVP"][3] == "vinp" and nets["MSCP"][1] == "ap"
+
+
+def test_strobe_reaches_the_latch_two_inverters_after_the_isolation():
+    nets = comparator.NETS
+    assert {nets[name][2] for name in ("MGP", "MGN", "MLBP", "MLBN")} == {"lat"}
+    assert nets["MLBP"][1] == nets["MLBN"][1] == "latb" and {nets["MLDP"][2], nets["MLDN"][2]} == {"latb"}
+    assert nets["MLDP"][1] == nets["MLDN"][1] == "latd"
+    assert {nets[name][2] for name in ("M0", "M7", "M8", "M9", "M10")} == {"latd"}
+    assert not [name for name, net in nets.items() if "lat" in net[1:5] and not name.startswith(("MG", "ML"))]
+
+
+# gate isolation
+
+def test_isolation_kick_by_hand(design):
+    # At threshold 1 only comparator 15 shares taps 3 and 31: its p plate (tap 31) sits far above VCM and conducts
+    # through the whole rise to the opening level, its n plate (tap 3) far below and does not.
+    s = design.sizes
+    size = s.devices["MGP"]
+    for corner, at in design.corners.items():
+        load = design.ladder.load[corner]
+        channel = 0.5 * design.mismatch.cox_f_um2 * size.w_total_um * size.l_um
+        step = channel * at.isolation_opens_v * load.cin_f / (load.cin_f + load.cplate_f) / (
+            design.ladder.ctap_f + 2 * load.switched_f)
+        assert at.kick_mv[1] == pytest.approx(-1e3 * step, rel=1e-9)
+        assert at.offset[1]["isolation_kick_mv"] == at.kick_mv[1]
+
+
+def test_isolation_kick_is_odd_about_the_middle_threshold(design):
+    for at in design.corners.values():
+        assert at.kick_mv[8] == 0.0
+        for k in range(1, 8):
+            assert at.kick_mv[k] == pytest.approx(-at.kick_mv[16 - k], abs=1e-12)
+            # outer thresholds move away from zero
+            assert at.kick_mv[k] <= 0.0
+
+
+def test_threshold_shifts_of_every_comparator(design):
+    for corner, at in design.corners.items():
+        shifts = design.threshold_shifts_mv(corner)
+        assert sorted(shifts) == list(range(1, 16))
+        for k in comparator.THRESHOLDS:
+            assert shifts[k] == pytest.approx(at.offset[k]["mean_mv"])
+    with pytest.raises(KeyError):
+        design.threshold_shifts_mv("nokit")
+
+
+def test_isolation_just_past_its_settling_fails(spec, tables, design):
+    at = design.corners["ss"]
+    time_constant = at.isolation_ohm * at.gate_f
+    limit_s = comparator.clocks.timing(spec).lat_delay_ns * 1e-9
+    mismatch, s = design.mismatch, design.sizes
+    point = comparator._tail_node(tables["ss"], s, 1.65, spec["supply.vdd_v"])[1]
+    for factor, fails in ((1.001, True), (0.999, False)):
+        accuracy = math.exp(-limit_s * factor / time_constant)
+        choices = dataclasses.replace(design.choices, switch_accuracy=accuracy)
+        if fails:
+            with pytest.raises(SizingError) as error:
+                comparator.isolation(spec, tables["ss"]["pfet"], s, choices, mismatch, point, "ss")
+            assert error.value.limit == "Choices.isolation"
+        else:
+            found = comparator.isolation(spec, tables["ss"]["pfet"], s, choices, mismatch, point, "ss")
+            assert found["ron_ohm"] == pytest.approx(at.isolation_ohm)
+
+
+def test_isolation_that_does_not_conduct_fails(spec, tables, design, monkeypatch):
+    point = comparator._tail_node(tables["tt"], design.sizes, 1.65, spec["supply.vdd_v"])[1]
+    monkeypatch.setattr(comparator.switch_sizing, "conductance_w", lambda *args: (0.0, 1.7))
+    with pytest.raises(SizingError, match="does not conduct") as error:
+        comparator.isolation(spec, tables["tt"]["pfet"], design.sizes, design.choices, design.mismatch, point, "tt")
+    assert error.value.limit == "Choices.isolation"
+
+
+def test_isolation_terms_of_every_corner(design):
+    for corner, at in design.corners.items():
+        figures = design.figures(corner)
+        assert 0.2 < figures["isolation_opens_v"] < 0.8
+        assert figures["sigma_isolation_mv"] > 0 and figures["gate_noise_mv"] > 0
+        # lat now drives the isolation gates and one inverter instead of the tail and the resets
+        assert figures["c_lat_ff"] < 5.0

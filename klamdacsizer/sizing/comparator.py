@@ -12,6 +12,7 @@ PORTS = ("vinp", "vinn", "tapp", "tapn", "vcm", "p1", "p1b", "p1e", "p1eb", "lat
 THRESHOLDS = (1, 8, 15)
 GRID_UM = 0.01
 EPSILON_OX_F_PER_M = 3.9 * 8.8541878128e-12
+BOLTZMANN = 1.380649e-23
 MODELS = {"nfet": kit.MODELS["nfet"], "pfet": kit.MODELS["pfet"]}
 KIT_NAMES = ("sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5", "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5",
              "sw_tox_hv_nom", "sw_mm_cmim", "sw_cap_mim_ca", "sw_cap_mim_dw")
@@ -31,17 +32,25 @@ NETS = {
     "MSCPB": ("pfet", "ap", "p1eb", "vcm", "vdd", "plate switches"),
     "MSCN": ("nfet", "an", "p1e", "vcm", "vss", "plate switches"),
     "MSCNB": ("pfet", "an", "p1eb", "vcm", "vdd", "plate switches"),
-    "M0": ("nfet", "tail", "lat", "vss", "vss", "latch"),
-    "M1": ("nfet", "dp", "ap", "tail", "vss", "latch"),
-    "M2": ("nfet", "dn", "an", "tail", "vss", "latch"),
+    # The pair's gates leave the input capacitors' plates as lat rises, before the strobe reaches the tail two
+    # inverters later, so that the latch's kick stays off the plates and the ladder taps that other comparators share.
+    "MGP": ("pfet", "gp", "lat", "ap", "vdd", "gate isolation"),
+    "MGN": ("pfet", "gn", "lat", "an", "vdd", "gate isolation"),
+    "MLBP": ("pfet", "latb", "lat", "vdd", "vdd", "strobe delay"),
+    "MLBN": ("nfet", "latb", "lat", "vss", "vss", "strobe delay"),
+    "MLDP": ("pfet", "latd", "latb", "vdd", "vdd", "strobe delay"),
+    "MLDN": ("nfet", "latd", "latb", "vss", "vss", "strobe delay"),
+    "M0": ("nfet", "tail", "latd", "vss", "vss", "latch"),
+    "M1": ("nfet", "dp", "gp", "tail", "vss", "latch"),
+    "M2": ("nfet", "dn", "gn", "tail", "vss", "latch"),
     "M3": ("nfet", "op", "on", "dp", "vss", "latch"),
     "M4": ("nfet", "on", "op", "dn", "vss", "latch"),
     "M5": ("pfet", "op", "on", "vdd", "vdd", "latch"),
     "M6": ("pfet", "on", "op", "vdd", "vdd", "latch"),
-    "M7": ("pfet", "op", "lat", "vdd", "vdd", "latch"),
-    "M8": ("pfet", "on", "lat", "vdd", "vdd", "latch"),
-    "M9": ("pfet", "dp", "lat", "vdd", "vdd", "latch"),
-    "M10": ("pfet", "dn", "lat", "vdd", "vdd", "latch"),
+    "M7": ("pfet", "op", "latd", "vdd", "vdd", "latch"),
+    "M8": ("pfet", "on", "latd", "vdd", "vdd", "latch"),
+    "M9": ("pfet", "dp", "latd", "vdd", "vdd", "latch"),
+    "M10": ("pfet", "dn", "latd", "vdd", "vdd", "latch"),
     # The latch outputs see inverters, whose input capacitance is the same on both sides whatever the held code.
     "MBPP": ("pfet", "opb", "op", "vdd", "vdd", "latch output inverters"),
     "MBPN": ("nfet", "opb", "op", "vss", "vss", "latch output inverters"),
@@ -60,11 +69,11 @@ NETS = {
     "MIPD": ("pfet", "qd", "q", "vdd", "vdd", "output inverter and its dummy"),
     "MIND": ("nfet", "qd", "q", "vss", "vss", "output inverter and its dummy"),
 }
-ROLES = {"MSV": "vin_switch", "MST": "tap_switch", "MSC": "plate_switch", "M0": "tail", "M1": "pair", "M2": "pair",
-         "M3": "latch_n", "M4": "latch_n", "M5": "latch_p", "M6": "latch_p", "M7": "reset", "M8": "reset",
-         "M9": "reset", "M10": "reset", "MB": "logic", "MR": "logic", "MI": "logic"}
+ROLES = {"MSV": "vin_switch", "MST": "tap_switch", "MSC": "plate_switch", "MG": "isolation", "ML": "logic",
+         "M0": "tail", "M1": "pair", "M2": "pair", "M3": "latch_n", "M4": "latch_n", "M5": "latch_p", "M6": "latch_p",
+         "M7": "reset", "M8": "reset", "M9": "reset", "M10": "reset", "MB": "logic", "MR": "logic", "MI": "logic"}
 CLOCKS = ("p1", "p1b", "p1e", "p1eb", "lat")
-DYNAMIC_NODES = ("op", "on", "dp", "dn", "tail", "opb", "onb", "q", "qb", "ya", "yb", "dout", "qd")
+DYNAMIC_NODES = ("op", "on", "dp", "dn", "tail", "opb", "onb", "q", "qb", "ya", "yb", "dout", "qd", "latb", "latd")
 
 
 def role(name):
@@ -83,6 +92,7 @@ class Choices:
     latch_n: tuple = (1.0, 1.0)
     latch_p: tuple = (1.0, 1.0)
     reset: tuple = (0.42, 0.5)
+    isolation: tuple = (0.42, 0.5)  # pfet between each plate and its pair gate
     switch_accuracy: float = 1e-4   # settling of each gate's node in its phase
     logic_n: tuple = (0.42, 0.5)
     logic_p: tuple = (0.84, 0.5)
@@ -168,6 +178,11 @@ class ComparatorCorner:
     sigma_cap_mv: float
     injection_cm_mv: float          # step of both plates when p1e falls
     offset: dict                    # k: {mean_mv, sigma_mv, sigma_with_ladder_mv, worst_mv, ...}
+    kick_mv: dict                   # k: threshold shift from the other comparators' isolation pfets, every k
+    gate_f: float                   # the pair's gate node once the isolation opens
+    isolation_ohm: float            # isolation pfet with its plate at VCM
+    isolation_opens_v: float        # lat level at which the isolation of a plate at VCM opens
+    gate_noise_mv: float            # kT/C of the two gate nodes at the comparator's input, rms
     current_vdd_ua: float
     current_clocks_ua: float
     clock_load_ff: dict
@@ -187,7 +202,9 @@ class ComparatorDesign:
         at = self.corners[corner]
         found = {"cin_ff": at.cin_f * 1e15, "cplate_ff": at.cplate_f * 1e15, "attenuation": at.attenuation,
                  "gm_id_pair": at.gm_id_pair, "front_gain": at.front_gain, "injection_cm_mv": at.injection_cm_mv,
-                 "sigma_cap_mv": at.sigma_cap_mv, "current_vdd_ua": at.current_vdd_ua,
+                 "sigma_cap_mv": at.sigma_cap_mv, "gate_ff": at.gate_f * 1e15,
+                 "isolation_kohm": at.isolation_ohm * 1e-3, "isolation_opens_v": at.isolation_opens_v,
+                 "gate_noise_mv": at.gate_noise_mv, "current_vdd_ua": at.current_vdd_ua,
                  "current_clocks_ua": at.current_clocks_ua, "current_ua": at.current_vdd_ua + at.current_clocks_ua,
                  "current_all_ua": ladder_sizing.COMPARATORS * (at.current_vdd_ua + at.current_clocks_ua)}
         found.update({f"sigma_{term}_mv": value for term, value in at.sigma_mv.items()})
@@ -201,8 +218,8 @@ class ComparatorDesign:
         """{k: the predicted mean shift of threshold k at corner} for every comparator of the stage."""
         if corner not in self.corners:
             raise KeyError(f"the comparator has no figures at corner {corner!r}")
-        at = self.ladder.corners[corner]
-        return {k: at.shift_mv[k] + at.bias_shift_mv[k] for k in range(1, ladder_sizing.COMPARATORS + 1)}
+        at, kick = self.ladder.corners[corner], self.corners[corner].kick_mv
+        return {k: at.shift_mv[k] + at.bias_shift_mv[k] + kick[k] for k in range(1, ladder_sizing.COMPARATORS + 1)}
 
     def table(self):
         s = self.sizes
@@ -232,7 +249,7 @@ class ComparatorDesign:
 
 def sizes(unit_w_um, unit_l_um, switches, choices):
     pick = {"pair": choices.pair, "tail": choices.tail, "latch_n": choices.latch_n, "latch_p": choices.latch_p,
-            "reset": choices.reset}
+            "reset": choices.reset, "isolation": choices.isolation}
     devices = {}
     for name, (kind, *_ ) in NETS.items():
         part = role(name)
@@ -318,6 +335,10 @@ def predict(spec, tables, s, choices, mismatch, ladder, corner):
         an * math.sqrt(n_switch.w_total_um * n_switch.l_um), ap * math.sqrt(p_switch.w_total_um * p_switch.l_um))
     injection = math.sqrt(2) * charge_sigma / (cin + cplate)
     sigma_v = {"pair": pair / attenuation, "latch": latch_terms / attenuation, "injection": injection / attenuation}
+    gate = isolation(spec, p, s, choices, mismatch, point, corner)
+    gate_charge_sigma = choices.injection_share * mismatch.cox_f_um2 * ap * math.sqrt(
+        d["MGP"].w_total_um * d["MGP"].l_um)
+    sigma_v["isolation"] = math.sqrt(2) * gate_charge_sigma / gate["gate_f"] / attenuation
     unit_sigma = mismatch.cmim_pct_um / 100 / math.sqrt((s.unit_w_um + mismatch.cmim_dw_um) *
                                                         (s.unit_l_um + mismatch.cmim_dw_um))
     cap = math.sqrt(2) * unit_sigma / math.sqrt(s.cin_units) * (1 - attenuation) * choices.cm_error_mv * 1e-3
@@ -326,14 +347,16 @@ def predict(spec, tables, s, choices, mismatch, ladder, corner):
     injection_cm, _, _ = switch_sizing.injection(tables, "tg", n_switch, p_switch, vcm, vdd, cin + cplate)
     common = math.sqrt(sum(value ** 2 for value in sigma_v.values()))
     at_ladder = ladder.corners[corner]
+    kick = isolation_kick_mv(p, s, mismatch, load, attenuation, vdd, vcm, stage.VREF_PLAN_V, ladder.ctap_f)
     offset = {}
     for k in THRESHOLDS:
-        mean = at_ladder.shift_mv[k] + at_ladder.bias_shift_mv[k]
+        mean = at_ladder.shift_mv[k] + at_ladder.bias_shift_mv[k] + kick[k]
         sigma = common * 1e3
         with_ladder = math.hypot(sigma, at_ladder.sigma_mv[k])
         # The plate switches' injection and the common mode reach both sides alike, so their mean terms are zero.
         offset[k] = {"mean_mv": mean, "ladder_load_mv": at_ladder.shift_mv[k],
-                     "ladder_bias_mv": at_ladder.bias_shift_mv[k], "injection_mean_mv": 0.0,
+                     "ladder_bias_mv": at_ladder.bias_shift_mv[k], "isolation_kick_mv": kick[k],
+                     "injection_mean_mv": 0.0,
                      "common_mode_mean_mv": 0.0, "sigma_mv": sigma,
                      "ladder_sigma_mv": at_ladder.sigma_mv[k], "sigma_with_ladder_mv": with_ladder,
                      "worst_mv": abs(mean) + 3 * with_ladder}
@@ -342,9 +365,63 @@ def predict(spec, tables, s, choices, mismatch, ladder, corner):
     return ComparatorCorner(
         cin_f=cin, cplate_f=cplate, cbottom_f=cbottom, attenuation=attenuation, v_tail_v=vt,
         gm_id_pair=point["gm_id"], front_gain=front_gain, sigma_mv={k: v * 1e3 for k, v in sigma_v.items()},
-        sigma_cap_mv=cap * 1e3, injection_cm_mv=injection_cm * 1e3, offset=offset,
+        sigma_cap_mv=cap * 1e3, injection_cm_mv=injection_cm * 1e3, offset=offset, kick_mv=kick,
+        gate_f=gate["gate_f"], isolation_ohm=gate["ron_ohm"], isolation_opens_v=gate["opens_v"],
+        gate_noise_mv=gate["noise_v"] / attenuation * 1e3,
         current_vdd_ua=charge * rate * 1e6,
         current_clocks_ua=sum(clock_load.values()) * 1e-15 * vdd * rate * 1e6, clock_load_ff=clock_load)
+
+
+def _isolation_vth(p, size, v, vdd):
+    """VTH of an isolation pfet whose plate side, at v, is its source; the body is on VDD."""
+    return switch_sizing.conductance_w(p, v, vdd - v, size.l_um, size.w_finger_um)[1]
+
+
+def isolation(spec, p, s, choices, mismatch, point, corner):
+    """The isolation pfet with its plate at VCM, the pair's gate behind it, and the lat level at which it opens.
+    SizingError names Choices.isolation when the pfet does not conduct there or its gate node does not follow the
+    plate to choices.switch_accuracy between the fall of p1 and the strobe."""
+    vdd, vcm = spec["supply.vdd_v"], stage.VCM_V
+    size = s.devices["MGP"]
+    conductance, vth = switch_sizing.conductance_w(p, vcm, vdd - vcm, size.l_um, size.w_finger_um)
+    if conductance <= 0:
+        raise SizingError(f"the isolation pfet ({size.w_finger_um:g}/{size.l_um:g} um) does not conduct with its "
+                          f"plate at {vcm:g} V at {corner} (VTH {vth:.3g} V)", "Choices.isolation", vth)
+    ron = 1 / (conductance * size.w_total_um)
+    gate_f = point["cgg_w"] * s.devices["M1"].w_total_um + CJ_F_PER_UM * size.w_total_um
+    limit_s = clocks.timing(spec).lat_delay_ns * 1e-9
+    settle_s = ron * gate_f * math.log(1 / choices.switch_accuracy)
+    if settle_s > limit_s:
+        raise SizingError(f"the isolation pfet ({size.w_finger_um:g}/{size.l_um:g} um, {ron / 1e3:.3g} kOhm at "
+                          f"{corner}) settles the pair's gate ({gate_f * 1e15:.3g} fF) in {settle_s * 1e9:.3g} ns, "
+                          f"after the strobe {limit_s * 1e9:.3g} ns on", "Choices.isolation", settle_s)
+    noise = math.sqrt(2 * BOLTZMANN * (spec["supply.temp_c"] + 273.15) / gate_f)
+    return {"ron_ohm": ron, "gate_f": gate_f, "opens_v": vcm - vth, "noise_v": noise}
+
+
+def isolation_kick_mv(p, s, mismatch, load, attenuation, vdd, vcm, vref, ctap_f):
+    """{k: shift of threshold k} from the isolation pfets of the other comparators. While lat rises to the level at
+    which comparator k's pfets open (its plates sit at VCM), each pfet that still conducts couples half its channel
+    onto its plate, and through its capacitor onto its tap. Comparator 16 - k shares both taps of k with plates on
+    either side of VCM, one pfet on, the other off, so the two taps step apart. The edge is too short for the ladder
+    to spread the charge, so each tap takes its own."""
+    size = s.devices["MGP"]
+    channel_f = 0.5 * mismatch.cox_f_um2 * size.w_total_um * size.l_um
+    opens = vcm - _isolation_vth(p, size, vcm, vdd)
+    volts_per_coulomb = load.cin_f / (load.cin_f + load.cplate_f) / (ctap_f + 2 * load.switched_f)
+    taps = [vcm - vref / 2 + vref * j / ladder_sizing.SEGMENTS for j in range(ladder_sizing.SEGMENTS + 1)]
+    found = {}
+    for k in range(1, ladder_sizing.COMPARATORS + 1):
+        vid = ladder_sizing.threshold_v(k, vref)
+        step = [0.0] * len(taps)
+        for m in range(1, ladder_sizing.COMPARATORS + 1):
+            for tap, vin in zip(ladder_sizing.comparator_taps(m), (vcm + vid / 2, vcm - vid / 2)):
+                plate = vcm + attenuation * (taps[tap] - vin)
+                conducting = min(opens, max(0.0, plate - _isolation_vth(p, size, plate, vdd)))
+                step[tap] += channel_f * conducting * volts_per_coulomb
+        tapp, tapn = ladder_sizing.comparator_taps(k)
+        found[k] = 1e3 * (step[tapp] - step[tapn])
+    return found
 
 
 def tap_load(spec, tables, s, choices, mismatch):
@@ -353,7 +430,8 @@ def tap_load(spec, tables, s, choices, mismatch):
     d = s.devices
     unit_f = mismatch.cmim_f_um2 * (s.unit_w_um + mismatch.cmim_dw_um) * (s.unit_l_um + mismatch.cmim_dw_um)
     _, point = _tail_node(tables, s, vcm, vdd)
-    cplate = (point["cgg_w"] * d["M1"].w_total_um + CJ_F_PER_UM * (d["MSCP"].w_total_um + d["MSCPB"].w_total_um)
+    cplate = (point["cgg_w"] * d["M1"].w_total_um + CJ_F_PER_UM * (d["MSCP"].w_total_um + d["MSCPB"].w_total_um
+                                                                   + 2 * d["MGP"].w_total_um)
               + choices.cplate_wire_f)
     cbottom = (s.cin_units * choices.cbottom_f
                + CJ_F_PER_UM * sum(d[x].w_total_um for x in ("MSVP", "MSVPB", "MSTP", "MSTPB")))
@@ -372,6 +450,7 @@ def check(design):
     terms = dict(at.sigma_mv, ladder=worst["ladder_sigma_mv"])
     term = max(terms, key=terms.get)
     choice = {"pair": "Choices.pair", "latch": "Choices.latch_n", "injection": "Choices.injection_share",
+              "isolation": "Choices.isolation",
               "capacitor": "Choices.cin_units", "ladder": "LadderChoices.model"}[term]
     raise SizingError(f"Choices.offset_limit_mv = {limit:g} mV: |mean| + 3 sigma is {worst['worst_mv']:.3g} mV at "
                       f"threshold {k}, {corner} (mean {worst['mean_mv']:.3g} mV, sigma "

@@ -288,6 +288,7 @@ class LadderDesign:
     segments: int
     current_target_ua: float
     settle_ns: float              # from the capacitors meeting the taps to lat rise
+    ctap_f: float                 # each tap's own capacitance
     load: dict                    # corner: TapLoad
     corners: dict                 # corner: LadderCorner
     model_files: tuple
@@ -367,7 +368,8 @@ def size(spec, loads, choices=LadderChoices(), root=None):
         if worst <= choices.tap_error_share_mv:
             files = tuple(sorted({f for m in models.values() for f in m.files}))
             return LadderDesign(model=choices.model, w_um=w_um, l_um=l_um, segments=SEGMENTS,
-                                current_target_ua=current_ua, settle_ns=timing.lat_delay_ns, load=dict(loads),
+                                current_target_ua=current_ua, settle_ns=timing.lat_delay_ns,
+                                ctap_f=choices.ctap_f, load=dict(loads),
                                 corners=corners, model_files=files)
     raise SizingError(f"LadderChoices.tap_error_share_mv = {choices.tap_error_share_mv:g} mV: no ladder current of "
                       f"{', '.join(f'{c:g}' for c in sorted(choices.currents_ua))} uA settles the loaded taps "
