@@ -280,7 +280,7 @@ def plan():
 
 def test_sequence_follows_the_opposite_extreme(plan):
     conversions = settling.sequence(plan)
-    assert [c.name for c in conversions] == ["lead", "up", "down", "cal_lead", "cal_up", "cal_down"]
+    assert [c.name for c in conversions] == ["lead", "cal_up", "cal_down", "up", "down"]
     residues = {c.name: c.residue_v for c in conversions}
     assert residues["up"] == pytest.approx(0.35 * VREF)
     assert residues["down"] == pytest.approx(-0.35 * VREF)
@@ -291,7 +291,7 @@ def test_sequence_follows_the_opposite_extreme(plan):
             assert before.residue_v * conversion.residue_v < 0
             assert abs(before.comparator_code - conversion.comparator_code) >= 3
     cal = {c.name: (c.code, c.comparator_code) for c in conversions if c.cal}
-    assert cal == {"cal_lead": (1, 0), "cal_up": (14, 15), "cal_down": (1, 0)}
+    assert cal == {"lead": (1, 0), "cal_up": (14, 15), "cal_down": (1, 0)}
     assert {c.name: c.vid_v for c in conversions}["cal_up"] == pytest.approx(7.5 * VREF / 8.5)
 
 
@@ -368,8 +368,9 @@ def test_slot_slewing_lengthens_the_settling(plan):
     conversions = settling.sequence(plan)
     held = settling.corner_figures(plan, prediction(), conversions, 2.2e-6, 0.002, 3.3)
     slewed = settling.corner_figures(plan, prediction(), conversions, 2.2e-6, 0.002, 3.3, slot_s=0.3e-6)
-    assert slewed.cases["up"].start_v == pytest.approx(-0.35 * VREF - 0.3e-6 * held.slew_current_ua * 2e-6
-                                                       / (held.load_ff * 1e-15))
+    assert slewed.cases["down"].start_v == pytest.approx(0.35 * VREF + 0.3e-6 * held.slew_current_ua * 2e-6
+                                                         / (held.load_ff * 1e-15))
+    assert slewed.cases["up"].start_v == pytest.approx(-(3.3 - 0.6))
     assert slewed.cases["cal_up"].start_v == pytest.approx(-(3.3 - 0.6))
     for name in held.cases:
         assert slewed.cases[name].settling_time_us > held.cases[name].settling_time_us

@@ -24,7 +24,9 @@ class Choices:
     cal_high_code: int = 14
     cal_low_code: int = 1
     # Each measured conversion's amplify phase lasts this long in the bench, and its end gives the settled value.
-    long_phi2_us: float = 4.0
+    # 0.8 us past the 2.2 us of the row is more than 3 time constants of the quarter-width pair's loop, so what is
+    # left then is under a thousandth of the row.
+    long_phi2_us: float = 3.0
     step_ns: float = 5.0            # largest transient step
     # In the decision slot the summing nodes float and the OTA runs open loop, so the bottom-plate switches'
     # signal-dependent charge drives the output toward the rail away from the coming residue (the bench at tt: 5
@@ -155,12 +157,13 @@ def sequence(plan, choices=Choices()):
     # The cal inputs sit half a spacing outside the outer thresholds, and the code one step inside.
     cal_high = (units / 2) * spacing
     cal_low = -cal_high
-    rows = (("lead", low, choices.normal_low_code, False, False),
-            ("up", high, choices.normal_high_code, False, True),
-            ("down", low, choices.normal_low_code, False, True),
-            ("cal_lead", cal_low, choices.cal_low_code, True, False),
+    # The normal-mode conversions follow the cal ones, so the last cal conversion is the first normal one's
+    # opposite extreme and no second lead is needed.
+    rows = (("lead", cal_low, choices.cal_low_code, True, False),
             ("cal_up", cal_high, choices.cal_high_code, True, True),
-            ("cal_down", cal_low, choices.cal_low_code, True, True))
+            ("cal_down", cal_low, choices.cal_low_code, True, True),
+            ("up", high, choices.normal_high_code, False, True),
+            ("down", low, choices.normal_low_code, False, True))
     found = []
     for name, vid, code, cal, measured in rows:
         decided = comparator_code(vid, vref, gain, units)
