@@ -94,28 +94,67 @@ specification, took 347 s of wall time and ended SIGNOFF OPEN with exit 0.
 Benches and faults
 ------------------
 
-.. list-table:: Benches of the signoff group spec, commit f89610b
+Each bench below was timed alone with ``/usr/bin/time``, one corner, on the schematic at commit c4e3be2, while
+pytest ran beside it on up to 3 cores. signoff runs the corners of the main run side by side, and the corners of a
+fault's one row one after another.
+
+.. list-table:: Benches, commit c4e3be2, one corner (tt)
    :header-rows: 1
 
    * - bench
-     - cell
+     - cells
      - corners
      - samples
      - conversions
-     - seconds
+     - wall s, one corner
    * - ota_gain
-     - mdac_ota, extracted
+     - mdac_ota, extracted R/C
      - 5
      - 1
      - none (``.op`` and two AC runs)
-     - 7.1 s of wall time for the group, the 5 runs side by side on the R/C extraction
+     - about 15
+   * - loopgain
+     - mdac_ota and mdac_array, schematic
+     - 5
+     - 1
+     - none (``.op`` and two AC runs)
+     - 2.6
+   * - current
+     - mdac_stage, schematic (1351 devices)
+     - 5
+     - 1
+     - 3 periods of 5 us, 10 ns step ceiling
+     - 139
+   * - settling
+     - mdac_stage, schematic
+     - 5
+     - 1
+     - 5 chained (3.9 us each), reltol 1e-5, 5 ns step ceiling
+     - 450
 
-The signoff group project holds 8 fault entries. Three of them run (ota_pair_quarter_gain,
-ota_pair_quarter_settling and router_spacing_cut). Each copies the project, applies its patch, runs ``make views``
-(about 10 s) and then its one check. The other 5 stop at their missing patch.
+.. list-table:: Other parts, commit c4e3be2
+   :header-rows: 1
 
-Not measured yet
-----------------
+   * - part
+     - command
+     - wall s
+     - CPU s
+   * - views, now with the four cells and five decks
+     - ``make views``
+     - 35.7
+     - not measured
+   * - pytest, 581 tests
+     - ``build/venv/bin/python -m pytest -q``
+     - 400.6
+     - 862
 
-The stage benches (current, settling, noise, offset, cal, psrr, loopgain, geometry) and their faults are not
-measured yet. Finding DR13 puts them near 180 core-minutes of ngspice. No 2-core machine has been measured.
+The faults of the signoff group project that run are ota_pair_quarter_gain (``make views`` in a copy, then ota_gain
+at five corners on the extraction), ota_pair_quarter_settling (``make views``, then the settling bench at the five
+corners one after another, so about five times 450 s) and router_spacing_cut (``make views``, then drc). The other
+five stop at their missing patch. The noise characterization that ``make gmid`` now runs after the tables took
+140 s on 2 jobs in its first run; it was not timed on 8.
+
+From these parts a CI run on 8 cores should take about 4.5 minutes for the tables, 7 for pytest, 1 for the views,
+10 for the spec group and about 40 for the faults, most of it the quarter-width pair's five settling runs in a row.
+That is about 62 minutes, a little past the 60-minute limit. The settling bench is the part to shorten next: its five conversions run at a
+5 ns step ceiling throughout, although only the measured amplify phases need it. No 2-core machine was measured.

@@ -79,8 +79,12 @@ Review table
      - medium
      - The loopgain deck composes the φ2 loop from the extracted mdac_ota and mdac_array, with the probe between
        the OTA output and the feedback plates and a bench-side 1 TΩ for the summing node's DC.
-     - none yet
-     - open: step 3 (loopgain deck)
+     - benches/loopgain.sp composes the loop from mdac_ota and mdac_array, with the probe between the OTA output and
+       the feedback plates, 1 TΩ from each summing node to VCM, the switches as their tt on-resistance and the
+       bench-side common-mode loop. klamdacsizer/post/loopgain.py voids a run out of common mode or saturation
+       (tests/test_loopgain.py). ``signoff sim --schematic`` at the five corners, commit c4e3be2:
+       pred_loop/schematic 2.63 to 4.24 %.
+     - covered on the schematic; pred_loop on the extraction waits for the layout of mdac_array
    * - DR3
      - CMFB start-up fits in no transient length
      - A 1 V start error shrinks by 0.80 to 0.91 a period, so it takes 21 to 48 periods to reach 10 mV. The
@@ -89,8 +93,13 @@ Review table
      - Every transient starts the CMFB capacitors from their steady state (``.ic`` without ``uic``) and checks
        the output common mode within 10 mV of it at the first measured period. DR15 takes the steady state from
        ngspice ``.op``.
-     - none yet
-     - open: step 3 (transient benches)
+     - benches/current.sp and benches/settling.sp hold the SC loop's steady-state relation cmfb = Vocm − VCM + vb on
+       the inner net ``cmfb`` until 5 ns, so the transient's own ``.op`` is the steady state and the capacitors
+       start charged to it. Each post script voids a run whose output common mode at the first measured period is
+       more than 10 mV from the ``.op`` value (tests/test_current.py, tests/test_settling.py: just past and just
+       inside 10 mV). ``signoff sim --schematic`` at the five corners, commit c4e3be2: start-up error 0.36 to 0.88
+       mV in the current bench and 0.26 to 0.64 mV in the settling bench.
+     - covered
    * - DR4
      - the noise bench reads the sampled noise low, and the kT/C fault then passes
      - An on nfet_g5v0d10v5 reads 38 uV for 64 uV on 1 pF. input_noise reads 89 uV for a real 120 uV.
@@ -122,8 +131,12 @@ Review table
        end's gain, capacitor mismatch and charge injection. The comparator is sized for mean ± 3σ within ±21 mV.
        The project's own A_VT comes from at least 400 samples, and a pred_offset miss is listed with the
        ``make mc`` figure beside it.
-     - none yet
-     - open: steps 2 and 3 (σ by root-sum-square, own A_VT from 400 samples)
+     - klamdacsizer/sizing/comparator.py predicts σ at thresholds 1, 8 and 15 as the root-sum-square of the
+       input pair by its gm, the latch pair over the front end's gain, the isolation switches, capacitor mismatch,
+       injection and the ladder's own mismatch, with A_VT read from the kit's mismatch parameters (8.2 mV·um nfet,
+       12 mV·um pfet). ``[comparator.CORNER]`` holds each term; the worst predicted ``|mean| + 3σ`` is
+       20.3 mV (ff, thresholds 1 and 15) against the 21 mV that the sizing holds (tests/test_comparator.py).
+     - open: the prediction is built; own A_VT from 400 samples and pred_offset need the offset bench
    * - DR7
      - method 2 measured with the wrong sign
      - H_i = S(+1) − S(−1) = −Vref, so code k adds −k·Vref, every code step is −2 Vref and h_xcheck reads
@@ -160,8 +173,11 @@ Review table
      - The settling bench voids a run whose code, or whose settled residue (more than 5 % of Vref from
        8.5 Vid − (k − 7.5) Vref), is not the expected one. It adds ``cal`` runs with a residue of ±Vref, at the
        inputs and codes of R2.4. The cal bench's transfer points include normal mode.
-     - none yet
-     - open: step 3 (settling bench, with R2.1 and R2.4)
+     - klamdacsizer/post/settling.py voids a run whose code or settled residue (5 % of Vref) is not the expected
+       one, for each of the six chained conversions, two of them ``cal`` runs at ±Vref (tests/test_settling.py: a
+       wrong code, a residue just past and just inside 5 % of Vref). ``signoff sim --schematic`` at the five
+       corners, commit c4e3be2: residue_settling/schematic 0.0022 to 0.0030 % FS, no run void.
+     - covered
    * - DR11
      - pred_settling compares an exponential figure
      - τ from 0.20 to 0.22 us moves the residue error from 0.0088 % to 0.019 % FS (+120 %). The 20 % window is
@@ -170,8 +186,11 @@ Review table
      - Settling predictions are compared through the settling time to 0.05 % FS and the fitted τ, in seconds,
        and error_pct_fs stays the binding figure. The settling deck runs at reltol 1e-5 with a step of 5 ns or
        less.
-     - none yet
-     - open: step 3 (settling time and fitted τ)
+     - benches/settling.sp runs at reltol 1e-5 with a 5 ns step ceiling and prints the settling time to 0.05 % FS
+       and τ fitted on the tail (least squares of ln|e| between 0.5 and 0.01 % FS). The post script compares those
+       two, in seconds, with ``[settling.CORNER]``; error_pct_fs stays the binding figure. ``signoff sim
+       --schematic`` at the five corners, commit c4e3be2: pred_settling/schematic 2.03 to 5.51 %.
+     - covered on the schematic
    * - DR12
      - the quarter-width pair barely moves gain or settling
      - W/4 keeps 79 % of gm (31.1 to 24.5 uS, tt, L = 1 um). The gain falls 2.1 dB and is caught only below
@@ -180,10 +199,13 @@ Review table
      - The patch divides W after sizing, in the generators of the netlist and the layout, and the prediction
        file carries the faulted figures at each corner. An entry that is not caught stays on signoff/pending as a
        listed miss, and the design is not weakened.
-     - tests/faults/ota_pair_quarter.patch, ``[ota_pair_quarter.CORNER]`` of views/mdac.predict.toml. The gain
-       entry is a listed miss, extracted 75.66 to 75.95 dB against 66 dB (``signoff run signoff/mdac.toml``,
-       commit 9d676b6, doc/ota.rst).
-     - open: step 3 (settling part)
+     - tests/faults/ota_pair_quarter.patch, ``[ota_pair_quarter.CORNER]`` and ``[ota_pair_quarter_settling.CORNER]``
+       of views/mdac.predict.toml. Both entries are listed misses. Gain: extracted 73.41 to 74.07 dB against the 66
+       dB row, predicted 73.07 to 73.64 dB (the fault's copy in ``signoff run`` at commit 4f17b7f). Settling: 0.020
+       to 0.028 % FS predicted under the fault, and 0.022 to 0.040 % FS on the schematic with the fault's netlist (τ
+       0.229 to 0.243 us against 0.227 to 0.238 us predicted; ``signoff sim --schematic`` on a copy with the patch,
+       commit c4e3be2), against the 0.05 % FS row.
+     - covered: both entries listed with their figures
    * - DR13
      - CI cannot fit its budget as written
      - About 730 stage conversions (main run and faults) at about 10 s, 200 comparator processes at about 10 s
@@ -193,9 +215,11 @@ Review table
      - doc/budget.rst holds the table of bench, corners, samples, conversions and measured seconds, for the main
        run and each fault. The stage benches run one ngspice process a corner with the conversions chained, φ1
        is cut to 0.5 us for constant-input conversions, and each bench's ``minutes`` comes from measurement.
-     - doc/budget.rst: wall and CPU seconds of ``make gmid``, ``make views``, pytest and each signoff check
-       group, commit 9d676b6
-     - open: step 3 (the stage benches and their faults are not measured yet)
+     - doc/budget.rst: wall and CPU seconds of ``make gmid``, ``make views``, pytest and each signoff check group
+       (commit 9d676b6), and each stage bench at one corner with the faults that run (commit c4e3be2). The stage
+       benches run one ngspice process a corner with the conversions chained and φ1 cut to 0.5 us.
+     - open: the parts add up to about 62 minutes on 8 cores, past the limit; the quarter-pair fault's five
+       settling runs one after another take about 40 of them
    * - DR14
      - the amplify-phase noise breaks the 120 uV row
      - kT/C of 833 fF is 99.7 uV, or 101.2 uV with the 24.8 fF summing-node parasitic. The core's φ2 noise over
@@ -207,8 +231,12 @@ Review table
        switches. Cu is sized for its share (about 70 fF costs 5 to 8 % of τ). Sources and sinks run at low gm/ID
        and longer L within the swing margin, and the input pair and sinks are large enough for flicker. The noise
        bench and its trnoise sources carry the 1/f term.
-     - none yet
-     - open: step 2 (stage sizing), step 3 (noise bench)
+     - klamdacsizer/sizing/noise.py splits noise.budget_uvrms: the kT/C share is noise.sampled_uvrms (85 uV, Cu = 72
+       fF), the switches take 15 uV, and the OTA the rest, 83.4 uV. The OTA core was resized for its share
+       (doc/ota.rst). ``[noise.CORNER]`` predicts each part, 107.7 to 108.0 uV in total. tests/test_noise.py: the
+       split against a hand sum, and the OTA's prediction against an ngspice ``.noise`` of the core in the φ2 loop
+       (66.02 uV measured, 66.03 uV predicted at tt).
+     - open: the noise bench and its trnoise sources (step 3)
    * - DR15
      - the SC CMFB's reference and start state miss the 10 mV common-mode check
      - An SC CMFB holds Vocm − VCM = Vcmfb − Vb. The ``cmfb`` that gives 1.650 V by ``.op`` is 0.913 to
@@ -219,8 +247,12 @@ Review table
      - Vb comes from a replica of the sinks, at their finger width and current. The start state comes from
        ngspice ``.op``, not from the gm/ID model. The start-up check compares the common mode with that steady
        state within 10 mV, and the 50 mV window around VCM stays the headroom void.
-     - none yet
-     - open: step 2 (SC CMFB with the replica reference), step 3 (transients started from ``.op``)
+     - The SC CMFB of mdac_stage takes vb from a replica of the sinks (one finger of their width and length at their
+       current density, mirrored from ibias); the benches start it from the ``.op`` (DR3). tests/test_cmfb.py runs
+       an ngspice ``.op`` of the core and the replica at tt: cmfb − vb −4.507 mV against −4.54 mV predicted.
+       ``signoff sim --schematic`` at the five corners, commit c4e3be2: output common mode at the ``.op`` −5.5 to
+       −3.5 mV from VCM.
+     - covered
    * - R2.1
      - DAC code latched before the comparators decide
      - The plan latched the comparator outputs into the DAC at the end of φ1, before the decision slot, so the
@@ -231,8 +263,10 @@ Review table
      - The DAC control latches the comparator outputs at the end of the decision slot, after the last
        comparator has decided and before p2 rises. The settling bench changes the input by several codes between
        conversions and checks the code and residue of the first conversion after each change.
-     - none yet. The study shows the case, and tests/test_review2_cases.py checks its arithmetic.
-     - open: step 3 (DAC control of mdac_stage, settling bench)
+     - mdac_comparator holds its decision in a set-reset latch from the strobe until the next one, and lat falls
+       30 ns before p2 rises (klamdacsizer/sizing/timing.py). The settling bench moves the input by nine codes
+       between conversions and voids a run whose code or residue is not the expected one (DR10).
+     - covered
    * - R2.2
      - the calibrated ENOB takes the stage's errors from the H_i that correct them
      - A DAC control line with 0.5 fF to a summing node, toggling after p1e, gives 11.51 bit on the stage and
@@ -250,8 +284,10 @@ Review table
      - high
      - Each measured conversion follows one that ended at the opposite extreme residue, with the load
        connected. The long-φ2 run and the settling prediction start from the same previous residue.
-     - none yet
-     - open: step 3 (settling bench, settling prediction)
+     - Each measured conversion of benches/settling.sp follows one that ended at the opposite extreme residue,
+       with the load on throughout, and klamdacsizer/sizing/settling.py predicts from the same history, including
+       the output's slewing in the decision slot, where the summing nodes float.
+     - covered
    * - R2.4
      - the redundancy-range settling case never reaches ±Vref
      - An input on threshold 1 or 15 with the code one step off leaves a residue of ±0.5 Vref or ±1.5 Vref,
@@ -259,8 +295,9 @@ Review table
      - high
      - The cal runs use Vid = +7.5 Vref/8.5 with force code 14 and Vid = −7.5 Vref/8.5 with force code 1. A run
        is void unless its settled residue lies within 5 % of Vref of +Vref and −Vref.
-     - none yet
-     - open: step 3 (settling bench, cal runs)
+     - benches/settling.sp holds the two cal runs (Vid = ±7.5 Vref/8.5, force codes 14 and 1), and the post
+       script voids a run whose settled residue is more than 5 % of Vref from ±Vref.
+     - covered
    * - R2.5
      - the offset rows leave out the loaded threshold ladder
      - The capacitors that switch onto taps 3 to 31 pull each tap towards VCM. With a 1 uA ladder and each
@@ -270,8 +307,12 @@ Review table
      - At each corner, thresholds 1, 8 and 15 are searched once in mdac_stage with the real slot timing and the
        loaded ladder. That shift is added to every mismatch sample's offset and is used in the ENOB model. The
        comparators latch late enough in the slot for the ladder to recover, and before the DAC latch.
-     - none yet
-     - open: step 3 (offset bench, ENOB model)
+     - The latch-side plates float in the decision slot, and the ladder's 3 uA is chosen so that the taps have
+       settled from the capacitors' load when lat rises, 100 ns into the slot (klamdacsizer/sizing/ladder.py, 0.3 to
+       0.6 mV predicted). ``make -C studies/stage_thresholds`` finds the stage's thresholds by bisection: before the
+       comparators' input gates were isolated at the strobe, thresholds 1, 3, 13 and 15 moved by 150 to 250 mV, and
+       after it they lie within 0.9 mV at the five corners (commit 4f17b7f).
+     - open: the offset bench adds the stage's shift to every sample (step 3)
    * - I6.1
      - set-up on a fresh machine
      - On a fresh clone with an empty HOME, the README's ``make test`` stops at once with "No module named
@@ -302,12 +343,12 @@ Review table
      - covered
    * - I6.3
      - every field of the specification used or refused
-     - ``current_budget_ua = 5`` gives an OTA of 10.5 uA, and ``= 12`` with ``settling_error_pct_fs = 0.01``
-       gives 13.5 uA. ``temp_c = 125`` is accepted although the tables are swept at 27 °C. The noise budget is
-       checked only against the sampled share. ``unit_sigma_pct``, ``backend_bits`` and ``rate_sps`` drive
-       nothing. ``ota_gain_min_db = 87`` stops with a message that names neither the field, the gain needed, the best
-       gain reached nor the limiting device. 80 dB passes with the phase margin at 64°, and with 0.01 %FS at
-       51°, with no floor.
+     - ``current_budget_ua = 5`` gives an OTA of 10.5 uA, and ``= 12`` with ``settling_error_pct_fs = 0.01`` gives
+       13.5 uA. ``temp_c = 125`` is accepted although the tables are swept at 27 °C. The noise budget is checked
+       only against the sampled share. ``unit_sigma_pct``, ``backend_bits`` and ``rate_sps`` drive nothing.
+       ``ota_gain_min_db = 87`` stops with a message that names neither the field, the gain needed, the best gain
+       reached nor the limiting device. 80 dB passes with the phase margin at 64°, and with 0.01 %FS at 51°, with no
+       floor.
      - high
      - The sizing predicts the current that VDD and IBIAS deliver at every corner, each mirror at its own VDS, and
        stops naming ``supply.current_budget_ua`` with the total and each part's share. It stops naming
@@ -327,7 +368,10 @@ Review table
        effect. The floor never binds in the cases above: the predictions of ``klamdacsizer views`` at commit
        8667b39 with ``ota_gain_min_db = 80`` and ``settling_error_pct_fs = 0.01`` give the φ2 loop 86.5 to
        86.6° at the five corners, where the unity-feedback bench shows 61.1 to 62.3°.
-     - open: the four listed fields and the OTA's noise wait for the stage sizing (klamdacsizer:step:sizing)
+     - covered. Since the stage sizing (commit cfbf3f5) every field moves the prediction file or is refused by
+       name: unit_sigma_pct sets the predicted spread of the step heights, phi1_us, decision_us and gap_us the clock
+       edges and the switches' time, and the OTA's noise is held to its share. supply.vdd_v above the tables' 3.3 V
+       sweep and ota_gain_min_db out of reach at the output extremes are refused by name.
    * - I6.4
      - a specification's views are its own
      - ``SPEC=variant.toml make views`` wrote into the default build/. A later ``signoff sim`` paired the

@@ -128,3 +128,210 @@ The clock edges of one 5 us period come from klamdacsizer/sizing/timing.py and a
    * - p1 rises
      - 5.00 us
      - next period
+
+Sizing and predictions
+----------------------
+
+klamdacsizer/sizing/stage.py sizes the parts in order and writes each one's sizes, choices and figures to its own
+table of views/mdac.predict.toml. The OTA core comes first (doc/ota.rst), then the array for its unit, the
+switches for the array and the loop's crossover, the comparators and ladder around the array's unit, the CMFB
+around the OTA's sinks, the logic for the switches it drives, and the settling from the OTA's prediction. The stage
+stops with an error that names each part's share when its current passes ``[supply] current_budget_ua`` at any
+corner.
+
+.. list-table:: Predicted figures, views/mdac.predict.toml at commit c4e3be2
+   :header-rows: 1
+   :widths: 42 28 30
+
+   * - figure
+     - key
+     - tt (range over five corners)
+   * - unit capacitor, drawn 5.84 um square
+     - ``[array.CORNER] cu_ff``
+     - 71.8 fF
+   * - spread of a step height H_i, 1σ, from unit_sigma_pct
+     - ``[array] step_sigma_pct``
+     - 0.122 %
+   * - input-referred noise: kT/C, OTA thermal, OTA flicker from 48.8 Hz, switches
+     - ``[noise.CORNER]``
+     - 84.9, 59.4, 28.9 and 8.2 uV, total 107.9 uV (107.7 to 108.0)
+   * - stage current: VDD, IBIAS, vrefp, total
+     - ``[current.CORNER]``
+     - 15.31, 0.50, 3.24 and 19.05 uA (19.02 to 19.07)
+   * - φ2 loop crossover and phase margin
+     - ``[loopgain.CORNER]``
+     - 877 kHz (873 to 885), 89.6°
+   * - settling: τ, time to 0.05 % FS, error at 2.2 us
+     - ``[settling.CORNER]``
+     - 0.172 us, 1.62 us, 0.0017 % FS (0.0015 to 0.0018); the cal conversions are the worst
+   * - comparator σ at thresholds 1, 8 and 15
+     - ``[comparator.CORNER] kN_sigma_mv``
+     - 5.69 mV (5.63 to 5.77)
+   * - comparator worst ``|mean| + 3σ``
+     - ``[comparator.CORNER] kN_worst_mv``
+     - 19.7 mV at k = 1 and 15 (worst 20.3 mV at ff), against 21 mV
+   * - CMFB: output common mode from VCM in the steady state
+     - ``[cmfb.CORNER] cm_error_mv``
+     - −2.7 mV (−3.3 to −2.0)
+   * - worst on-resistance of a transmission gate, 0.65 to 2.65 V
+     - ``[switches.sample.CORNER] ron_ohm``
+     - 17.5 kΩ (21.8 kΩ at ss)
+
+The kT/C share is ``[noise] sampled_uvrms`` of the specification, the switches take a share chosen in
+``NoiseChoices``, and the OTA is sized for what remains of the 120 uV. The comparator's predicted mean includes a
+bound on the kick that the input devices take when their isolation switches open, which the stage threshold study
+below reads smaller and of the other sign at some thresholds.
+
+Benches on the schematic
+------------------------
+
+The stage's cells are not drawn yet, so signoff/mdac.toml gives them ``layout = ""``, and each row's
+``ROW/schematic`` item holds the schematic to it. The three benches below run in CI at the five corners.
+
+current
+~~~~~~~
+
+benches/current.sp clocks the whole stage at a fixed input of 0.1 V for three periods. Until 5 ns the bench holds
+the SC loop's steady-state relation, cmfb = Vocm − VCM + vb, on the inner net ``cmfb``. The transient's own
+operating point is then that steady state, and the CMFB's capacitors start charged to it. The first period is a
+warm-up, because the operating point leaves each comparator's output latch at its metastable point, where it
+draws current until the first strobe. The bench averages each source's current over the next two periods. A
+source whose average flows out of the stage, as vrefn's does, counts zero. The post script voids a run whose output
+common mode is more than 50 mV from VCM, whose OTA leaves saturation, or whose common mode at the end of p1 of the
+first measured period is more than 10 mV from the operating point's (DR3, DR15).
+
+loopgain
+~~~~~~~~
+
+benches/loopgain.sp composes the φ2 loop from mdac_ota and mdac_array, with the DAC at code 8 and each switch held
+as its tt on-resistance. A double-injection probe sits between the OTA output and the feedback plates, 1 TΩ gives
+each summing node its DC, and a bench-side continuous loop drives ``cmfb``. The load a side is the back end and one
+CMFB sense capacitor (DR2).
+
+settling
+~~~~~~~~
+
+benches/settling.sp chains six conversions in one ngspice process a corner, with the load on throughout and the
+sample phase cut to 0.5 us, as the inputs are constant. A first conversion ends at −0.35 Vref, the next two are
+measured at +0.35 Vref and −0.35 Vref, and three ``cal`` conversions follow at Vid = ∓7.5 Vref/8.5 with force codes
+1 and 14, the last two measured, for residues of ±Vref. Each measured conversion so follows one that ended at the
+opposite extreme residue, and the input moves by nine codes or more between conversions. The normal-mode inputs sit
+35 mV inside their code, beyond the ±30 mV that the offset rows allow, and the cal conversions carry the largest
+steps. Each measured amplify phase runs on to 4 us, and its end gives the settled value. The run uses reltol 1e-5
+and a 5 ns step ceiling. The post script voids a run whose code or settled residue (5 % of Vref) is not the
+expected one (DR10), or whose common mode fails the checks of the current bench, and compares the settling time to
+0.05 % FS and the fitted τ with the prediction (DR11).
+
+In the 0.3 us decision slot the summing nodes float and the OTA runs open loop. The bottom-plate switches leave
+a signal-dependent charge on the summing nodes, and the output slews towards a rail, away from the coming
+residue. So each amplify phase starts about 2.3 V (normal mode) or 2.6 V (cal) from its answer. The settling
+prediction models this slewing.
+
+Results
+~~~~~~~
+
+.. list-table:: ``signoff sim signoff/mdac.toml BENCH --schematic`` at the five corners, commit c4e3be2, 3.3 V, 27 °C
+   :header-rows: 1
+
+   * - corner
+     - stage current uA
+     - start-up error mV
+     - pred_current %
+     - loop crossover kHz
+     - pred_loop %
+     - settling error % FS
+     - settling time us
+     - τ us
+     - pred_settling %
+   * - tt
+     - 19.05
+     - 0.56
+     - 0.28
+     - 903
+     - 3.05
+     - 0.0026
+     - 1.679
+     - 0.1761
+     - 3.62
+   * - ss
+     - 18.91
+     - 0.50
+     - 0.78
+     - 898
+     - 2.87
+     - 0.0030
+     - 1.704
+     - 0.1772
+     - 5.51
+   * - ff
+     - 19.17
+     - 0.88
+     - 0.78
+     - 920
+     - 4.23
+     - 0.0022
+     - 1.653
+     - 0.1751
+     - 2.03
+   * - sf
+     - 19.02
+     - 0.88
+     - 0.28
+     - 912
+     - 3.04
+     - 0.0024
+     - 1.669
+     - 0.1754
+     - 4.16
+   * - fs
+     - 19.05
+     - 0.36
+     - 0.27
+     - 900
+     - 2.63
+     - 0.0028
+     - 1.689
+     - 0.1769
+     - 3.92
+
+Second opinions
+---------------
+
+.. list-table:: Figures that signoff does not simulate, each against a second opinion
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - figure
+     - second opinion
+     - result
+   * - noise split
+     - the parts against a hand sum, and the OTA's part against an ngspice ``.noise`` of the core in the φ2
+       loop at tt (tests/test_noise.py)
+     - 66.03 uV predicted, 66.02 uV measured
+   * - switch on-resistance
+     - an ngspice ``.op`` sweep of a transmission gate over 0.65 to 2.65 V at tt (tests/test_switches.py)
+     - prediction 2 to 6 % high; worst 17.5 kΩ against 16.6 kΩ
+   * - replica reference
+     - an ngspice ``.op`` of the core and the replica at tt (tests/test_cmfb.py)
+     - cmfb − vb −4.54 mV predicted, −4.507 mV measured
+   * - charge injection
+     - a hand estimate of the channel charge against an ngspice transient of one switch on 50 fF and on the
+       summing node (tests/test_switches.py, tests/cases/switches)
+     - nfet half −9.7 mV by hand, −12.4 mV measured; summing node +0.29 against +0.19 mV
+
+Studies
+-------
+
+``make -C studies/stage_thresholds`` finds the stage's effective thresholds by bisection of a DC input, with the
+stage's own ladder, clocks and strobe. Before the comparators' input gates were isolated from their plates at the
+strobe, a comparator far from its threshold kicked the two taps it shares with the comparator on the mirrored
+threshold, and thresholds 1, 3, 13 and 15 moved by 150 to 250 mV towards zero (tt, ss and ff). With the isolation switches the five thresholds lie within 0.9 mV of
+their ideal values at the five corners (cells of commit 4f17b7f, 7 bisection steps over ±16 mV, a resolution of
+0.125 mV). The predicted mean includes a kick term of −2.9 to +2.9 mV, larger than the measured shift and of the
+other sign at threshold 3, so it stands as a bound.
+
+``make -C studies/corners`` runs the shortest bench of each new block at the crossings of the process corners with
+the passive corners, and at −40 °C, 85 °C, 3.0 V and 3.6 V (studies/corners/README.rst). It ran on the cells of
+commit cfbf3f5, before the comparators' isolation switches, and has not been repeated since. No block stopped
+working and none missed a binding row. The stage drew 18.3 to 19.3 uA, most at ff with the resistors low. At 85 °C the
+loop's crossover was 12 % below its 27 °C prediction.

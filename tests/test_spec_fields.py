@@ -34,12 +34,16 @@ PROBES = {
 WITHOUT_EFFECT = {}
 
 REFUSED = {
+    "load.backend_ff": "a limit: 1000 fF of back-end load takes the stage to 25.1 uA at fs, past the budget",
     "supply.vdd_v": "the tables' VDS and VGS sweeps end at 3.3 V",
     "accuracy.ota_gain_min_db": "a limit: 80 dB at the output extremes of a +-Vref residue is out of the core's reach",
     "converter.rate_sps": "only checked: the four phases must fill its period",
     "supply.current_budget_ua": "a limit: 5 uA is below what the OTA alone draws",
     "supply.temp_c": "the tables are swept at 27 C only",
 }
+
+# A refusal by a limit that the probe pushes past names that limit, not the probed field.
+NAMED_BY = {"load.backend_ff": "supply.current_budget_ua"}
 
 FIXED = {
     "converter.stage_bits": "the generator draws a 4-bit stage only",
@@ -109,7 +113,8 @@ def outcome(path, tables, default, name):
     try:
         result = stage.design(spec_module.load(path), tables)
     except (spec_module.SpecError, ota.SizingError) as error:
-        assert name in str(error), f"{name} refused without being named: {error}"
+        named = NAMED_BY.get(name, name)
+        assert named in str(error), f"{name} refused without {named} being named: {error}"
         return "refused"
     moved = figures(result)
     same = moved.keys() == default.keys() and all(
