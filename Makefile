@@ -9,7 +9,7 @@ TABLES := build/gmid/tables.done
 # Every recipe, post script and signoff bench finds the project's venv first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv gmid views test clean
+.PHONY: all venv gmid views test verify clean
 
 all: views
 ifeq ($(SPEC),$(DEFAULT_SPEC))
@@ -44,12 +44,20 @@ $(TABLES): | $(VENV)/ready
 views: | $(VENV)/ready $(TABLES)
 	$(PYTHON) -m klamdacsizer views --spec $(SPEC) --tables build/gmid
 
-# The verdict is signoff's last line; only SIGNOFF PASS is signed off. FAIL and ERROR fail this target.
+# pytest runs beside signoff, which leaves most cores idle while it runs one fault corner after another. The
+# verdict is signoff's last line; only SIGNOFF PASS is signed off. FAIL and ERROR fail this target, as does pytest.
 test: | $(VENV)/ready $(TABLES)
-	$(PYTHON) -m pytest -q
 	$(MAKE) views SPEC=$(DEFAULT_SPEC)
+	$(PYTHON) -m pytest -q > build/pytest.log 2>&1 & tests=$$!; \
 	status=0; signoff run signoff/mdac.toml || status=$$?; \
-	echo "== signoff/pending: open items"; cat signoff/pending; exit $$status
+	tests_status=0; wait $$tests || tests_status=$$?; \
+	echo "== pytest"; cat build/pytest.log; \
+	echo "== signoff/pending: open items"; cat signoff/pending; \
+	if [ $$tests_status -ne 0 ]; then echo "make test: pytest failed"; exit $$tests_status; fi; exit $$status
+
+# Every predicted figure against ngspice on the schematic at each corner; writes doc/predictions.rst.
+verify: | $(VENV)/ready $(TABLES)
+	$(PYTHON) -m klamdacsizer.verify
 
 clean:
 	rm -rf build
