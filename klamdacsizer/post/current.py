@@ -1,12 +1,9 @@
-import argparse
-import os
 import re
 import sys
-from pathlib import Path
 
 from .. import benches, predict
 from ..sim import values
-from . import ota_gain
+from . import ota_gain, runner
 
 BENCH = "current"
 CORE = "xdut.xota"      # the OTA inside the stage, whose signal path the saturation check reads
@@ -140,32 +137,8 @@ def judge(run_log, cells_text, deck_text, data, corner):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m klamdacsizer.post.current",
-                                     description="Start-up, common mode, saturation and prediction error of a "
-                                                 "current run.")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
-                        help="corner of the prediction (default $SIGNOFF_CORNER)")
-    parser.add_argument("--predict", default=str(predict.PREDICTION_FILE), help="prediction file")
-    args = parser.parse_args(argv)
-    try:
-        if not args.dir:
-            raise PostError("no run folder: set SIGNOFF_DIR or give --dir")
-        if not args.corner:
-            raise PostError("no corner: set SIGNOFF_CORNER or give --corner")
-        folder = Path(args.dir)
-        texts = {}
-        for name in RUN_FILES:
-            try:
-                texts[name] = (folder / name).read_text()
-            except OSError as error:
-                raise PostError(f"{folder / name}: can't be read: {error.strerror or error}") from None
-        lines = judge(texts["run.log"], texts["cells.spice"], texts["run.sp"], predict.read(args.predict), args.corner)
-    except (ota_gain.PostError, values.ParseError, predict.PredictionError, benches.DeckError) as error:
-        print(f"{BENCH} post: error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return runner.main(BENCH, "Start-up, common mode, saturation and prediction error of a current run.", judge,
+                       RUN_FILES, argv)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
-import argparse
 import dataclasses
 import math
-import os
 import re
 import sys
-from pathlib import Path
 
 from .. import benches, predict
 from ..sim import values
+from . import runner
+from .runner import PostError
 
 BENCH = "ota_gain"
 DUT_INSTANCE = "xdut"
@@ -15,8 +14,7 @@ DUT_CELL = "mdac_ota"
 # A void run prints every figure of the bench, deck and post as failed.
 FIGURES = ("dc_gain_db", "ugf_hz", "pm_deg", "vocm_v", "current_ua", "vds_margin_v", "pred_err_pct")
 VCM_LIMIT_V = 0.050
-# log, netlist and deck of a run
-RUN_FILES = ("run.log", "cells.spice", "run.sp")
+RUN_FILES = runner.RUN_FILES
 # A device with less drain current than this is a dummy (an off device leaks picoamperes).
 MIN_CURRENT_A = 1e-9
 
@@ -26,10 +24,6 @@ MARKERS = "{bench}: mosfet operating points {edge}"
 SHOW_ROWS = ("device", "model", "id", "vds", "vdsat")
 _SHOW_HEADER = re.compile(r"^\s*\w+: Berkeley .*IGFET Model")
 _FET_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.IGNORECASE)
-
-
-class PostError(ValueError):
-    """An input of the post script that is missing or can't be read."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -224,31 +218,8 @@ def judge(run_log, cells_text, deck_text, data, corner):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m klamdacsizer.post.ota_gain",
-                                     description="Saturation, common mode and prediction error of an ota_gain run.")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
-                        help="corner of the prediction (default $SIGNOFF_CORNER)")
-    parser.add_argument("--predict", default=str(predict.PREDICTION_FILE), help="prediction file")
-    args = parser.parse_args(argv)
-    try:
-        if not args.dir:
-            raise PostError("no run folder: set SIGNOFF_DIR or give --dir")
-        if not args.corner:
-            raise PostError("no corner: set SIGNOFF_CORNER or give --corner")
-        folder = Path(args.dir)
-        texts = {}
-        for name in RUN_FILES:
-            try:
-                texts[name] = (folder / name).read_text()
-            except OSError as error:
-                raise PostError(f"{folder / name}: can't be read: {error.strerror or error}") from None
-        lines = judge(texts["run.log"], texts["cells.spice"], texts["run.sp"], predict.read(args.predict), args.corner)
-    except (PostError, values.ParseError, predict.PredictionError, benches.DeckError) as error:
-        print(f"{BENCH} post: error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return runner.main(BENCH, "Saturation, common mode and prediction error of an ota_gain run.", judge, RUN_FILES,
+                       argv)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,10 @@
 import dataclasses
 import math
-import os
 import re
 from pathlib import Path
 
 from .. import kit
+from ..kit import KitError, pdk_root
 from ..benches import spice_number
 from . import plan as stage
 from .ota import SizingError
@@ -21,10 +21,6 @@ EDGE_MODEL = "sky130_fd_pr__model__r+c.model.spice"
 CAPM_MIN_UM = 1.0
 
 _PARAM = re.compile(r"([A-Za-z_]\w*)\s*=\s*('[^']*'|\{[^}]*\}|[^\s;]+)")
-
-
-class KitError(ValueError):
-    """A kit file that is missing or does not hold the capacitor model in the form read here."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -71,38 +67,10 @@ class SimulatedModel:
 
 # kit files
 
-def pdk_root(root=None):
-    root = root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set: the capacitor model is read from the kit")
-    return Path(root)
-
-
-def _read(path):
-    try:
-        return path.read_text()
-    except OSError as error:
-        raise KitError(f"{path}: can't be read: {error.strerror or error}") from None
-
-
-def _lines(text):
-    """SPICE lines with '+' continuations joined and comments dropped."""
-    joined = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return joined
-
-
-def _params(text):
+def _params(lines):
     """{name (lower case): value text} of every .param line."""
     found = {}
-    for line in _lines(text):
+    for _, line in lines:
         words = line.split(None, 1)
         if words and words[0].lower() == ".param" and len(words) > 1:
             for name, value in _PARAM.findall(words[1]):
@@ -120,7 +88,7 @@ def _number(text, name, source):
 def _corner_includes(library, corner):
     """The files that `.lib corner` of library includes, in order."""
     inside, found = False, []
-    for line in _lines(_read(library)):
+    for _, line in kit.read_lines(library):
         words = line.split()
         head = words[0].lower()
         if head == ".lib" and len(words) == 2:
@@ -139,7 +107,7 @@ def _corner_params(library, corner, wanted):
     for path in _corner_includes(library, corner):
         if not path.is_file():
             continue
-        for name, value in _params(_read(path)).items():
+        for name, value in _params(kit.read_lines(path)).items():
             if name in wanted:
                 values[name], sources[name] = value, path
     if missing := [name for name in wanted if name not in values]:
@@ -156,11 +124,11 @@ def capacitor_model(corner, root=None):
     folder = root / NGSPICE_FOLDER
     values, sources = _corner_params(folder / "sky130.lib.spice", corner, ("camimc", "cpmimc", "tol_m3"))
     edge_file = folder / EDGE_MODEL
-    edge = _params(_read(edge_file))
+    edge = _params(kit.read_lines(edge_file))
     if "m3_dw" not in edge:
         raise KitError(f"{edge_file}: no m3_dw")
     model_file = root / REFERENCE_MODEL
-    body = " ".join(_lines(_read(model_file))).replace(" ", "").lower()
+    body = " ".join(line for _, line in kit.read_lines(model_file)).replace(" ", "").lower()
     # The area and perimeter terms are checked as written, so a kit that models the unit otherwise is refused.
     for term in ("wc='w+m3_dw*1e6+tol_m3*1e6'", "lc='l+m3_dw*1e6+tol_m3*1e6'", "carea='camimc*(wc)*(lc)'",
                  "cperim='cpmimc*((wc)+(lc))*2'"):
@@ -200,12 +168,12 @@ def simulated_model(corner, root=None):
     values, sources = {}, {}
     for path in _corner_includes(library, corner):
         if path.is_file():
-            for name, value in _params(_read(path)).items():
+            for name, value in _params(kit.read_lines(path)).items():
                 if name in ("sw_cap_mim_ca", "sw_cap_mim_dw", "sw_mm_cmim"):
                     values[name], sources[name] = value, path
     global_file = folder / "continuous" / "models_global.spice"
     if "sw_mm_cmim" not in values and global_file.is_file():
-        for line in _lines(_read(global_file)):
+        for _, line in kit.read_lines(global_file):
             for name, value in _PARAM.findall(line):
                 if name.lower() == "sw_mm_cmim":
                     values["sw_mm_cmim"], sources["sw_mm_cmim"] = value, global_file

@@ -1,12 +1,12 @@
 import dataclasses
 import math
-import os
 import re
 from pathlib import Path
 
 import numpy as np
 
 from .. import kit
+from ..kit import KitError
 from . import plan as stage
 from . import timing as clocks
 from .ota import SizingError
@@ -38,31 +38,7 @@ WIDTHS_UM = {"sky130_fd_pr__res_xhigh_po_0p35": 0.35, "sky130_fd_pr__res_xhigh_p
 _PARAM = re.compile(r"([A-Za-z_]\w*)\s*=\s*('[^']*'|\{[^}]*\}|[^\s;]+)")
 
 
-class KitError(ValueError):
-    """A kit file that is missing or does not hold a parameter in the form read here."""
-
-
 # kit parameters
-
-def _read(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise KitError(f"{path}: can't be read: {error.strerror or error}") from None
-
-
-def _lines(text):
-    joined = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return joined
-
 
 def _leading_number(text, name, source):
     """The nominal value of a parameter such as {2000.0+corner_factor*0.0} + process_mc_factor*..."""
@@ -76,12 +52,10 @@ def kit_parameters(corner, names, root=None):
     """{name: (value, file)} of the nominal value of each named parameter in the files that `.lib corner` of the
     combined library includes. The last definition wins, as in ngspice."""
     kit.library_line(corner)
-    root = root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set: the kit's parameters are read from its combined library")
-    library = Path(root) / LIBRARY
+    root = kit.pdk_root(root)
+    library = root / LIBRARY
     inside, files = False, []
-    for line in _lines(_read(library)):
+    for _, line in kit.read_lines(library):
         words = line.split()
         head = words[0].lower()
         if head == ".lib" and len(words) == 2:
@@ -97,7 +71,7 @@ def kit_parameters(corner, names, root=None):
     for path in files:
         if not path.is_file():
             continue
-        for line in _lines(_read(path)):
+        for _, line in kit.read_lines(path):
             words = line.split(None, 1)
             if len(words) < 2 or words[0].lower() != ".param":
                 continue
