@@ -11,7 +11,7 @@ PREDICTION_FILE = Path("views") / "mdac.predict.toml"
 CONDITION_UNITS = {"v": 1.0, "mv": 1e-3, "a": 1.0, "ma": 1e-3, "ua": 1e-6, "na": 1e-9, "f": 1.0, "pf": 1e-12,
                    "ff": 1e-15, "s": 1.0, "us": 1e-6, "ns": 1e-9, "hz": 1.0, "ohm": 1.0}
 
-LINEAR_UNITS = ("V/V", "Hz", "deg", "uA", "A", "V", "s", "us", "pF", "fF", "%")
+LINEAR_UNITS = ("V/V", "Hz", "deg", "uA", "A", "V", "uV", "mV", "s", "us", "pF", "fF", "%")
 UNITS = ("dB",) + LINEAR_UNITS
 
 # bench tables that are not corners

@@ -79,6 +79,8 @@ class OtaNoise:
     thermal_uvrms: dict
     flicker_uvrms: dict
     density_nv: float        # thermal density at the OTA's differential input, nV/sqrt(Hz)
+    flicker_nv: float = 0.0  # flicker density there at 1 Hz, nV/sqrt(Hz)
+    flicker_ef: float = 1.0  # the flicker's exponent, each device's weighted by its flicker at 1 Hz
 
     @property
     def thermal_total_uvrms(self):
@@ -100,16 +102,19 @@ def ota_noise(noise_tables, ops, devices, beta, crossover_hz, gain, f_low_hz, te
     which is common mode."""
     gm1 = ops["M1"].gm
     to_input = 1 / (beta * gain) ** 2
-    thermal, flicker, density = {}, {}, 0.0
+    thermal, flicker, density, flicker_density, weighted_ef = {}, {}, 0.0, 0.0, 0.0
     for name in NOISE_DEVICES:
         kind = "pfet" if name == "M3" else "nfet"
         s_thermal, s_flicker, ef = device_noise(noise_tables[kind], ops[name], devices[name], temp_c)
         thermal_in = 2 * s_thermal / gm1 ** 2
         flicker_in = 2 * s_flicker / gm1 ** 2
         density += thermal_in
+        flicker_density += flicker_in
+        weighted_ef += flicker_in * ef
         thermal[name] = math.sqrt(thermal_in * thermal_band(crossover_hz, f_low_hz) * to_input) * 1e6
         flicker[name] = math.sqrt(flicker_in * flicker_band(crossover_hz, f_low_hz, ef) * to_input) * 1e6
-    return OtaNoise(thermal, flicker, math.sqrt(density) * 1e9)
+    return OtaNoise(thermal, flicker, math.sqrt(density) * 1e9, math.sqrt(flicker_density) * 1e9,
+                    weighted_ef / flicker_density)
 
 
 def switch_noise_uvrms(r_on_ohm, plan, crossover_hz, temp_c):
@@ -136,7 +141,8 @@ class NoisePrediction:
     def figures(self):
         found = {"ktc_uvrms": self.ktc_uvrms, "ota_thermal_uvrms": self.ota_thermal_uvrms,
                  "ota_flicker_uvrms": self.ota_flicker_uvrms, "switch_uvrms": self.switch_uvrms,
-                 "total_uvrms": self.total_uvrms, "ota_density_nv": self.ota.density_nv}
+                 "total_uvrms": self.total_uvrms, "ota_density_nv": self.ota.density_nv,
+                 "ota_flicker_nv": self.ota.flicker_nv, "ota_flicker_ef": self.ota.flicker_ef}
         for name in NOISE_DEVICES:
             found[f"{name.lower()}_thermal_uvrms"] = self.ota.thermal_uvrms[name]
             found[f"{name.lower()}_flicker_uvrms"] = self.ota.flicker_uvrms[name]
@@ -153,3 +159,66 @@ def predict(spec, plan, noise_tables, prediction, devices, cp_f, choices=NoiseCh
                            switch_uvrms=switch_noise_uvrms(choices.switch_r_on_ohm, plan,
                                                            prediction.loop_crossover_hz, temp_c),
                            ota=ota)
+
+
+# noise bench
+# The phi1 integral runs from far below to far above the switches' RC corners (about 10 to 130 MHz), and the
+# phi2 one from the record's lowest bin to the same top, past every pole of the loop and its load.
+BENCH_START_HZ = 1.0
+BENCH_STOP_HZ = 1e11
+BENCH_PROBE_HZ = 1e3
+BENCH_SENSE_MV = 1.0
+HAND_R_OHM = 10e3
+HAND_C_PF = 1.0
+CHARGE_C_PF = 1.0
+BENCH_COMPARED = {"phi1_uvrms": "uV", "phi2_uvrms": "uV", "input_uvrms": "uV"}
+
+
+def bench_conditions(spec):
+    """The noise deck's conditions that are its own, each name ending in its unit."""
+    return {"sense_mv": BENCH_SENSE_MV, "hand_r_ohm": HAND_R_OHM, "hand_c_pf": HAND_C_PF, "cint_pf": CHARGE_C_PF,
+            "probe_hz": BENCH_PROBE_HZ, "start_hz": BENCH_START_HZ, "lowest_bin_hz": lowest_bin_hz(spec),
+            "stop_hz": BENCH_STOP_HZ}
+
+
+def bench_figures(parts):
+    """The noise bench's figures from one corner's parts, uV rms at the stage input: the sampled part, the amplify
+    part (the OTA's thermal and flicker and the phi2 switches) and their root-sum-square."""
+    phi2 = math.sqrt(parts["ota_thermal_uvrms"] ** 2 + parts["ota_flicker_uvrms"] ** 2 + parts["switch_uvrms"] ** 2)
+    return {"phi1_uvrms": parts["ktc_uvrms"], "phi2_uvrms": phi2, "input_uvrms": math.hypot(parts["ktc_uvrms"], phi2)}
+
+
+# trnoise check
+# A 10 ns noise step keeps the source's own roll-off to about 1.5 % of the output rms, and a 1 ms record holds its
+# statistical scatter near 1.4 %. The .noise runs from 1 Hz to 1 GHz, where the loop's output has fallen to a
+# fraction of a percent of its total, and the two fit points bracket the band that carries the record's noise.
+TRNOISE_STEP_NS = 10.0
+TRNOISE_SETTLE_US = 10.0
+TRNOISE_RECORD_US = 1000.0
+TRNOISE_START_HZ = 1.0
+TRNOISE_STOP_HZ = 1e9
+TRNOISE_FIT_HZ = (1e3, 1e6)
+TRNOISE_CORNER = "tt"
+
+
+def trnoise_source(parts, step_s):
+    """(white rms a sample, V; 1/f amplitude, V; exponent) of one ngspice trnoise source at the OTA's differential
+    input that carries the predicted phi2 noise: the OTA's thermal density with the switches' part folded in, since
+    both pass the loop's single pole, and the OTA's flicker density at 1 Hz. trnoise's white samples of rms a every
+    step have the one-sided density 2 a^2 step, and its 1/f^alpha sequence of amplitude b has
+    2 b^2 step (2 pi f step)^-alpha."""
+    white = (parts["ota_density_nv"] * 1e-9) ** 2 * (1 + (parts["switch_uvrms"] / parts["ota_thermal_uvrms"]) ** 2)
+    flicker = (parts["ota_flicker_nv"] * 1e-9) ** 2
+    alpha = parts["ota_flicker_ef"]
+    return math.sqrt(white / (2 * step_s)), math.sqrt(flicker * (2 * math.pi * step_s) ** alpha / (2 * step_s)), alpha
+
+
+def trnoise_conditions(parts):
+    """The trnoise deck's conditions that are its own, each name ending in its unit. The source starts with the
+    sizing's figures, and the deck replaces them with those of its own .noise."""
+    step = TRNOISE_STEP_NS * 1e-9
+    white, flicker, _ = trnoise_source(parts, step)
+    return {"sense_mv": BENCH_SENSE_MV, "step_ns": TRNOISE_STEP_NS, "settle_us": TRNOISE_SETTLE_US,
+            "finish_us": TRNOISE_SETTLE_US + TRNOISE_RECORD_US, "start_hz": TRNOISE_START_HZ,
+            "stop_hz": TRNOISE_STOP_HZ, "fit_low_hz": TRNOISE_FIT_HZ[0], "fit_high_hz": TRNOISE_FIT_HZ[1],
+            "white_mv": white * 1e3, "flicker_mv": flicker * 1e3}

@@ -1,0 +1,314 @@
+Noise bench
+===========
+
+The noise bench measures the input-referred noise of the MDAC stage in two parts, each with its own prediction.
+The sampled part is the noise charge that the summing nodes keep when the top-plate switches open at the end of
+phi1. The amplify part is the noise of the phi2 loop at the residue output, referred to the input by the stage
+gain. The spec row input_noise takes their root-sum-square, and pred_noise takes the largest relative error of the
+two parts and the total against the prediction file.
+
+The deck benches/noise.sp is rendered from klamdacsizer/benches/templates/noise.sp.j2 with the conditions of
+``[noise_bench.conditions]``, and the post script is ``python3 -m klamdacsizer.post.noise``. The deck composes
+mdac_ota and mdac_array twice, once as the phi1 sampling network and once as the phi2 loop, and runs in one ngspice
+process of about 4 s.
+
+Switches
+--------
+
+The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise in ``.noise``, so a 1 pF capacitor behind one reads
+about 38 uV instead of 64 uV. The bench therefore holds every on switch as a plain resistor, whose 4kT/R noise
+ngspice gets right. The resistance is measured in the same deck at each corner. A kit device of the switch's size
+is placed with 1 mV across it at the switch's bias (vcm for the top, sample and feedback switches, vrefp and vrefn
+for the DAC switches), and ``alter`` gives each resistor the ratio of that voltage to the device's current before
+the noise analyses run. At tt the top and sample transmission gates measure 11.2 kOhm and the DAC switches
+23.5 kOhm (vrefp) and 6.6 kOhm (vrefn).
+
+Sampled part
+------------
+
+Each summing node is on vcm through its top switch, and every bottom plate of the same side is on its input through
+a sample switch. The OTA's inputs stay on the summing nodes, so its gate capacitance counts as it is. The charge that
+a summing node keeps when its switch opens is the integral of the current through that switch. A current-controlled
+current source copies the current into a bench capacitor cint, so the voltage across cint is the kept charge over
+cint. A controlled conductance of 1e-15 S across cint gives it a DC path without noise.
+
+The differential noise of the two charge nodes is integrated from 1 Hz to 100 GHz, far below and far above the
+switches' RC corners of about 10 MHz and 130 MHz. An AC analysis at 1 kHz, with the inputs driven differentially,
+gives the gain from the input to the kept charge, which is Cs over cint. The input-referred sampled noise is the
+integrated charge noise over that gain. The method needs no value of Cs or of the summing-node parasitic, and it
+uses none of the sizing's kT/C code.
+
+The same deck runs the method on a hand case, 1 pF with 10 kOhm, and prints its figure beside sqrt(kT/C) at the
+run's temperature.
+
+.. list-table:: Hand case at 27 C, 20 points a decade
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - sqrt(kT/C) of 1 pF
+     - 64.374 uV
+   * - hand_rc_uvrms
+     - 64.353 uV
+   * - error
+     - −0.033 %
+
+At 50 points a decade the hand case reads −0.01 %, and stopping the integral at 1 GHz instead of 100 GHz reads
+−0.5 %. The post script voids a run whose hand case is more than 0.5 % from sqrt(kT/C).
+
+Amplify part
+------------
+
+The phi2 loop is composed as in the loopgain bench. The feedback units' bottom plates are on the outputs, the DAC
+units are on vrefp and vrefn at code 8, each through its switch's resistance, and 1 TOhm gives each summing node its
+DC. The load is the back-end capacitance and the CMFB sense capacitor. The differential output noise is integrated
+from the lowest bin of the ENOB record, 48.8 Hz, to 100 GHz, so the OTA's flicker noise is carried. The amplify part
+is that output noise over the stage gain of 8.5.
+
+The post script voids a run whose output common mode, in either network, is more than 50 mV from VCM, or whose
+phi2 OTA has a signal-path device out of saturation.
+
+Figures
+-------
+
+.. list-table:: Figures printed by the deck and the post script
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - meaning
+   * - phi1_uvrms
+     - uV
+     - sampled part, differential, input-referred
+   * - phi2_uvrms
+     - uV
+     - amplify part, differential output over the stage gain
+   * - input_uvrms
+     - uV
+     - root-sum-square of the two parts (spec row input_noise, at most 120 uV)
+   * - hand_rc_uvrms
+     - uV
+     - hand case by the sampled part's method
+   * - phi1_predicted_uvrms, phi2_predicted_uvrms, input_predicted_uvrms
+     - uV
+     - figures of ``[noise_bench.CORNER]``
+   * - pred_err_pct
+     - %
+     - largest abs(measured − predicted) / abs(predicted) of the three (spec row pred_noise, at most 20 %)
+
+The prediction of the sampled part is the sizing's ktc_uvrms, and that of the amplify part is the root-sum-square of
+the OTA's thermal and flicker parts and the phi2 switches' part.
+
+Results
+-------
+
+``signoff sim signoff/mdac.toml noise --schematic --corner C`` on the schematic of commit a682370 with this bench
+added, 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - phi1 (uV)
+     - predicted
+     - phi2 (uV)
+     - predicted
+     - input (uV)
+     - predicted
+     - pred_err_pct
+   * - tt
+     - 85.21
+     - 84.93
+     - 67.12
+     - 66.54
+     - 108.46
+     - 107.89
+     - 0.87
+   * - ss
+     - 85.19
+     - 84.93
+     - 67.29
+     - 66.66
+     - 108.56
+     - 107.97
+     - 0.94
+   * - ff
+     - 85.22
+     - 84.93
+     - 66.83
+     - 66.41
+     - 108.30
+     - 107.81
+     - 0.64
+   * - sf
+     - 85.20
+     - 84.93
+     - 66.95
+     - 66.22
+     - 108.36
+     - 107.69
+     - 1.10
+   * - fs
+     - 85.21
+     - 84.93
+     - 67.22
+     - 66.56
+     - 108.53
+     - 107.91
+     - 1.00
+
+The gain from the input to the kept charge gives Cs = 1219.9 fF a side, and the sampled part then implies a
+summing-node capacitance of about 84 fF, against the 80 fF the sizing predicts with its wiring allowance.
+
+Fault ktc_factor_dropped
+------------------------
+
+tests/faults/ktc_factor_dropped.patch drops the differential factor 2 from the sampled noise that the sizing
+predicts and carries the prediction file that ``make views`` writes under it. No cell changes. On the patched copy,
+the noise bench measures the same figures as above, and pred_noise fails at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - phi1 predicted (uV)
+     - phi1 error
+     - pred_err_pct
+   * - tt
+     - 60.06
+     - +41.9 %
+     - 41.88
+   * - ss
+     - 60.06
+     - +41.9 %
+     - 41.86
+   * - ff
+     - 60.05
+     - +41.9 %
+     - 41.91
+   * - sf
+     - 60.05
+     - +41.9 %
+     - 41.88
+   * - fs
+     - 60.06
+     - +41.9 %
+     - 41.88
+
+signoff run cannot judge the fault while mdac_array has no layout, since the row then fails for want of the
+extraction. The row stays a listed miss with these figures.
+
+trnoise
+-------
+
+The trnoise deck checks that a transient noise source at the OTA input carries the loop's noise. It holds the phi2
+loop of the amplify part with a constant input and one trnoise source, white and 1/f, in series with the OTA's
+positive input. The deck benches/trnoise.sp is rendered from klamdacsizer/benches/templates/trnoise.sp.j2 with the
+conditions of ``[trnoise.conditions]``, and the post script is ``python3 -m klamdacsizer.post.trnoise``. One run
+takes about 1.5 minutes on one thread.
+
+The deck first runs ``.noise`` of the loop's devices with the source as the input, from 1 Hz to 1 GHz at 20 points
+a decade. The input-referred density at 1 kHz and 1 MHz fixes the white density and the 1/f coefficient at the
+sizing's exponent of 0.89, and ``alter`` gives the source these corrected figures. A white sample of rms a every
+step has the one-sided density 2 a^2 step, and a 1/f^alpha sequence of amplitude b has 2 b^2 step
+(2 pi f step)^-alpha. The fitted density follows the loop's input-referred noise within 0.5 % from 1 kHz to
+10 MHz. One transient of 1.01 ms at a 10 ns noise step follows with the devices' own noise absent, and the deck
+prints the rms of the differential output over the last 1 ms after its mean is removed. trnoise draws new values
+on every run, so the deck holds one transient, and signoff fixes the seed.
+
+.. list-table:: Source at tt
+   :header-rows: 1
+
+   * - figure
+     - sizing
+     - from .noise
+   * - white density at the OTA input
+     - 47.95 nV/sqrt(Hz)
+     - 50.68 nV/sqrt(Hz)
+   * - 1/f density at 1 Hz
+     - 5.19 uV/sqrt(Hz)
+     - 5.38 uV/sqrt(Hz)
+
+The sizing's white density leaves out the cascodes and the tail, which the loop's ``.noise`` carries. Its
+integrated amplify part still agrees within 1.1 %, because the loop's noise bandwidth is a little narrower than the
+sizing's single pole.
+
+Common mode
+~~~~~~~~~~~
+
+The bench-side common-mode loop sets cmfb for the operating point only. The control section then holds cmfb at its
+``.op`` value for the ``.noise`` and the transient. A controlled source on cmfb that follows the outputs with a gain
+of 1000 V/V (or 100 V/V) couples each step of the output common mode back onto the outputs through the 72 fF sense
+capacitors, more than the 500 fF load holds down. That loop is unstable at high frequency, and the transient
+stopped on a time step too small at the source, with gear integration as well. A resistor-capacitor filter on the
+source would add a second pole to a loop of gain 1000 around the outputs' integrating pole, and its corner would
+need tuning for stability. The static case needs no moving common-mode loop, since the differential noise does not
+pass through it, and the hold keeps ``.noise`` and the transient on the same circuit. The outputs stay at 1.6493 V
+with cmfb held at 1.0518 V at tt.
+
+Record and expected error
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Removing the mean of a record of length T takes 1 - sinc^2(pi f T) of each frequency, so the deck weights the
+``.noise`` output density by that factor before it integrates. The statistical error of the rms of one record is
+0.5 sqrt(integral of S^2 df / (T (integral of S df)^2)) for the weighted output density S. It is 1.44 % (one
+sigma) at tt for T = 1 ms, where the loop's output bandwidth is about 1 MHz and the 1/f part is 16 % of the power.
+
+trnoise joins its samples by straight lines, which takes sinc^4(pi f step) of the source's density. The deck
+prints source_out_uvrms, the fitted source through the loop's gain with that roll-off, which is 1.5 % under the
+``.noise`` figure at a 10 ns step (3 % at 50 ns). Eight 1 ms records of a trnoise source through a 1 MHz RC
+filter in one run read the white part 1.3 % under its setting on average over four runs (from −3.0 % to +0.4 % a
+run), and the 1/f part 4.4 % under over three. With the 1/f part at 16 % of the power, the transient is therefore
+expected about 3 % under ``.noise``. The post script
+voids a run whose difference is more than 8 % in either direction, or whose output common mode is more than 50 mV
+from VCM.
+
+Results
+~~~~~~~
+
+``signoff sim SCRATCH.toml trnoise --schematic --corner C``, with SCRATCH.toml a copy of signoff/mdac.toml that
+holds the trnoise bench entry, on the schematic of commit 8d2121e with the trnoise changes uncommitted, seed 1,
+27 C.
+
+.. list-table:: Output noise over the 1 ms record
+   :header-rows: 1
+
+   * - corner
+     - .noise (uV)
+     - source through the loop (uV)
+     - transient (uV)
+     - trnoise_err_pct
+     - one sigma
+   * - tt
+     - 562.66
+     - 554.11
+     - 546.82
+     - −2.82
+     - 1.44 %
+   * - ss
+     - 564.14
+     - 555.48
+     - 543.28
+     - −3.70
+     - 1.45 %
+   * - ff
+     - 561.53
+     - 553.07
+     - 552.58
+     - −1.59
+     - 1.43 %
+   * - sf
+     - 561.67
+     - 553.18
+     - 549.66
+     - −2.14
+     - 1.44 %
+   * - fs
+     - 563.79
+     - 555.16
+     - 538.87
+     - −4.42
+     - 1.44 %
+
+The same deck run in ngspice at tt without signoff's header read −3.9 %, −2.4 % and −4.3 % with seeds 1, 2 and 3.
+The recorded tt run is tests/cases/trnoise, which tests/test_trnoise.py reads.
