@@ -10,7 +10,7 @@ THRESHOLDS ?= 1 3 8 13 15
 CELLS ?=
 export PYTHONPATH := $(ROOT)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all thresholds clean
+.PHONY: all thresholds shift clean
 
 all: thresholds
 
@@ -18,6 +18,12 @@ thresholds:
 	rm -rf $(BUILD)
 	cd $(ROOT) && $(PYTHON) studies/stage_thresholds/study.py $(BUILD) --corners $(CORNERS) \
 		--thresholds $(THRESHOLDS) $(if $(CELLS),--cells $(CELLS))
+
+# The loaded-ladder shift of thresholds 1, 8 and 15 that the offset bench adds, written to views/ladder_shift.toml.
+# Run it again whenever a cell of the stage changes.
+shift:
+	rm -rf $(BUILD)/shift
+	cd $(ROOT) && $(PYTHON) studies/stage_thresholds/shift.py $(BUILD)/shift
 
 clean:
 	rm -rf $(BUILD)

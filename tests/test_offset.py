@@ -1,0 +1,346 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from klamdacsizer import benches, mc, offset, predict
+from klamdacsizer.post import offset as post
+from klamdacsizer.sim import values
+
+CASES = Path(__file__).resolve().parent / "cases" / "offset"
+PREDICTION = CASES / "offset.predict.toml"
+RUN_LOG = CASES / "tt_seed3.run.log"
+RUN_SP = CASES / "tt_seed3.run.sp"
+# the recorded run's raw offsets, mV
+RAW = {1: -7.984375, 8: 0.109375, 15: -0.859375}
+
+
+def data():
+    return predict.read(PREDICTION)
+
+
+def figures(lines):
+    found = {}
+    for line in lines:
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        if match:
+            found[match[1]] = match[2]
+    return found
+
+
+def with_raw(text, k, value):
+    changed, count = re.subn(rf"(?m)^raw_k{k}_mv = \S+$", f"raw_k{k}_mv = {value}", text)
+    assert count == 1
+    return changed
+
+
+# post script
+
+def test_recorded_run_adds_the_shift_and_divides_by_sigma():
+    found = figures(post.judge(RUN_LOG.read_text(), RUN_SP.read_text(), data(), "tt"))
+    shifts = {1: 0.4, 8: 0.0, 15: -0.4}
+    for k in (1, 8, 15):
+        assert float(found[f"k{k}_mv"]) == pytest.approx(RAW[k] + shifts[k], abs=1e-5)
+        assert float(found[f"k{k}_over_pred"]) == pytest.approx((RAW[k] + shifts[k]) / 5.6884, rel=1e-5)
+        assert float(found[f"k{k}_shift_mv"]) == pytest.approx(shifts[k])
+
+
+def test_shift_of_the_corner_is_used():
+    found = figures(post.judge(RUN_LOG.read_text(), RUN_SP.read_text(), data(), "ss"))
+    assert float(found["k8_mv"]) == pytest.approx(RAW[8] + 0.1, abs=1e-5)
+    assert float(found["k15_over_pred"]) == pytest.approx((RAW[15] - 0.3) / 5.6361, rel=1e-5)
+
+
+def test_over_pred_of_a_known_sigma():
+    table = data()
+    table["offset"]["tt"]["k8_sigma_mv"] = 4.0
+    table["offset"]["tt"]["k8_shift_mv"] = 0.5
+    log = with_raw(RUN_LOG.read_text(), 8, "2.0")
+    found = figures(post.judge(log, RUN_SP.read_text(), table, "tt"))
+    assert float(found["k8_mv"]) == pytest.approx(2.5)
+    assert float(found["k8_over_pred"]) == pytest.approx(0.625)
+
+
+@pytest.mark.parametrize("value", [63.984375, -63.984375])
+def test_run_at_the_window_edge_is_void(value):
+    lines = post.judge(with_raw(RUN_LOG.read_text(), 15, value), RUN_SP.read_text(), data(), "tt")
+    found = figures(lines)
+    assert set(found) == set(post.FIGURES) and set(found.values()) == {"failed"}
+    assert any("run void" in line and "threshold 15" in line for line in lines)
+
+
+@pytest.mark.parametrize("value", [63.953125, -63.953125])
+def test_run_one_cell_inside_the_edge_counts(value):
+    found = figures(post.judge(with_raw(RUN_LOG.read_text(), 1, value), RUN_SP.read_text(), data(), "tt"))
+    assert float(found["k1_mv"]) == pytest.approx(value + 0.4)
+
+
+def test_edge_is_the_outermost_cell():
+    cell = 2 * 64 / 2 ** 12
+    assert post.at_edge(64 - cell / 2, 64, 12) and post.at_edge(-(64 - cell / 2), 64, 12)
+    assert not post.at_edge(64 - 1.5 * cell, 64, 12) and not post.at_edge(-(64 - 1.5 * cell), 64, 12)
+
+
+def test_missing_offset_line_fails():
+    log = re.sub(r"(?m)^raw_k8_mv = .*\n", "", RUN_LOG.read_text())
+    with pytest.raises(values.ParseError, match="raw_k8_mv"):
+        post.judge(log, RUN_SP.read_text(), data(), "tt")
+
+
+@pytest.mark.parametrize("value", ["failed", "nan", "1.2.3"])
+def test_garbled_offset_line_fails(value):
+    with pytest.raises(values.ParseError, match="raw_k1_mv"):
+        post.judge(with_raw(RUN_LOG.read_text(), 1, value), RUN_SP.read_text(), data(), "tt")
+
+
+def test_short_bisection_fails():
+    log = RUN_LOG.read_text().replace("bisection_steps = 1.200000000000e+01", "bisection_steps = 1.100000000000e+01")
+    with pytest.raises(post.PostError, match="bisection_steps"):
+        post.judge(log, RUN_SP.read_text(), data(), "tt")
+
+
+def test_deck_with_another_condition_fails():
+    deck = RUN_SP.read_text().replace(".param lat_delay=100n", ".param lat_delay=90n")
+    with pytest.raises(benches.DeckError, match="lat_delay"):
+        post.judge(RUN_LOG.read_text(), deck, data(), "tt")
+
+
+def test_missing_corner_fails():
+    table = data()
+    del table["offset"]["fs"]
+    with pytest.raises(predict.PredictionError, match="offset.fs"):
+        post.judge(RUN_LOG.read_text(), RUN_SP.read_text(), table, "fs")
+
+
+def test_main_reads_the_run_folder(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(RUN_LOG.read_text())
+    (tmp_path / "run.sp").write_text(RUN_SP.read_text())
+    assert post.main(["--dir", str(tmp_path), "--corner", "tt", "--predict", str(PREDICTION)]) == 0
+    assert "k8_over_pred = " in capsys.readouterr().out
+
+
+def test_main_without_a_log_fails(tmp_path, capsys):
+    (tmp_path / "run.sp").write_text(RUN_SP.read_text())
+    assert post.main(["--dir", str(tmp_path), "--corner", "tt", "--predict", str(PREDICTION)]) == 1
+    captured = capsys.readouterr()
+    assert "run.log" in captured.err and captured.out == ""
+
+
+# shift file
+
+def test_shift_file_is_read(tmp_path):
+    path = tmp_path / "shift.toml"
+    path.write_text("# Generated by test\n[tt]\nk1_mv = 0.5\nk8_mv = -0.1\nk15_mv = 2\n")
+    assert offset.read_shift(path, ["tt"]) == {"tt": {1: 0.5, 8: -0.1, 15: 2.0}}
+
+
+def test_shift_file_without_a_corner_fails(tmp_path):
+    path = tmp_path / "shift.toml"
+    path.write_text("[tt]\nk1_mv = 0.5\nk8_mv = -0.1\nk15_mv = 2\n")
+    with pytest.raises(offset.ShiftError, match=r"\[ss\]"):
+        offset.read_shift(path, ["tt", "ss"])
+
+
+@pytest.mark.parametrize("body", ['k1_mv = "0.5"\nk8_mv = 0\nk15_mv = 0\n', "k1_mv = 0.5\nk15_mv = 0\n",
+                                  "k1_mv = nan\nk8_mv = 0\nk15_mv = 0\n"])
+def test_garbled_shift_fails(tmp_path, body):
+    path = tmp_path / "shift.toml"
+    path.write_text("[tt]\n" + body)
+    with pytest.raises(offset.ShiftError, match="tt"):
+        offset.read_shift(path, ["tt"])
+
+
+def test_missing_shift_file_fails(tmp_path):
+    with pytest.raises(offset.ShiftError, match="shift"):
+        offset.read_shift(tmp_path / "none.toml", ["tt"])
+
+
+def test_committed_shift_file_names_its_generator():
+    first = offset.SHIFT_FILE.read_text().splitlines()[0]
+    assert first.startswith("# Generated by") and offset.SHIFT_COMMAND in first
+    offset.read_shift(offset.SHIFT_FILE, ["tt", "ss", "ff", "sf", "fs"])
+
+
+# collector
+
+def test_spread_of_unequal_values_in_both_orders():
+    for samples in ([1.0, 2.0, 6.0], [6.0, 2.0, 1.0]):
+        s = mc.spread(samples)
+        assert s.mean == pytest.approx(3.0)
+        assert s.sigma == pytest.approx(math.sqrt(7.0))
+        assert (s.low, s.high) == pytest.approx((3.0 - 3 * math.sqrt(7.0), 3.0 + 3 * math.sqrt(7.0)))
+
+
+def test_spread_needs_two_samples():
+    with pytest.raises(mc.CollectError):
+        mc.spread([1.0])
+
+
+def test_pooled_sigma_removes_each_group_mean():
+    for groups in (([1.0, 3.0], [10.0, 14.0]), ([14.0, 10.0], [3.0, 1.0])):
+        assert mc.pooled_sigma(groups) == pytest.approx(math.sqrt((1 + 1 + 4 + 4) / 2))
+
+
+def test_avt_fit_inverts_the_model():
+    def model(avt):
+        return math.sqrt(1.0 + 4.0 * avt ** 2)
+
+    assert mc.fit_avt(model(0.5), model(0.0), model(1.0)) == pytest.approx(0.5)
+    assert mc.fit_avt(model(0.25), model(0.0), model(1.0)) == pytest.approx(0.25)
+    assert mc.fit_avt(model(0.0), model(0.0), model(1.0)) == pytest.approx(0.0)
+
+
+def test_avt_fit_below_the_other_terms_fails():
+    with pytest.raises(mc.CollectError, match="below"):
+        mc.fit_avt(0.9, 1.0, math.sqrt(5.0))
+
+
+def test_avt_fit_of_a_flat_model_fails():
+    with pytest.raises(mc.CollectError, match="grow"):
+        mc.fit_avt(2.0, 1.0, 1.0)
+
+
+def prepared(tmp_path, samples=4, copies=2, corners=("tt", "ss")):
+    folder = tmp_path / "mc"
+    names = mc.prepare(folder, data(), "* cell\n", samples, copies, corners)
+    return folder, names
+
+
+def fake_log(copies, offsets, steps=12):
+    lines = [f"bisection_steps = {steps:.12e}"]
+    for k in (1, 8, 15):
+        for n, suffix in enumerate(mc.suffixes(copies)):
+            lines.append(f"raw_k{k}{suffix}_mv = {offsets(k, n):.12e}")
+    return "\n".join(lines) + "\n"
+
+
+def shift_file(tmp_path):
+    path = tmp_path / "shift.toml"
+    path.write_text("".join(f"[{c}]\nk1_mv = 1.0\nk8_mv = 0.0\nk15_mv = -1.0\n" for c in ("tt", "ss")))
+    return path
+
+
+def test_prepare_writes_independent_run_folders(tmp_path):
+    folder, names = prepared(tmp_path, samples=5, copies=2)
+    assert names == ["tt/seed0001", "ss/seed0001", "tt/seed0002", "ss/seed0002", "tt/seed0003", "ss/seed0003"]
+    deck = (folder / "tt" / "seed0002" / "deck.sp").read_text()
+    assert ".param MC_MM_SWITCH=1\n" in deck and "\n.option seed=2\n" in deck and ".lib " not in deck
+    assert ".include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice\n" in deck
+    assert ".include mdac_comparator.spice" in deck and "../cells" not in deck
+    assert "xk15_2 " in deck and "xk15_3 " not in deck
+    assert (folder / "ss" / "seed0003" / "mdac_comparator.spice").read_text() == "* cell\n"
+    assert "ngspice -b deck.sp" in (folder / "tt" / "seed0001" / "run.sh").read_text()
+    makefile = (folder / "Makefile").read_text()
+    assert "ss/seed0003/run.log:\n\tsh ss/seed0003/run.sh" in makefile
+
+
+def test_models_of_a_missing_section_fail():
+    with pytest.raises(ValueError, match="no section nokit_mm"):
+        mc.models("nokit_mm")
+
+
+def test_collect_adds_the_shift(tmp_path):
+    folder, names = prepared(tmp_path)
+    for name in names:
+        seed = int(name[-4:])
+        (folder / name / "run.log").write_text(fake_log(2, lambda k, n: ((seed - 1) * 2 + n) * (1 if k != 8 else 2)))
+    manifest = mc.read_manifest(folder)
+    found = mc.gather(folder, manifest, offset.read_shift(shift_file(tmp_path), ["tt", "ss"]))
+    assert found["tt"][1] == pytest.approx([1.0, 2.0, 3.0, 4.0])
+    assert found["tt"][8] == pytest.approx([0.0, 2.0, 4.0, 6.0])
+    assert found["ss"][15] == pytest.approx([-1.0, 0.0, 1.0, 2.0])
+    lines = mc.summary(found, manifest)
+    assert "tt_k8_mean_mv = 3.0000" in lines and "ss_k1_mean_mv = 2.5000" in lines
+
+
+def test_collect_of_equal_samples_fails(tmp_path):
+    folder, names = prepared(tmp_path)
+    for name in names:
+        (folder / name / "run.log").write_text(fake_log(2, lambda k, n: 0.5))
+    manifest = mc.read_manifest(folder)
+    found = mc.gather(folder, manifest, offset.read_shift(shift_file(tmp_path), ["tt", "ss"]))
+    with pytest.raises(mc.CollectError, match="no mismatch"):
+        mc.summary(found, manifest)
+
+
+def test_collect_with_a_missing_run_folder_fails(tmp_path):
+    folder, names = prepared(tmp_path)
+    for name in names:
+        (folder / name / "run.log").write_text(fake_log(2, lambda k, n: n))
+    for item in (folder / names[-1]).iterdir():
+        item.unlink()
+    (folder / names[-1]).rmdir()
+    with pytest.raises(mc.CollectError, match="no run folder"):
+        mc.collect(folder, shift_file(tmp_path), plots=False)
+
+
+def test_collect_with_a_missing_log_fails(tmp_path):
+    folder, names = prepared(tmp_path)
+    for name in names[:-1]:
+        (folder / name / "run.log").write_text(fake_log(2, lambda k, n: n))
+    with pytest.raises(mc.CollectError, match="run.log"):
+        mc.collect(folder, shift_file(tmp_path), plots=False)
+
+
+def test_collect_of_the_finished_runs_skips_the_others(tmp_path):
+    folder, names = prepared(tmp_path, samples=6)
+    for name in names[:-1]:
+        (folder / name / "run.log").write_text(fake_log(2, lambda k, n: int(name[-4:]) + n))
+    lines = mc.collect(folder, shift_file(tmp_path), plots=False, finished_only=True)
+    assert "tt_k1_samples = 6" in lines and "ss_k1_samples = 4" in lines
+
+
+@pytest.mark.parametrize("value", [63.984375, -63.984375])
+def test_collect_of_a_sample_at_the_window_edge_fails(tmp_path, value):
+    folder, names = prepared(tmp_path)
+    for name in names:
+        (folder / name / "run.log").write_text(fake_log(2, lambda k, n: value if (k, n) == (8, 1) else n))
+    with pytest.raises(mc.CollectError, match="edge"):
+        mc.collect(folder, shift_file(tmp_path), plots=False)
+
+
+def test_collect_of_a_log_with_an_error_fails(tmp_path):
+    folder, names = prepared(tmp_path)
+    for name in names:
+        (folder / name / "run.log").write_text(fake_log(2, lambda k, n: n))
+    (folder / names[0] / "run.log").write_text("Error: no such vector d1\n" + fake_log(2, lambda k, n: n))
+    with pytest.raises(mc.CollectError, match="error"):
+        mc.collect(folder, shift_file(tmp_path), plots=False)
+
+
+def test_changed_deck_drops_its_old_log(tmp_path):
+    folder, names = prepared(tmp_path)
+    log = folder / names[0] / "run.log"
+    log.write_text("old\n")
+    mc.prepare(folder, data(), "* cell\n", 4, 2, ("tt", "ss"))
+    assert log.exists()
+    table = data()
+    table["offset"]["conditions"]["start_ns"] = 30.0
+    mc.prepare(folder, table, "* cell\n", 4, 2, ("tt", "ss"))
+    assert not log.exists()
+
+
+def test_changed_cell_drops_its_old_log(tmp_path):
+    folder, names = prepared(tmp_path)
+    log = folder / names[0] / "run.log"
+    log.write_text("old\n")
+    mc.prepare(folder, data(), "* another cell\n", 4, 2, ("tt", "ss"))
+    assert not log.exists()
+
+
+def test_collect_draws_a_histogram_a_threshold(tmp_path):
+    folder, names = prepared(tmp_path)
+    for name in names:
+        (folder / name / "run.log").write_text(fake_log(2, lambda k, n: int(name[-4:]) * (n + 1)))
+    mc.collect(folder, shift_file(tmp_path))
+    assert sorted(path.name for path in folder.glob("*.png")) == ["offset_k1.png", "offset_k15.png", "offset_k8.png"]
+
+
+def test_comparator_devices_are_single_instances():
+    # The kit draws one mismatch an instance, so a matched device written with m > 1 would get one finger's sigma.
+    cell = (Path(__file__).resolve().parent.parent / "cells" / f"{offset.CELL}.spice").read_text()
+    devices = [line for line in cell.splitlines() if line[:1] in "Xx" and "sky130_fd_pr__" in line]
+    assert len(devices) > 40
+    for line in devices:
+        assert re.search(r"\bm=(\S+)", line) is None or re.search(r"\bm=(\S+)", line)[1] == "1", line
