@@ -9,7 +9,7 @@ TABLES := build/gmid/tables.done
 # Every recipe, post script and signoff bench finds the project's venv first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv gmid views test verify clean
+.PHONY: all venv gmid views test verify conversions mc clean
 
 all: views
 ifeq ($(SPEC),$(DEFAULT_SPEC))
@@ -54,6 +54,18 @@ test: | $(VENV)/ready $(TABLES)
 	echo "== pytest"; cat build/pytest.log; \
 	echo "== signoff/pending: open items"; cat signoff/pending; \
 	if [ $$tests_status -ne 0 ]; then echo "make test: pytest failed"; exit $$tests_status; fi; exit $$status
+
+# Normal-mode conversions at the five corners, outside CI: about 35 minutes a corner, two corners at a time.
+conversions: | $(VENV)/ready
+	signoff sim signoff/mdac.toml conversions --schematic --corner tt,ss,ff,sf,fs -j 2 --out build/signoff/conversions
+
+# Comparator offset samples outside CI: one run folder a corner and seed under build/mc, each with its deck and run
+# script, so that make -j or a batch scheduler can spread them; then the statistics, A_VT and histograms.
+MC_JOBS ?= 4
+mc: | $(VENV)/ready $(TABLES)
+	$(PYTHON) -m klamdacsizer.mc prepare build/mc
+	$(MAKE) -C build/mc -j $(MC_JOBS)
+	$(PYTHON) -m klamdacsizer.mc collect build/mc
 
 # Every predicted figure against ngspice on the schematic at each corner; writes doc/predictions.rst.
 verify: | $(VENV)/ready $(TABLES)

@@ -94,11 +94,12 @@ specification, took 347 s of wall time and ended SIGNOFF OPEN with exit 0.
 Benches and faults
 ------------------
 
-Each bench below was timed alone with ``/usr/bin/time``, one corner, on the schematic at commit c4e3be2, while
-pytest ran beside it on up to 3 cores. signoff runs the corners of the main run side by side, and the corners of a
-fault's one row one after another.
+Each stage bench below was timed with ``/usr/bin/time`` or ngspice's own ``rusage``, one corner, on the schematic.
+The offset, noise, trnoise and conversions figures are from the runs of this issue at commit 8d2121e with the
+benches uncommitted, on a machine shared with other ngspice runs, so they are upper figures. signoff runs the
+corners and samples of the main run side by side, and the corners of a fault's one row one after another.
 
-.. list-table:: Benches, commit c4e3be2, one corner (tt)
+.. list-table:: Benches, one corner (tt) unless stated
    :header-rows: 1
 
    * - bench
@@ -106,7 +107,7 @@ fault's one row one after another.
      - corners
      - samples
      - conversions
-     - wall s, one corner
+     - wall s, one run
    * - ota_gain
      - mdac_ota, extracted R/C
      - 5
@@ -119,42 +120,81 @@ fault's one row one after another.
      - 1
      - none (``.op`` and two AC runs)
      - 2.6
+   * - noise
+     - mdac_ota and mdac_array, schematic
+     - 5
+     - 1
+     - none (``.op``, three ``.noise`` and two AC runs)
+     - about 4
+   * - offset
+     - mdac_comparator, schematic
+     - 5
+     - 40
+     - 12 transients of 0.33 us, one a bisection step
+     - 11 alone, 15 to 20 beside other runs
    * - current
      - mdac_stage, schematic (1351 devices)
      - 5
      - 1
      - 3 periods of 5 us, 10 ns step ceiling
-     - 139
+     - 139 (commit c4e3be2)
    * - settling
      - mdac_stage, schematic
      - 5
      - 1
      - 5 chained (3.9 us each), reltol 1e-5, 5 ns step ceiling
-     - 450
+     - 450 to 490
+   * - trnoise (outside CI)
+     - mdac_ota and mdac_array, schematic
+     - 5
+     - 1
+     - one 1 ms transient at a 10 ns noise step
+     - 90 to 100
+   * - conversions (outside CI)
+     - mdac_stage, schematic
+     - 5
+     - 1
+     - 33 chained (3.1 us each), reltol 1e-5, 20 ns step ceiling
+     - 1760 to 2050, 53 to 62 s a conversion
 
-.. list-table:: Other parts, commit c4e3be2
+In the offset bench the main run adds 200 runs of about 11 to 15 s, some 40 to 50 core-minutes, beside the settling
+bench's five runs. The settling bench was not shortened. At tt its run has 8356 accepted time points, of which
+about 3700 lie in quiet stretches held to the 5 ns ceiling and the rest at clock and latch edges. ngspice's own
+figures give 50 s of subcircuit expansion and 14 s of parsing before the 436 s of analysis. A breakpoint grid every
+5 ns in the measured phases, with a 40 ns ceiling elsewhere, had not finished after twice the time and was stopped,
+since ngspice shortens the step after every breakpoint. Gear integration needed 47 % more analysis time on one conversion. A wider ceiling over the whole
+run was not tried, since DR11 asks for 5 ns.
+
+.. list-table:: Other parts
    :header-rows: 1
 
    * - part
      - command
      - wall s
      - CPU s
-   * - views, now with the four cells and five decks
-     - ``make views``
-     - 35.7
+   * - views, with the noise, offset, trnoise and conversions tables
+     - ``make`` (views and the copy), commit 8d2121e with this issue's benches
+     - 30.8
+     - 35.4
+   * - pytest, 845 tests
+     - ``build/venv/bin/python -m pytest -q -x``, same tree, nothing else running
+     - 385.8
      - not measured
-   * - pytest, 581 tests
-     - ``build/venv/bin/python -m pytest -q``
-     - 400.6
-     - 862
+   * - make mc, 2000 runs (400 a corner)
+     - ``make -C build/mc -j N``, 2 to 8 processes shared with other work
+     - about 7300 (03:52 to 05:56)
+     - about 21600, from 10.8 s a run alone
 
 The faults of the signoff group project that run are ota_pair_quarter_gain (``make views`` in a copy, then ota_gain
 at five corners on the extraction), ota_pair_quarter_settling (``make views``, then the settling bench at the five
-corners one after another, so about five times 450 s) and router_spacing_cut (``make views``, then drc). The other
-five stop at their missing patch. The noise characterization that ``make gmid`` now runs after the tables took
-140 s on 2 jobs in its first run; it was not timed on 8.
+corners one after another, so about five times 410 to 490 s), ktc_factor_dropped (``make views``, then the noise
+bench at five corners, about a minute) and router_spacing_cut (``make views``, then drc). The other four stop at
+their missing patch.
 
-From these parts a CI run on 8 cores should take about 4.5 minutes for the tables, 7 for pytest, 1 for the views,
-10 for the spec group and about 40 for the faults, most of it the quarter-width pair's five settling runs in a row.
-That is about 62 minutes, a little past the 60-minute limit. The settling bench is the part to shorten next: its five conversions run at a
-5 ns step ceiling throughout, although only the measured amplify phases need it. No 2-core machine was measured.
+The whole CI run at commit a888470 took 3426 s (57.1 minutes). Its parts were the venv 24 s, the gm/ID tables
+283 s, the noise characterization 125 s, pytest 334 s, the views about 30 s, signoff's drawn checks and lock under
+20 s, the spec group 580 s and the faults 2049 s. Since then ``make test`` runs pytest beside signoff, which leaves
+most cores idle while it runs the quarter-pair fault's corners one after another, and the spec group gains the
+offset bench's 200 runs. From these parts the next whole run should take about 56 minutes on 8 cores. No 2-core
+machine was measured. On 2 cores the spec group alone would take about 48 minutes from its CPU time, so the
+100-minute bar on 2 cores is not expected to hold.

@@ -71,7 +71,8 @@ Review table
      - benches/ota_gain.sp drives ``cmfb`` from the bench-side loop and prints ``vocm_v``.
        klamdacsizer/post/ota_gain.py prints ``vds_margin_v`` over the signal-path devices and voids the run.
        tests/test_ota_gain_post.py: 60 mV off voids, 40 mV passes, a device just below and just above VDSAT.
-     - open: step 3 (the noise and psrr benches keep the same loop and void)
+     - open: the psrr bench is not built. The noise bench's post script voids a run more than 50 mV from VCM or
+       out of saturation (tests/test_noise_bench.py).
    * - DR2
      - the stage's loop has no place for the probe
      - The φ2 loop lies inside the flat extracted mdac_stage, so no net can be broken, and the summing node has
@@ -108,8 +109,15 @@ Review table
      - The sampled (φ1) and amplify (φ2) parts are separate predicted figures. The φ1 part comes from a method
        that uses no on-nfet ``.noise`` and none of the package's kT/C code, shown first on the 1 pF hand case
        (64.4 uV). The dropped factor then shows as +41 % on the φ1 figure at any split.
-     - none yet
-     - open: step 3 (noise bench, hand RC case first)
+     - benches/noise.sp holds every on switch as a resistor of its kit device's on-resistance, measured in the
+       same deck, and takes the φ1 part from the charge that the top-plate switch integrates, referred to the
+       input by an AC analysis (doc/noise.rst). The same deck runs the 1 pF hand case: 64.353 uV against 64.374
+       uV, −0.033 %, and klamdacsizer/post/noise.py voids a run whose hand case is more than 0.5 % off
+       (tests/test_noise_bench.py). ``signoff sim --schematic`` at the five corners, cells of commit a682370: φ1 85.19 to
+       85.22 uV, φ2 66.83 to 67.29 uV, input_noise 108.30 to 108.56 uV, pred_noise 0.64 to 1.10 %. On a copy with
+       tests/faults/ktc_factor_dropped.patch, pred_noise reads 41.86 to 41.91 % at every corner, all on the φ1
+       figure.
+     - covered on the schematic; signoff run judges the fault once mdac_array is drawn
    * - DR5
      - one threshold benched, and a tap-fed 4-input latch fails at the outer thresholds
      - The taps run from 0.83 V to 2.47 V, and the reference pair is fully steered beyond about 0.2 V. 12 of 15
@@ -119,8 +127,11 @@ Review table
      - Switched-capacitor threshold subtraction, so that the latch sees one fixed common mode. The offset is
        measured at thresholds 1, 8 and 15 in each sample, with three signed rows (mean ± 3σ within ±30 mV) and
        three prediction rows. The ENOB model takes the offsets per threshold.
-     - none yet
-     - open: steps 3 and 4 (comparator, offset bench at thresholds 1, 8 and 15)
+     - mdac_comparator subtracts its tap on its own capacitors. benches/offset.sp finds thresholds 1, 8 and 15 of
+       three comparators by bisection in each sample, and the post script adds the loaded-ladder shift of
+       mdac_stage (doc/offset.rst, tests/test_offset.py). klamdacsizer/behav takes an offset per threshold
+       (tests/test_behav.py).
+     - open: the cal bench, which feeds the measured offsets to the ENOB model, is not built
    * - DR6
      - the offset allocation counted one pair
      - A_VT is 8.2 mV·um per device in the kit. Four input devices at 2.75 um² give σ 9.9 mV and 3σ 29.7 mV
@@ -136,7 +147,11 @@ Review table
        injection and the ladder's own mismatch, with A_VT read from the kit's mismatch parameters (8.2 mV·um nfet,
        12 mV·um pfet). ``[comparator.CORNER]`` holds each term; the worst predicted ``|mean| + 3σ`` is
        20.3 mV (ff, thresholds 1 and 15) against the 21 mV that the sizing holds (tests/test_comparator.py).
-     - open: the prediction is built; own A_VT from 400 samples and pred_offset need the offset bench
+       ``make mc``, 400 fixed-seed samples at each corner on the cells of commit 8d2121e: pooled σ 5.29 to 5.42 mV
+       against 5.63 to 5.77 mV predicted, and the project's own nfet A_VT 7.44 to 7.86 mV·um against the kit's 8.2
+       (doc/offset.rst). The pred_offset rows on the schematic, 40 samples: 0.793 to 0.899, and the one miss,
+       pred_offset_k15 at sf (0.793), stands on signoff/pending with the ``make mc`` figure beside it.
+     - covered: the miss is listed with its ``make mc`` figure
    * - DR7
      - method 2 measured with the wrong sign
      - H_i = S(+1) − S(−1) = −Vref, so code k adds −k·Vref, every code step is −2 Vref and h_xcheck reads
@@ -218,8 +233,8 @@ Review table
      - doc/budget.rst: wall and CPU seconds of ``make gmid``, ``make views``, pytest and each signoff check group
        (commit 9d676b6), and each stage bench at one corner with the faults that run (commit c4e3be2). The stage
        benches run one ngspice process a corner with the conversions chained and φ1 cut to 0.5 us.
-     - open: the parts add up to about 62 minutes on 8 cores, past the limit; the quarter-pair fault's five
-       settling runs one after another take about 40 of them
+     - open: on 8 cores the whole run took 57.1 minutes at commit a888470, and pytest now runs beside signoff; the
+       100-minute bar on 2 cores is not measured and not expected to hold
    * - DR14
      - the amplify-phase noise breaks the 120 uV row
      - kT/C of 833 fF is 99.7 uV, or 101.2 uV with the 24.8 fF summing-node parasitic. The core's φ2 noise over
@@ -235,8 +250,11 @@ Review table
        fF), the switches take 15 uV, and the OTA the rest, 83.4 uV. The OTA core was resized for its share
        (doc/ota.rst). ``[noise.CORNER]`` predicts each part, 107.7 to 108.0 uV in total. tests/test_noise.py: the
        split against a hand sum, and the OTA's prediction against an ngspice ``.noise`` of the core in the φ2 loop
-       (66.02 uV measured, 66.03 uV predicted at tt).
-     - open: the noise bench and its trnoise sources (step 3)
+       (66.02 uV measured, 66.03 uV predicted at tt). benches/noise.sp integrates the φ2 part from the record's
+       lowest bin, 48.8 Hz: 66.83 to 67.29 uV against 66.22 to 66.66 uV predicted at the five corners (cells of
+       commit a682370). benches/trnoise.sp sizes a white and 1/f trnoise source from the loop's own ``.noise`` and
+       reads the static case 1.6 to 4.4 % under ``.noise`` (doc/noise.rst).
+     - covered on the schematic
    * - DR15
      - the SC CMFB's reference and start state miss the 10 mV common-mode check
      - An SC CMFB holds Vocm − VCM = Vcmfb − Vb. The ``cmfb`` that gives 1.650 V by ``.op`` is 0.913 to

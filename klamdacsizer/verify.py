@@ -2,8 +2,11 @@
 and writes the predictions page: figure, corner, predicted, measured, error and run."""
 import argparse
 import dataclasses
+import statistics
 import subprocess
+import tomllib
 import sys
+import textwrap
 from pathlib import Path
 
 from . import predict
@@ -28,6 +31,7 @@ class Comparison:
     predicted: float
     measured: float
     error_pct: float
+    samples: int = 1
 
     @property
     def key(self):
@@ -48,8 +52,8 @@ def signoff_bench(data, table):
     return Path(predict.decks(data, table)[0]).stem
 
 
-def run_folder(config, bench, corner, build=Path("build") / "signoff"):
-    return build / f"{Path(config).stem}.sim.{bench}" / "spec" / bench / corner
+def run_folder(out, bench, corner):
+    return Path(out) / bench / "spec" / bench / corner
 
 
 def measured(folder, names):
@@ -67,23 +71,46 @@ def measured(folder, names):
         raise VerifyError(str(error)) from None
 
 
-def compare(data, bench, corner, found):
+def compare(data, bench, corner, found, samples=1):
     kinds = predict.compared(data, bench)
     wanted = predict.figures(data, bench, corner, list(kinds))
     errors = predict.figure_errors(found, wanted, kinds)
-    return [Comparison(bench, name, unit, corner, wanted[name], found[name], errors[name])
+    return [Comparison(bench, name, unit, corner, wanted[name], found[name], errors[name], samples)
             for name, unit in kinds.items()]
 
 
-def simulate(config, bench, corners, command):
-    """`signoff sim` of one bench at its corners on the schematic; a failed run is an error."""
-    for corner in corners:
-        line = [*command, "sim", str(config), bench, "--schematic", "--corner", corner]
-        done = subprocess.run(line, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, check=False)
-        if done.returncode != 0:
-            tail = "\n".join(done.stdout.splitlines()[-15:])
-            raise VerifyError(f"{' '.join(line)} exited {done.returncode}:\n{tail}")
+def simulate(config, bench, corners, command, out, jobs, samples=0):
+    """`signoff sim` of one bench at its corners on the schematic. It exits 1 when a row misses on the schematic,
+    so the exit code decides nothing here: signoff empties the folder first, and a run that did not happen leaves
+    no figure to read."""
+    line = [*command, "sim", str(config), bench, "--schematic", "--corner", ",".join(corners), "-j", str(jobs),
+            "--out", str(Path(out) / bench)]
+    if samples:
+        line += ["--samples", str(samples)]
+    done = subprocess.run(line, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, check=False)
+    if done.returncode not in (0, 1):
+        tail = "\n".join(done.stdout.splitlines()[-15:])
+        raise VerifyError(f"{' '.join(line)} exited {done.returncode}:\n{tail}")
+
+
+def samples_of(limits, bench):
+    """The most samples that a row of the specification asks of the bench's figures; 0 for none."""
+    counts = [row.get("samples", 0) for row in limits.get("spec", [])
+              if str(row.get("figure", "")).startswith(f"{bench}.")]
+    return max(counts, default=0)
+
+
+def sample_folders(out, bench, corner, samples):
+    return [Path(out) / bench / "spec" / bench / f"{corner}_sample_{index}" for index in range(1, samples + 1)]
+
+
+def sampled(folders, names):
+    """{name: sigma over the samples} of each figure, with the sample sigma (n - 1), as signoff's rows take it."""
+    if len(folders) < 2:
+        raise VerifyError("a sigma needs two samples or more")
+    found = [measured(folder, names) for folder in folders]
+    return {name: statistics.stdev(one[name] for one in found) for name in names}
 
 
 def pending_keys(text):
@@ -110,9 +137,11 @@ def page(comparisons, command, commit):
              f"Each predicted figure of the prediction file is compared with ngspice on the schematic at every corner "
              f"by ``signoff sim signoff/mdac.toml BENCH --schematic --corner CORNER``, at commit {commit}. The error "
              f"is abs(measured - predicted) / abs(predicted) in linear units, and a figure misses above "
-             f"{LIMIT_PCT:g} %. Each miss stands on signoff/pending as {PENDING_PREFIX}BENCH:FIGURE.", ""]
-    header = ("Bench", "Figure", "Unit", "Corner", "Predicted", "Measured", "Error (%)", "Met")
-    rows = [(c.bench, c.figure, c.unit, c.corner, _number(c.predicted), _number(c.measured),
+             f"{LIMIT_PCT:g} %. Where a bench runs several mismatch samples, the measured figure is the sample sigma "
+             f"of the samples' values. Each miss stands on signoff/pending as {PENDING_PREFIX}BENCH:FIGURE.", ""]
+    lines[5] = textwrap.fill(lines[5], 115)
+    header = ("Bench", "Figure", "Unit", "Corner", "Samples", "Predicted", "Measured", "Error (%)", "Met")
+    rows = [(c.bench, c.figure, c.unit, c.corner, str(c.samples), _number(c.predicted), _number(c.measured),
              f"{c.error_pct:.2f}", "no" if c.missed else "yes") for c in comparisons]
     widths = [max(len(str(row[i])) for row in [header, *rows]) for i in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
@@ -142,28 +171,36 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m klamdacsizer.verify", description=__doc__)
     parser.add_argument("--config", default="signoff/mdac.toml")
     parser.add_argument("--predict", default=str(predict.PREDICTION_FILE))
+    parser.add_argument("--limits", default="signoff/mdac.limits.toml", help="rows that ask for samples")
     parser.add_argument("--bench", action="append", help="one bench (repeat); default every predicted one")
     parser.add_argument("--corner", action="append", help="one corner (repeat); default each predicted corner")
     parser.add_argument("--out", default="doc/predictions.rst")
     parser.add_argument("--pending", default=str(PENDING))
     parser.add_argument("--no-run", action="store_true", help="read the last runs' logs without simulating")
     parser.add_argument("--signoff", default="signoff", help="the sign-off command")
+    parser.add_argument("--runs", default="build/signoff/verify", help="folder of the runs, one a bench")
+    parser.add_argument("--jobs", type=int, default=5, help="cores for signoff sim")
     args = parser.parse_args(argv)
     try:
         data = predict.read(args.predict)
         names = args.bench or benches(data)
         comparisons = []
+        limits = tomllib.loads(Path(args.limits).read_text())
         for table in names:
             bench = signoff_bench(data, table)
             corners = args.corner or predict.corners(data, table)
+            samples = samples_of(limits, bench)
             if not args.no_run:
-                simulate(args.config, bench, corners, [args.signoff])
+                simulate(args.config, bench, corners, [args.signoff], args.runs, args.jobs, samples)
             for corner in corners:
                 kinds = predict.compared(data, table)
-                found = measured(run_folder(args.config, bench, corner), kinds)
-                comparisons += compare(data, table, corner, found)
+                if samples:
+                    found = sampled(sample_folders(args.runs, bench, corner, samples), kinds)
+                else:
+                    found = measured(run_folder(args.runs, bench, corner), kinds)
+                comparisons += compare(data, table, corner, found, max(samples, 1))
         pending_text = Path(args.pending).read_text()
-    except (VerifyError, predict.PredictionError, OSError) as error:
+    except (VerifyError, predict.PredictionError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"verify: error: {error}", file=sys.stderr)
         return 1
     command = "make verify (python -m klamdacsizer.verify)"

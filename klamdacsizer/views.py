@@ -6,8 +6,10 @@ import types
 from pathlib import Path
 
 from . import benches, kit, netlist, predict
+from . import offset as offset_bench
 from . import spec as spec_module
 from .gmid import lookup
+from .sizing import conversions as conversions_module
 from .sizing import noise, ota, stage
 
 GENERATOR = "klamdacsizer.views (make views) from {spec}"
@@ -139,6 +141,37 @@ def predictions(stage_design, spec, name):
         "compared": {"settling_time_us": "us", "tau_us": "us"},
         **_corner_tables(corners, settling_design.figures),
     }
+    conversions_design = conversions_module.design(spec, design)
+    conversions = {
+        "cell": "mdac_stage",
+        "decks": [f"benches/{deck}" for deck, bench in benches.DECKS.items() if bench == "conversions"],
+        "signal_path": list(design.cell.signal_path),
+        **conversions_design.table(),
+        "conditions": conversions_design.conditions,
+    }
+    noise_bench = {
+        "cell": design.cell.name,
+        "decks": [f"benches/{deck}" for deck, bench in benches.DECKS.items() if bench == "noise_bench"],
+        "signal_path": list(design.cell.signal_path),
+        "conditions": {"vdd_v": vdd, "ibias_ua": round(design.currents["ibias"] * 1e6, 6), **references,
+                       "cload_ff": spec["load.backend_ff"],
+                       "csense_ff": round(stage_design.array.corners["tt"].cu_f * 1e15, 2),
+                       **noise.bench_conditions(spec)},
+        "compared": noise.BENCH_COMPARED,
+        **_corner_tables(corners, lambda corner: noise.bench_figures(stage_design.noise(corner))),
+    }
+    trnoise_parts = stage_design.noise(noise.TRNOISE_CORNER)
+    trnoise = {
+        "cell": design.cell.name,
+        "decks": [f"benches/{deck}" for deck, bench in benches.DECKS.items() if bench == "trnoise"],
+        "signal_path": list(design.cell.signal_path),
+        "source_corner": noise.TRNOISE_CORNER,
+        "alpha": noise.trnoise_source(trnoise_parts, noise.TRNOISE_STEP_NS * 1e-9)[2],
+        "conditions": {"vdd_v": vdd, "ibias_ua": round(design.currents["ibias"] * 1e6, 6), **references,
+                       "cload_ff": spec["load.backend_ff"],
+                       "csense_ff": round(stage_design.array.corners["tt"].cu_f * 1e15, 2),
+                       **noise.trnoise_conditions(trnoise_parts)},
+    }
     switch_tables = {"summary": _corner_tables(corners, switch_set.figures)}
     for key, one in switch_set.switches.items():
         switch_tables[key] = {"about": one.about, **one.sizes(), **_corner_tables(corners, one.figures)}
@@ -165,6 +198,10 @@ def predictions(stage_design, spec, name):
         "loopgain": loopgain,
         "current": current,
         "settling": settling,
+        "offset": offset_bench.table(stage_design),
+        "noise_bench": noise_bench,
+        "trnoise": trnoise,
+        "conversions": conversions,
         "ota_pair_quarter_settling": (_corner_tables(tuple(design.quarter), settling_design.quarter_figures)
                                       if design.quarter else {"not_predicted": design.quarter_reason}),
     })}
@@ -224,7 +261,10 @@ def build(spec_path, tables_folder, out=None):
     texts[cells / "mdac_comparator.spice"] = netlist.render_template("mdac_comparator", source=source,
                                                                       **stage_design.comparator.context())
     texts[cells / "mdac_stage.spice"] = netlist.render_template("mdac_stage", source=source, **stage.context(stage_design))
-    data = predictions(stage_design, spec, source)
+    try:
+        data = predictions(stage_design, spec, source)
+    except offset_bench.ShiftError as error:
+        raise ViewError(str(error)) from None
     texts[Path(out) / "views" / "views" / "mdac.predict.toml"] = predict.dumps(data, generator)
     for deck, bench in benches.DECKS.items():
         if bench in data:

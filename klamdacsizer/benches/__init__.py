@@ -11,7 +11,11 @@ _ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent /
 
 # deck and the bench of its conditions
 DECKS = {"ota_gain.sp": "ota_gain", "ota_openloop.sp": "ota_gain", "loopgain.sp": "loopgain",
-         "current.sp": "current", "settling.sp": "settling"}
+         "current.sp": "current", "settling.sp": "settling",
+         "conversions.sp": "conversions",
+         "offset.sp": "offset",
+         "noise.sp": "noise_bench",
+         "trnoise.sp": "trnoise"}
 
 # Bench conditions are rendered from the prediction file, so a deck and the file agree to the last digit, and
 # the tolerance only absorbs the round trip through decimal text.

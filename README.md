@@ -8,13 +8,19 @@ own primitives. The stage sits in front of a behavioural 10-bit back end with fo
 Built so far: the whole stage sized and netlisted (doc/stage.rst): the OTA core `mdac_ota` with its layout and
 bench `ota_gain` (doc/ota.rst), the capacitor array `mdac_array`, the comparator `mdac_comparator`, and
 `mdac_stage` with its switches, SC CMFB, replica reference, ladder and DAC control. The benches `loopgain`,
-`current` and `settling` run on the schematic until the cells are drawn. The open items of the specification are
-listed in `signoff/pending`.
+`current`, `settling`, `noise` (doc/noise.rst) and `offset` (doc/offset.rst) run on the schematic until the cells
+are drawn, and `trnoise` and `conversions` (doc/conversions.rst) run outside CI. The behavioural pipeline with its
+coherent FFT is in klamdacsizer/behav (doc/pipeline.rst). The open items of the specification are listed in
+`signoff/pending`.
 
 ## Commands
 
     make          # the main job on the embedded specification (specs/mdac_sky130.toml)
-    make test     # pytest, the views, `signoff run signoff/mdac.toml`, then prints signoff/pending
+    make test     # the views, pytest beside `signoff run signoff/mdac.toml`, then prints signoff/pending
+    make verify   # every predicted figure against ngspice on the schematic; writes doc/predictions.rst
+    make mc       # 400 comparator offset samples a corner in build/mc, then mean, sigma, A_VT and histograms
+    make conversions   # normal-mode conversions of the stage at the five corners (about 35 minutes a corner)
+    python -m klamdacsizer.behav fft --out build/behav   # the nominal pipeline's spectrum and figures
 
 The first of them makes the project's virtual environment, build/venv, from pyproject.toml (its dependencies and
 the test extra, from PyPI) with the `python3` on PATH, and every later recipe, post script and signoff bench runs
@@ -27,6 +33,12 @@ tables. `SPEC=path make views` sizes another specification inside the project an
 build/specs/PATH/ (its path without `.toml`), never over the default's. A missing, garbled or out-of-range field,
 a current over the budget, a gain or phase margin out of reach, or tables swept at another temperature stops the
 sizing with an error naming the field, and nothing is written.
+
+`make verify` runs each bench with predicted figures through `signoff sim --schematic` at every corner (the offset
+bench with the 40 samples of its rows) and writes doc/predictions.rst. It fails when a miss has no
+`klamdacsizer:predict:schematic:BENCH:FIGURE` row on signoff/pending, or when such a row is met everywhere. `make mc`
+writes one run folder a corner and seed with its own deck and run script, so that another scheduler can run them in
+place of `make -j`; `MC_JOBS` sets the processes.
 
 ## Tools the project needs
 
@@ -43,12 +55,14 @@ CI: `bash .ci/run` installs the Debian packages it uses and runs `make test`.
     klamdacsizer/   spec.py, kit.py (models, corners, model library), gmid/ (sweeps, tables, look-up),
                     sizing/ (stage plan, OTA, noise, array, switches, comparator, ladder, CMFB, logic, timing,
                     settling, stage), netlist/ and benches/ (Jinja2), layout/ (rule table, primitives,
-                    router, cells), sim/ (ngspice runs), predict.py, post/ (bench post scripts)
+                    router, cells), sim/ (ngspice runs), predict.py, post/ (bench post scripts), behav/
+                    (behavioural pipeline, FFT, DNL and INL), mc.py (make mc), verify.py (make verify)
     specs/          the embedded default specification
     cells/          generated netlists (committed; first line names the generator)
     benches/        generated ngspice decks (committed; the title line names the generator)
     views/          generated prediction file (committed)
     signoff/        mdac.toml, mdac.limits.toml (locked copy), pending (the open items)
     tests/          pytest; cases/ written here, faults/ planted faults
-    doc/            design_review.rst (the review table), stage.rst, ota.rst, budget.rst
+    doc/            design_review.rst (the review table), stage.rst, ota.rst, noise.rst, offset.rst,
+                    conversions.rst, pipeline.rst, budget.rst
     studies/        studies of the plan and of design choices, each with a Makefile that prints its figures
