@@ -30,7 +30,9 @@ Each summing node is on vcm through its top switch, and every bottom plate of th
 a sample switch. The OTA's inputs stay on the summing nodes, so its gate capacitance counts as it is. The charge that
 a summing node keeps when its switch opens is the integral of the current through that switch. A current-controlled
 current source copies the current into a bench capacitor cint, so the voltage across cint is the kept charge over
-cint. A controlled conductance of 1e-15 S across cint gives it a DC path without noise.
+cint. A controlled conductance of 1e-12 S across cint gives it a DC path without noise. Its corner on 1 pF, 0.16 Hz,
+lies below the integration's start. At 1e-15 S the node's DC, the copied branch's DC current over the conductance,
+made the operating point with the extracted OTA take minutes of gmin stepping, and signoff run timed out.
 
 The differential noise of the two charge nodes is integrated from 1 Hz to 100 GHz, far below and far above the
 switches' RC corners of about 10 MHz and 130 MHz. An AC analysis at 1 kHz, with the inputs driven differentially,
