@@ -124,8 +124,14 @@ corners and samples of the main run side by side, and the corners of a fault's o
      - mdac_ota and mdac_array, schematic
      - 5
      - 1
-     - none (``.op``, three ``.noise`` and two AC runs)
-     - about 4
+     - none (two ``.op``, one AC and three ``.noise`` runs, 10 points a decade)
+     - about 1.5 (commit 94ee8fd)
+   * - noise
+     - mdac_ota extracted R/C, mdac_array schematic (as in signoff run)
+     - 5
+     - 1
+     - the same
+     - 29.5 alone (commit 94ee8fd), 410.6 without the outputs' ``.nodeset``
    * - offset
      - mdac_comparator, schematic
      - 5
@@ -188,13 +194,23 @@ run was not tried, since DR11 asks for 5 ns.
 The faults of the signoff group project that run are ota_pair_quarter_gain (``make views`` in a copy, then ota_gain
 at five corners on the extraction), ota_pair_quarter_settling (``make views``, then the settling bench at the five
 corners one after another, so about five times 410 to 490 s), ktc_factor_dropped (``make views``, then the noise
-bench at five corners, about a minute) and router_spacing_cut (``make views``, then drc). The other four stop at
+bench on the extracted OTA at the five corners one after another, about 6 minutes a corner at commit 9000a4a and
+about 30 s since commit 2b0a046) and router_spacing_cut (``make views``, then drc). The other four stop at
 their missing patch.
+
+The noise bench on the extracted OTA is timed in doc/noise.rst (Settings), with its grid and start against tighter
+runs.
 
 The whole CI run at commit a888470 took 3426 s (57.1 minutes). Its parts were the venv 24 s, the gm/ID tables
 283 s, the noise characterization 125 s, pytest 334 s, the views about 30 s, signoff's drawn checks and lock under
 20 s, the spec group 580 s and the faults 2049 s. Since then ``make test`` runs pytest beside signoff, which leaves
 most cores idle while it runs the quarter-pair fault's corners one after another, and the spec group gains the
-offset bench's 200 runs. From these parts the next whole run should take about 56 minutes on 8 cores. No 2-core
-machine was measured. On 2 cores the spec group alone would take about 48 minutes from its CPU time, so the
-100-minute bar on 2 cores is not expected to hold.
+offset and noise benches.
+
+The whole CI run at commit 9000a4a, ``HOME=$(mktemp -d) bash .ci/run`` on a fresh clone beside the locked
+specification, took 3636 s (60.6 minutes) on 8 cores and ended SIGNOFF OPEN with exit 0. pytest, 849 tests, took
+611 s beside signoff. signoff's spec group took 1187 s, of which the noise bench on the extracted OTA was about 6
+minutes, and its faults 1995 s, set by the quarter-pair settling fault's five corners one after another at about
+6.5 minutes each. The noise bench now takes about 30 s a corner there (commit 2b0a046), which should bring the
+whole run to about 55 minutes on 8 cores. No 2-core machine was measured. On 2 cores the spec group alone would
+take about 34 minutes from its CPU time (48 minutes before the noise bench's change), so the 100-minute bar on 2 cores is not expected to hold.

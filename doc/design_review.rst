@@ -111,13 +111,13 @@ Review table
        (64.4 uV). The dropped factor then shows as +41 % on the φ1 figure at any split.
      - benches/noise.sp holds every on switch as a resistor of its kit device's on-resistance, measured in the
        same deck, and takes the φ1 part from the charge that the top-plate switch integrates, referred to the
-       input by an AC analysis (doc/noise.rst). The same deck runs the 1 pF hand case: 64.353 uV against 64.374
-       uV, −0.033 %, and klamdacsizer/post/noise.py voids a run whose hand case is more than 0.5 % off
-       (tests/test_noise_bench.py). ``signoff sim --schematic`` at the five corners, cells of commit a682370: φ1 85.19 to
-       85.22 uV, φ2 66.83 to 67.29 uV, input_noise 108.30 to 108.56 uV, pred_noise 0.64 to 1.10 %. On a copy with
-       tests/faults/ktc_factor_dropped.patch, pred_noise reads 41.86 to 41.91 % at every corner, all on the φ1
-       figure.
-     - covered on the schematic; signoff run judges the fault once mdac_array is drawn
+       input by an AC analysis (doc/noise.rst). The same deck runs the 1 pF hand case: 64.300 uV against 64.374
+       uV at 10 points a decade, −0.115 %, and klamdacsizer/post/noise.py voids a run whose hand case is more than
+       0.5 % off (tests/test_noise_bench.py). ``signoff sim --schematic`` at the five corners, commit 94ee8fd: φ1
+       85.12 to 85.15 uV, φ2 66.94 to 67.24 uV, input_noise 108.31 to 108.48 uV, pred_noise 0.80 to 1.12 %. On a
+       copy with tests/faults/ktc_factor_dropped.patch, pred_noise reads 41.86 to 41.91 % at every corner, all on
+       the φ1 figure, and the whole CI run of commit 9000a4a caught the fault in signoff run.
+     - covered
    * - DR5
      - one threshold benched, and a tap-fed 4-input latch fails at the outer thresholds
      - The taps run from 0.83 V to 2.47 V, and the reference pair is fully steered beyond about 0.2 V. 12 of 15
@@ -233,7 +233,8 @@ Review table
      - doc/budget.rst: wall and CPU seconds of ``make gmid``, ``make views``, pytest and each signoff check group
        (commit 9d676b6), and each stage bench at one corner with the faults that run (commit c4e3be2). The stage
        benches run one ngspice process a corner with the conversions chained and φ1 cut to 0.5 us.
-     - open: on 8 cores the whole run took 57.1 minutes at commit a888470, and pytest now runs beside signoff; the
+     - open: on 8 cores the whole run took 60.6 minutes at commit 9000a4a, with pytest beside signoff, and the
+       noise bench on the extracted OTA has since gone from about 6 minutes to about 30 s a corner; the
        100-minute bar on 2 cores is not measured and not expected to hold
    * - DR14
      - the amplify-phase noise breaks the 120 uV row

@@ -10,7 +10,7 @@ two parts and the total against the prediction file.
 The deck benches/noise.sp is rendered from klamdacsizer/benches/templates/noise.sp.j2 with the conditions of
 ``[noise_bench.conditions]``, and the post script is ``python3 -m klamdacsizer.post.noise``. The deck composes
 mdac_ota and mdac_array twice, once as the phi1 sampling network and once as the phi2 loop, and runs in one ngspice
-process of about 4 s.
+process of about 1.5 s on the schematic and about 30 s on mdac_ota's R/C extraction.
 
 Switches
 --------
@@ -43,7 +43,7 @@ uses none of the sizing's kT/C code.
 The same deck runs the method on a hand case, 1 pF with 10 kOhm, and prints its figure beside sqrt(kT/C) at the
 run's temperature.
 
-.. list-table:: Hand case at 27 C, 20 points a decade
+.. list-table:: Hand case at 27 C, 10 points a decade
    :header-rows: 1
 
    * - figure
@@ -51,12 +51,12 @@ run's temperature.
    * - sqrt(kT/C) of 1 pF
      - 64.374 uV
    * - hand_rc_uvrms
-     - 64.353 uV
+     - 64.300 uV
    * - error
-     - −0.033 %
+     - −0.115 %
 
-At 50 points a decade the hand case reads −0.01 %, and stopping the integral at 1 GHz instead of 100 GHz reads
-−0.5 %. The post script voids a run whose hand case is more than 0.5 % from sqrt(kT/C).
+Nearly all of the error is the frequency grid (see Settings below). Stopping the integral at 1 GHz instead of
+100 GHz reads −0.5 %. The post script voids a run whose hand case is more than 0.5 % from sqrt(kT/C).
 
 Amplify part
 ------------
@@ -69,6 +69,65 @@ is that output noise over the stage gain of 8.5.
 
 The post script voids a run whose output common mode, in either network, is more than 50 mV from VCM, or whose
 phi2 OTA has a signal-path device out of saturation.
+
+Settings
+--------
+
+Each ``.noise`` runs at 10 points a decade. ngspice integrates the density between points as a power of the
+frequency, which is exact where the density is flat or falls as 1/f or 1/f^2, so the error comes from the corners
+alone and falls with the square of the points a decade. The rows need the figures to about 0.1 % of the 120 uV
+bound, and the hand case must stay well inside its 0.5 % void limit.
+
+Both OTAs of the deck run open loop at DC. From ngspice's zero start, each of the deck's six operating points needed
+about a minute of gmin stepping with mdac_ota's R/C extraction, and the extracted bench took 6 to 7 minutes a corner.
+The deck now starts the four OTA outputs at vcm with ``.nodeset``, and Newton converges at once to the same point.
+
+``make -C studies/noise_settings`` runs the committed deck on mdac_ota's R/C extraction and the schematic of
+mdac_array at tt (commit 94ee8fd, one ngspice process each, four at a time), beside tighter runs of the same deck.
+
+.. list-table:: Noise bench settings, tt, extracted OTA, errors from the run at 40 points a decade
+   :header-rows: 1
+
+   * - run
+     - wall s
+     - gmin steppings
+     - hand case (uV)
+     - phi1 (uV)
+     - phi2 (uV)
+   * - committed, 10 points a decade, outputs started at vcm
+     - 29.5
+     - 0
+     - 64.300 (−0.103 %)
+     - 85.619 (−0.103 %)
+     - 67.522 (−0.092 %)
+   * - 20 points a decade
+     - 45.8
+     - 0
+     - 64.353 (−0.021 %)
+     - 85.690 (−0.021 %)
+     - 67.572 (−0.019 %)
+   * - 40 points a decade
+     - 79.9
+     - 0
+     - 64.366
+     - 85.708
+     - 67.585
+   * - 10 points a decade, no ``.nodeset``
+     - 410.6
+     - 6
+     - 64.300
+     - 85.619
+     - 67.522 (−0.093 %)
+   * - committed, extracted resistors without noise (``noisy=0``)
+     - 26.9
+     - 0
+     - 64.300
+     - 85.612 (−0.112 %)
+     - 67.354 (−0.341 %)
+
+The operating-point start moves no figure by more than 0.001 %. The wiring resistors of the extracted OTA stay
+in the bench with their noise, which is 0.009 % of the sampled part and 0.25 % of the amplify part. They cost no
+time, since each point's time goes into the complex solve of the extracted network, not into its noise sources.
 
 Figures
 -------
@@ -104,10 +163,9 @@ the OTA's thermal and flicker parts and the phi2 switches' part.
 Results
 -------
 
-``signoff sim signoff/mdac.toml noise --schematic --corner C`` on the schematic of commit a682370 with this bench
-added, 27 C.
+``signoff sim signoff/mdac.toml noise --schematic --corner tt,ss,ff,sf,fs`` on the cells of commit 94ee8fd, 27 C.
 
-.. list-table::
+.. list-table:: Schematic
    :header-rows: 1
 
    * - corner
@@ -119,45 +177,82 @@ added, 27 C.
      - predicted
      - pred_err_pct
    * - tt
-     - 85.21
+     - 85.14
      - 84.93
-     - 67.12
+     - 67.07
      - 66.54
-     - 108.46
+     - 108.38
      - 107.89
-     - 0.87
+     - 0.80
    * - ss
-     - 85.19
+     - 85.12
      - 84.93
-     - 67.29
+     - 67.24
      - 66.66
-     - 108.56
+     - 108.48
      - 107.97
-     - 0.94
+     - 0.87
    * - ff
-     - 85.22
+     - 85.15
      - 84.93
-     - 66.83
+     - 66.94
      - 66.41
-     - 108.30
+     - 108.31
      - 107.81
-     - 0.64
+     - 0.80
    * - sf
-     - 85.20
+     - 85.13
      - 84.93
-     - 66.95
+     - 66.96
      - 66.22
-     - 108.36
+     - 108.31
      - 107.69
-     - 1.10
+     - 1.12
    * - fs
-     - 85.21
+     - 85.14
      - 84.93
-     - 67.22
+     - 67.21
      - 66.56
-     - 108.53
+     - 108.47
      - 107.91
-     - 1.00
+     - 0.98
+
+Without ``--schematic`` the same command takes mdac_ota's R/C extraction beside the schematic of mdac_array, as
+signoff run does for the rows' items while mdac_array has no layout. The predictions are those of the table above.
+
+.. list-table:: Extracted mdac_ota, schematic mdac_array, commit 94ee8fd
+   :header-rows: 1
+
+   * - corner
+     - phi1 (uV)
+     - phi2 (uV)
+     - input (uV)
+     - pred_err_pct
+   * - tt
+     - 85.62
+     - 67.52
+     - 109.04
+     - 1.48
+   * - ss
+     - 85.61
+     - 67.68
+     - 109.13
+     - 1.52
+   * - ff
+     - 85.63
+     - 67.41
+     - 108.98
+     - 1.51
+   * - sf
+     - 85.62
+     - 67.42
+     - 108.97
+     - 1.82
+   * - fs
+     - 85.62
+     - 67.65
+     - 109.12
+     - 1.63
 
 The gain from the input to the kept charge gives Cs = 1219.9 fF a side, and the sampled part then implies a
 summing-node capacitance of about 84 fF, against the 80 fF the sizing predicts with its wiring allowance.
@@ -197,8 +292,9 @@ the noise bench measures the same figures as above, and pred_noise fails at ever
      - +41.9 %
      - 41.88
 
-signoff run cannot judge the fault while mdac_array has no layout, since the row then fails for want of the
-extraction. The row stays a listed miss with these figures.
+The table is from ``signoff sim`` on a patched copy with the bench of commit a682370 at 20 points a decade. In
+signoff run the fault runs the noise bench on mdac_ota's extraction, and the noise rows' items fail under the patch.
+The whole CI run of commit 9000a4a caught it so.
 
 trnoise
 -------
