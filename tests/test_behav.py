@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -45,11 +46,13 @@ def test_ideal_quantizer_enob(amplitude_dbfs, enob):
     assert found.signal_dbfs == pytest.approx(amplitude_dbfs, abs=0.01)
 
 
-@pytest.mark.parametrize("amplitude_dbfs", [0.0, -0.1])
-def test_short_record_reads_low(amplitude_dbfs):
-    # A 4096-sample record holds too few independent quantization errors to read 13.00 bit to 0.01 bit.
-    found = spectrum.analyse(sine_codes(amplitude_dbfs), CYCLES, HALF, amplitude_dbfs)
-    assert found.enob_bits == pytest.approx(12.96, abs=0.01)
+@pytest.mark.parametrize("amplitude_dbfs, above, deviation", [(0.0, -0.0016, 0.0132), (-0.1, -0.0022, 0.0133),
+                                                               (-0.5, 0.0024, 0.0092)])
+def test_short_record_over_phases(amplitude_dbfs, above, deviation):
+    enob = command.ideal_enob_over_phases(BITS, SAMPLES, CYCLES, amplitude_dbfs, phases=200, seed=1)
+    assert enob.size == 200
+    assert enob.mean() - (BITS + amplitude_dbfs / 6.02) == pytest.approx(above, abs=0.001)
+    assert enob.std(ddof=1) == pytest.approx(deviation, abs=0.002)
 
 
 def test_nominal_pipeline_is_the_ideal_quantizer():
@@ -246,10 +249,9 @@ def test_ramp_hits_limit():
 def test_sine_histogram_finds_the_planted_step():
     bits, samples, cycles = 10, 2 ** 20, 4099
     half = 2 ** (bits - 1)
-    amplitude = half * 10 ** (-0.1 / 20)
     transitions = planted_code_widths(bits, {WIDE: 1.5, NARROW: 0.5})
     sine = spectrum.coherent_sine(samples, cycles, -0.1, half, offset=half)
-    found = linearity.sine_histogram(quantize(sine, bits, transitions), bits, amplitude, half)
+    found = linearity.sine_histogram(quantize(sine, bits, transitions), bits)
     tolerance = 0.05
     assert found.dnl(WIDE) == pytest.approx(0.5, abs=tolerance)
     assert found.dnl(NARROW) == pytest.approx(-0.5, abs=tolerance)
@@ -260,16 +262,83 @@ def test_sine_histogram_finds_the_planted_step():
     assert found.inl(NARROW + 1) - found.inl(NARROW) == pytest.approx(-0.5, abs=tolerance)
 
 
+def sine_record(gain=1.0, offset=0.0, transitions=None, amplitude_dbfs=-0.5):
+    """A 13-bit record of 2^20 samples: a sine whose amplitude is gain times the stated one, about HALF + offset."""
+    sine = spectrum.coherent_sine(2 ** 20, 4099, amplitude_dbfs, HALF)
+    return quantize(HALF + offset + gain * sine, BITS, transitions)
+
+
+def fitted_truth(transitions, first, last):
+    """DNL and INL of the judged codes from the quantizer's own transitions, against the line fitted to them."""
+    lower = np.concatenate(([-np.inf], transitions))[first:last + 2]
+    ideal = np.arange(first, last + 2)
+    slope, intercept = np.polyfit(lower, ideal, 1)
+    levels = slope * lower + intercept
+    return np.diff(levels) - 1, levels[:-1] - ideal[:-1]
+
+
+@pytest.mark.parametrize("gain, offset", [(0.995, 0.0), (0.995, 3.3), (1.005, -7.7)])
+def test_sine_histogram_fits_a_gain_error(gain, offset):
+    found = linearity.sine_histogram(sine_record(gain, offset), BITS)
+    assert found.amplitude_lsb == pytest.approx(gain * HALF * 10 ** (-0.5 / 20), abs=0.01)
+    assert found.offset_lsb == pytest.approx(HALF + offset, abs=0.01)
+    assert found.missing_codes == ()
+    assert found.dnl_peak_lsb < 0.03
+    assert found.inl_peak_lsb < 0.015
+
+
+def test_sine_histogram_reads_a_shifted_missing_code():
+    # Code 3000 is missing and every code above it sits one LSB lower, so the top code takes the lost width.
+    missing = 3000
+    widths = np.ones(2 ** BITS)
+    widths[missing] = 0.0
+    transitions = np.cumsum(widths)[:-1]
+    found = linearity.sine_histogram(sine_record(transitions=transitions), BITS)
+    assert found.missing_codes == (missing,)
+    assert (found.dnl_min_lsb, found.dnl_min_code) == (-1.0, missing)
+    assert found.inl(missing + 1) - found.inl(missing) == pytest.approx(-1.0, abs=1e-9)
+    dnl, inl = fitted_truth(transitions, found.first_code, found.last_code)
+    assert np.max(np.abs(found.dnl_lsb - dnl)) < 0.03
+    assert np.max(np.abs(found.inl_lsb - inl)) < 0.015
+    assert found.inl_max_lsb == pytest.approx(inl.max(), abs=0.015)
+    assert found.inl_min_lsb == pytest.approx(inl.min(), abs=0.015)
+    assert inl.max() == pytest.approx(0.44, abs=0.01)
+    assert inl.min() == pytest.approx(-0.56, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(1.25, 1.5), (1.5, 1.25)])
+def test_sine_histogram_greatest_and_least_in_both_orders(first, second):
+    codes = {2000: first, 5000: second, 3000: 2 - first, 6000: 2 - second}
+    transitions = np.cumsum([codes.get(code, 1.0) for code in range(2 ** BITS)])[:-1]
+    found = linearity.sine_histogram(sine_record(transitions=transitions), BITS)
+    assert found.dnl_max_code == (2000 if first > second else 5000)
+    assert found.dnl_max_lsb == pytest.approx(0.5, abs=0.03)
+    assert found.dnl_min_code == (3000 if first > second else 6000)
+    assert found.dnl_min_lsb == pytest.approx(-0.5, abs=0.03)
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 0.25), (0.25, 0.4)])
+def test_sine_histogram_inl_greatest_in_both_orders(first, second):
+    # Each pair of codes raises the INL by its value between them, 2001 to 2500 and 5001 to 5500.
+    codes = {2000: 1 + first, 2500: 1 - first, 5000: 1 + second, 5500: 1 - second}
+    transitions = np.cumsum([codes.get(code, 1.0) for code in range(2 ** BITS)])[:-1]
+    found = linearity.sine_histogram(sine_record(transitions=transitions), BITS)
+    higher = 2001 if first > second else 5001
+    assert higher <= found.inl_max_code <= higher + 499
+    dnl, inl = fitted_truth(transitions, found.first_code, found.last_code)
+    assert found.inl_max_lsb == pytest.approx(inl.max(), abs=0.015)
+
+
 def test_sine_histogram_hits_limit():
     bits, samples, cycles = 10, 2 ** 15, 1021
     half = 2 ** (bits - 1)
     codes = quantize(spectrum.coherent_sine(samples, cycles, -0.1, half, offset=half), bits)
     least = samples / (math.pi * half * 10 ** (-0.1 / 20))
     assert least == pytest.approx(20.6, abs=0.1)
-    found = linearity.sine_histogram(codes, bits, half * 10 ** (-0.1 / 20), half)
+    found = linearity.sine_histogram(codes, bits)
     assert found.least_expected_hits == pytest.approx(least, rel=0.01)
     with pytest.raises(BehaviourError, match="too short"):
-        linearity.sine_histogram(codes[: samples - 1024], bits, half * 10 ** (-0.1 / 20), half)
+        linearity.sine_histogram(codes[: samples - 1024], bits)
 
 
 def test_garbled_histogram_input_fails():
@@ -281,10 +350,22 @@ def test_garbled_histogram_input_fails():
         linearity.ramp_histogram(codes + 0.5, bits)
     with pytest.raises(BehaviourError, match="both end codes"):
         linearity.ramp_histogram(codes[codes > 0], bits)
-    with pytest.raises(BehaviourError, match="stated amplitude"):
-        linearity.sine_histogram(sine_codes(-0.1, bits=bits, samples=2 ** 16, cycles=1021), bits, 1.9, 128)
-    with pytest.raises(BehaviourError, match="finite"):
-        linearity.sine_histogram(codes, bits, float("nan"), 128)
+    with pytest.raises(BehaviourError, match="whole codes"):
+        linearity.sine_histogram(codes + 0.5, bits)
+    with pytest.raises(BehaviourError, match="fewer than two codes"):
+        linearity.sine_histogram(np.full(4096, 100), bits)
+    with pytest.raises(BehaviourError, match="fewer than two codes"):
+        linearity.sine_histogram(np.tile([100, 101, 102], 2000), bits)
+    with pytest.raises(BehaviourError, match="code 1 has no hits"):
+        linearity.sine_histogram(np.tile([0, 255], 2048), bits)
+
+
+def test_sine_histogram_refuses_a_stray_code():
+    codes = sine_codes(-1.0, bits=8, samples=2 ** 16, cycles=1021)
+    assert linearity.sine_histogram(codes, 8).missing_codes == ()
+    codes[5] = 0
+    with pytest.raises(BehaviourError, match="judged end code 1 has no hits"):
+        linearity.sine_histogram(codes, 8)
 
 
 # stage model
@@ -390,7 +471,71 @@ def test_unreadable_or_incomplete_conversion_table_fails(tmp_path):
         pipeline.Stage.from_normal_mode(path)
 
 
+def test_stage_from_units():
+    nominal = pipeline.Stage.from_units([1.0] * 17)
+    assert nominal.gain == 8.5
+    assert nominal.err_v == pytest.approx([0.0] * 16, abs=1e-15)
+    assert nominal.exact_weights_lsb() == pytest.approx([512.0] * 15)
+
+    # Unit 4 is 1 % large and the feedback pair 0.5 % small: H_4 = 2 C_4 / (Cf1 + Cf2) Vref.
+    units = [1.0] * 15 + [0.995, 0.995]
+    units[3] = 1.01
+    stage = pipeline.Stage.from_units(units)
+    assert stage.gain == pytest.approx((14 + 1.01 + 2 * 0.995) / (2 * 0.995))
+    heights = stage.exact_weights_lsb()
+    assert heights[3] == pytest.approx(512 * 1.01 / 0.995)
+    assert heights[0] == heights[14] == pytest.approx(512 / 0.995)
+
+
+def test_exact_heights_make_a_straight_line():
+    rng = np.random.default_rng(5)
+    stage = pipeline.Stage.from_units(1 + 0.002 * rng.standard_normal(17))
+    stage = dataclasses.replace(stage, weights_lsb=stage.exact_weights_lsb(), fraction_bits=16)
+    record = np.linspace(-0.98, 0.98, 200001) * stage.full_scale_v
+    output = stage.convert(record, seed=1) / 2 ** 16
+    residual = output - np.polyval(np.polyfit(record, output, 1), record)
+    assert np.max(np.abs(residual)) < 0.52
+
+    nominal = dataclasses.replace(stage, weights_lsb=None, fraction_bits=16)
+    output = nominal.convert(record, seed=1) / 2 ** 16
+    residual = output - np.polyval(np.polyfit(record, output, 1), record)
+    assert np.max(np.abs(residual)) > 1.0
+
+
+def test_fraction_bits_of_a_whole_table():
+    stage = pipeline.Stage(fraction_bits=3)
+    assert (stage.output_bits, stage.word_bits) == (13, 16)
+    sine = spectrum.coherent_sine(SAMPLES, CYCLES, -0.1, stage.full_scale_v)
+    assert np.array_equal(stage.convert(sine, seed=1), 8 * pipeline.Stage().convert(sine, seed=1))
+
+
+@pytest.mark.parametrize("bits", [0, 1, 3, 16])
+def test_table_keeps_its_fraction_bits(bits):
+    stage = pipeline.Stage(weights_lsb=(509.44,) * 15, fraction_bits=bits)
+    exact = stage.correction_table_lsb() - (15 * 509.44 + 1024) / 2 + 4096
+    kept = stage.output_table_lsb()
+    assert np.array_equal(kept * 2 ** bits, np.rint(kept * 2 ** bits))
+    assert np.max(np.abs(kept - exact)) <= 2 ** -(bits + 1)
+    if bits < 16:
+        assert np.max(np.abs(kept - exact)) > 2 ** -(bits + 3)
+
+
+@pytest.mark.parametrize("units, fields, message", [
+    ([1.0] * 16, {}, "16 entries, not 17"),
+    ([1.0] * 16 + [0.0], {}, "above zero"),
+    ([1.0] * 17, {"gain": 8.5}, "comes from the units"),
+    ([1.0] * 17, {"err_v": (0.0,) * 16}, "comes from the units"),
+])
+def test_bad_units_fail(units, fields, message):
+    with pytest.raises(BehaviourError, match=message):
+        pipeline.Stage.from_units(units, **fields)
+
+
 @pytest.mark.parametrize("fields, message", [
+    ({"fraction_bits": -1}, "fraction_bits"),
+    ({"fraction_bits": 17}, "fraction_bits"),
+    ({"fraction_bits": 2.0}, "fraction_bits"),
+    ({"fraction_bits": True}, "fraction_bits"),
     ({"err_v": (0.0,) * 15}, "15 entries, not 16"),
     ({"offset_v": (0.0,) * 16}, "16 entries, not 15"),
     ({"weights_lsb": (512.0,) * 14 + (0.0,)}, "above zero"),
@@ -432,3 +577,50 @@ def test_fft_command(tmp_path, capsys):
 def test_fft_command_refuses_a_short_record(tmp_path, capsys):
     assert command.main(["fft", "--out", str(tmp_path), "--samples", "4095"]) == 1
     assert "at least 4096" in capsys.readouterr().err
+
+
+def test_phases_command(capsys):
+    assert command.main(["phases"]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert (printed["bits"], printed["phases"]) == ("13", "200")
+    assert float(printed["enob_above_ideal_bits"]) == pytest.approx(0.0024, abs=0.001)
+    assert command.main(["phases", "--phases", "1"]) == 1
+    assert "at least two phases" in capsys.readouterr().err
+    assert command.main(["phases", "--bits", "1"]) == 1
+    assert "bits = 1" in capsys.readouterr().err
+
+
+def test_fraction_bits_command(capsys):
+    assert command.main(["fraction-bits"]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert float(printed["noise_uvrms"]) == 120.0
+    assert (printed["first_seed"], printed["draws"]) == ("1", "20")
+    kept = [*command.FRACTION_BITS, pipeline.MAX_FRACTION_BITS]
+    mean = [float(printed[f"f{bits}_enob_mean_bits"]) for bits in kept]
+    assert all(later >= earlier - 0.0005 for earlier, later in zip(mean, mean[1:]))
+    assert float(printed["f0_cost_mean_bits"]) == pytest.approx(0.297, abs=0.0005)
+    assert float(printed["f0_cost_least_bits"]) == pytest.approx(0.169, abs=0.0005)
+    assert float(printed["f0_cost_greatest_bits"]) == pytest.approx(0.423, abs=0.0005)
+    assert float(printed["f1_cost_mean_bits"]) == pytest.approx(0.073, abs=0.0005)
+    assert float(printed["f3_cost_greatest_bits"]) < 0.011
+
+
+def test_fraction_bits_command_refuses_no_draws(capsys):
+    assert command.main(["fraction-bits", "--draws", "0"]) == 1
+    assert "at least one draw" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_in_both_orders(order):
+    rows = command.spread(np.array([[12.0, 12.5], [12.3, 12.4]])[::order])
+    assert (rows[0]["enob_least_bits"], rows[0]["enob_greatest_bits"]) == (12.0, 12.3)
+    assert rows[0]["cost_least_bits"] == pytest.approx(0.1)
+    assert rows[0]["cost_greatest_bits"] == pytest.approx(0.5)
+    assert rows[1]["cost_mean_bits"] == 0.0
+
+
+def test_spread_refuses_a_garbled_table():
+    with pytest.raises(BehaviourError, match="finite table"):
+        command.spread([[12.0, float("nan")]])
+    with pytest.raises(BehaviourError, match="finite table"):
+        command.spread([12.0, 12.5])

@@ -11,6 +11,8 @@ STAGE_BITS = 4
 CODES = 2 ** STAGE_BITS
 THRESHOLDS = CODES - 1
 NOMINAL_GAIN = 8.5
+FEEDBACK_UNITS = 2
+MAX_FRACTION_BITS = 16
 CONVERSION_TABLES = ("after_reference", "reference_after")
 
 
@@ -99,7 +101,8 @@ def normal_mode_errors(normal_mode_conversions, where="conversions"):
 class Stage:
     """The first stage in front of an ideal back end. Residue of thermometer code k after code p:
     Vod = G (Vid + noise - (k - 7.5) Vref / 8.5) + err_v[k] + memory_v[p]; threshold k at (k - 8) Vref / 8.5 +
-    offset_v[k - 1]. Output code: table_k + back-end code, table_k = weights_lsb[0] + .. + weights_lsb[k - 1]."""
+    offset_v[k - 1]. Output code: table_k + back-end code, table_k = weights_lsb[0] + .. + weights_lsb[k - 1]
+    rounded to fraction_bits bits below the output LSB, which the output word keeps."""
 
     vref_v: float = 2.0
     gain: float = NOMINAL_GAIN
@@ -109,6 +112,7 @@ class Stage:
     noise_vrms: float = 0.0
     backend_bits: int = 10
     weights_lsb: tuple | None = None
+    fraction_bits: int = 0
 
     def __post_init__(self):
         for name in ("vref_v", "gain"):
@@ -119,6 +123,10 @@ class Stage:
         if isinstance(self.backend_bits, bool) or not isinstance(self.backend_bits, int) \
                 or not 2 <= self.backend_bits <= 20:
             raise BehaviourError(f"backend_bits = {self.backend_bits!r} must be a whole number 2 to 20")
+        if isinstance(self.fraction_bits, bool) or not isinstance(self.fraction_bits, (int, np.integer)) \
+                or not 0 <= self.fraction_bits <= MAX_FRACTION_BITS:
+            raise BehaviourError(f"fraction_bits = {self.fraction_bits!r} must be a whole number 0 to "
+                                 f"{MAX_FRACTION_BITS}")
         object.__setattr__(self, "err_v", _numbers(self.err_v, CODES, "err_v"))
         object.__setattr__(self, "offset_v", _numbers(self.offset_v, THRESHOLDS, "offset_v"))
         object.__setattr__(self, "memory_v", _numbers(self.memory_v, CODES, "memory_v"))
@@ -143,6 +151,27 @@ class Stage:
         err_v, memory_v = normal_mode_errors(normal_mode_conversions, where)
         return cls(err_v=err_v, memory_v=memory_v, **fields)
 
+    @classmethod
+    def from_units(cls, units, **fields):
+        """A stage whose gain and err_v follow from its 17 unit capacitors, relative to their nominal value: the
+        15 DAC units, of which code k sets the first k to +Vref and the rest to -Vref, then the two feedback
+        units. All 17 sample the input. The correction table keeps its nominal weights unless weights_lsb is
+        given."""
+        units = np.asarray(_numbers(units, THRESHOLDS + FEEDBACK_UNITS, "units"))
+        if units.min() <= 0:
+            raise BehaviourError(f"units must all be above zero, not {tuple(units)}")
+        for name in ("gain", "err_v"):
+            if name in fields:
+                raise BehaviourError(f"{name} comes from the units and can't be given as well")
+        dac = units[:THRESHOLDS]
+        feedback = units[THRESHOLDS:].sum()
+        gain = units.sum() / feedback
+        vref = _number(fields.get("vref_v", cls.vref_v), "vref_v")
+        raised = np.concatenate(([0.0], np.cumsum(dac)))
+        subtracted = (2 * raised - dac.sum()) / feedback * vref
+        err_v = gain * (np.arange(CODES) - THRESHOLDS / 2) * vref / NOMINAL_GAIN - subtracted
+        return cls(gain=float(gain), err_v=tuple(float(error) for error in err_v), **fields)
+
     @property
     def nominal_weight_lsb(self):
         return 2 ** (self.backend_bits - 1)
@@ -154,6 +183,11 @@ class Stage:
     @property
     def output_bits(self):
         return STAGE_BITS + self.backend_bits - 1
+
+    @property
+    def word_bits(self):
+        """Bits of the output word, the output code and the fraction bits the table keeps."""
+        return self.output_bits + self.fraction_bits
 
     @property
     def lsb_v(self):
@@ -172,6 +206,20 @@ class Stage:
     def correction_table_lsb(self):
         """What code k adds to the back-end code, k = 0..15, in back-end LSB."""
         return np.concatenate(([0.0], np.cumsum(self.weights_lsb)))
+
+    def exact_weights_lsb(self):
+        """The step heights that join the corrected transfer at each threshold, from gain and err_v, in back-end
+        LSB. memory_v is left out, since no table can correct it."""
+        steps = self.gain * self.vref_v / NOMINAL_GAIN - np.diff(np.asarray(self.err_v))
+        return tuple(float(step) for step in steps / self.backend_lsb_v)
+
+    def output_table_lsb(self):
+        """What code k adds to the back-end code in the output word, in output LSB: the correction table centred
+        on the output range, as the nominal table is, and rounded to fraction_bits bits."""
+        table = self.correction_table_lsb()
+        centre = (table[-1] + 2 ** self.backend_bits) / 2 - 2 ** (self.output_bits - 1)
+        scale = 2 ** self.fraction_bits
+        return np.rint((table - centre) * scale) / scale
 
     def stage_codes(self, vid_v):
         vid = np.asarray(vid_v, dtype=float)
@@ -193,8 +241,8 @@ class Stage:
         return np.clip(codes, 0, top).astype(np.int64)
 
     def convert(self, vid_v, seed):
-        """Output codes, 0 to 2^output_bits - 1, of the differential inputs vid_v; the noise is drawn from
-        numpy's default_rng(seed)."""
+        """Output words, 0 to 2^word_bits - 1, of the differential inputs vid_v, in steps of 2^-fraction_bits
+        output LSB; the noise is drawn from numpy's default_rng(seed)."""
         if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)):
             raise BehaviourError(f"seed = {seed!r} must be a whole number")
         vid = np.asarray(vid_v, dtype=float)
@@ -204,8 +252,6 @@ class Stage:
         codes = self.stage_codes(vid)
         backend = self.backend_codes(self.residues_v(vid, codes, noise))
 
-        # The table's span is centred on the output range, as the nominal table's is.
-        table = self.correction_table_lsb()
-        centre = (table[-1] + 2 ** self.backend_bits) / 2 - 2 ** (self.output_bits - 1)
-        output = np.rint(table[codes] - centre) + backend
-        return np.clip(output, 0, 2 ** self.output_bits - 1).astype(np.int64)
+        scale = 2 ** self.fraction_bits
+        output = np.rint((self.output_table_lsb()[codes] + backend) * scale)
+        return np.clip(output, 0, 2 ** self.word_bits - 1).astype(np.int64)
