@@ -360,11 +360,12 @@ def test_garbled_histogram_input_fails():
         linearity.sine_histogram(np.tile([0, 255], 2048), bits)
 
 
-def test_sine_histogram_refuses_a_stray_code():
+@pytest.mark.parametrize("stray, empty", [(0, 1), (255, 254)])
+def test_sine_histogram_refuses_a_stray_code(stray, empty):
     codes = sine_codes(-1.0, bits=8, samples=2 ** 16, cycles=1021)
     assert linearity.sine_histogram(codes, 8).missing_codes == ()
-    codes[5] = 0
-    with pytest.raises(BehaviourError, match="judged end code 1 has no hits"):
+    codes[5] = stray
+    with pytest.raises(BehaviourError, match=f"judged end code {empty} has no hits"):
         linearity.sine_histogram(codes, 8)
 
 
@@ -584,6 +585,8 @@ def test_phases_command(capsys):
     printed = figures(capsys.readouterr().out)
     assert (printed["bits"], printed["phases"]) == ("13", "200")
     assert float(printed["enob_above_ideal_bits"]) == pytest.approx(0.0024, abs=0.001)
+    assert command.main(["phases", "--phases", "2"]) == 0
+    capsys.readouterr()
     assert command.main(["phases", "--phases", "1"]) == 1
     assert "at least two phases" in capsys.readouterr().err
     assert command.main(["phases", "--bits", "1"]) == 1
