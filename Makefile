@@ -49,7 +49,7 @@ views: | $(VENV)/ready $(TABLES)
 test: | $(VENV)/ready $(TABLES)
 	$(MAKE) views SPEC=$(DEFAULT_SPEC)
 	$(PYTHON) -m pytest -q > build/pytest.log 2>&1 & tests=$$!; \
-	status=0; signoff run signoff/mdac.toml || status=$$?; \
+	status=0; signoff run signoff/mdac.toml -j $(JOBS) || status=$$?; \
 	tests_status=0; wait $$tests || tests_status=$$?; \
 	echo "== pytest"; cat build/pytest.log; \
 	echo "== signoff/pending: open items"; cat signoff/pending; \
@@ -67,9 +67,13 @@ mc: | $(VENV)/ready $(TABLES)
 	$(MAKE) -C build/mc -j $(MC_JOBS)
 	$(PYTHON) -m klamdacsizer.mc collect build/mc
 
-# Every predicted figure against ngspice on the schematic at each corner; writes doc/predictions.rst.
+# Every predicted figure against ngspice on the schematic at each corner; writes doc/predictions.rst. Another
+# specification is sized first, then judged on its own views against its own fields in build/specs/PATH/verify.rst.
 verify: | $(VENV)/ready $(TABLES)
-	$(PYTHON) -m klamdacsizer.verify
+ifneq ($(SPEC),$(DEFAULT_SPEC))
+	$(MAKE) views SPEC=$(SPEC)
+endif
+	$(PYTHON) -m klamdacsizer.verify --spec $(SPEC) --jobs $(JOBS)
 
 clean:
 	rm -rf build

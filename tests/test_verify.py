@@ -1,6 +1,14 @@
+import copy
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
 import pytest
 
-from klamdacsizer import verify
+from klamdacsizer import spec, verify, views
 
 DATA = {
     "current": {"decks": ["benches/current.sp"], "compared": {"total_ua": "uA", "vdd_ua": "uA"},
@@ -111,3 +119,245 @@ def test_a_missing_sample_fails(tmp_path):
         verify.sampled(verify.sample_folders(tmp_path, "offset", "tt", 2), ["k1_over_pred"])
     with pytest.raises(verify.VerifyError, match="two samples"):
         verify.sampled(verify.sample_folders(tmp_path, "offset", "tt", 1), ["k1_over_pred"])
+
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = Path("tests") / "cases" / "verify" / "current_budget.toml"
+PROJECT = tomllib.loads((ROOT / "signoff" / "mdac.toml").read_text())
+LIMITS = tomllib.loads((ROOT / "signoff" / "mdac.limits.toml").read_text())
+
+
+@pytest.fixture
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def variant_spec():
+    return spec.load(ROOT / CASE)
+
+
+@pytest.mark.parametrize("figure, field", [("settling.error_pct_fs", "accuracy.settling_error_pct_fs"),
+                                           ("noise.input_uvrms", "noise.budget_uvrms"),
+                                           ("current.total_ua", "supply.current_budget_ua")])
+def test_a_figure_just_above_its_field_misses(figure, field):
+    bench, _, name = figure.partition(".")
+    limit = variant_spec()[field]
+    (above,) = verify.bounds(variant_spec(), bench, "tt", {name: limit * 1.0001})
+    (at,) = verify.bounds(variant_spec(), bench, "tt", {name: limit})
+    assert above.field == field and above.missed and not at.missed
+
+
+def test_a_gain_just_below_its_field_misses():
+    limit = variant_spec()["accuracy.ota_gain_min_db"]
+    (below,) = verify.bounds(variant_spec(), "ota_gain", "ss", {"dc_gain_db": limit - 0.001, "ugf_hz": 1e6})
+    (at,) = verify.bounds(variant_spec(), "ota_gain", "ss", {"dc_gain_db": limit})
+    assert below.missed and not at.missed
+
+
+def test_the_variant_fields_are_its_own():
+    (row,) = verify.bounds(variant_spec(), "current", "ff", {"total_ua": 19.17})
+    assert row.limit == 19.1 and row.missed
+    (default,) = verify.bounds(spec.load(), "current", "ff", {"total_ua": 19.17})
+    assert default.limit == 25.0 and not default.missed
+
+
+def test_a_bound_figure_missing_from_the_run_fails():
+    with pytest.raises(verify.VerifyError, match="no value for error_pct_fs"):
+        verify.bounds(variant_spec(), "settling", "tt", {"tau_us": 0.17})
+
+
+def bound(field, sense, measured, corner):
+    return verify.Bound("current", "total_ua", "uA", corner, field, sense, 19.1, measured)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_is_the_greatest_under_a_max_and_the_least_over_a_min(order):
+    rows = [bound("supply.current_budget_ua", "max", 19.0, "tt"), bound("supply.current_budget_ua", "max", 19.2, "ff"),
+            bound("accuracy.ota_gain_min_db", "min", 77.0, "tt"), bound("accuracy.ota_gain_min_db", "min", 76.5, "ff")]
+    picked = verify.worst(rows[::order])
+    assert picked["supply.current_budget_ua"].corner == "ff"
+    assert picked["accuracy.ota_gain_min_db"].corner == "ff"
+
+
+def recorded(values, source=str(CASE)):
+    table = {"file": source}
+    for name, value in values.items():
+        section, _, key = name.partition(".")
+        table.setdefault(section, {})[key] = value
+    return table
+
+
+def test_views_of_the_specification_as_it_is_pass():
+    verify.check_views({"spec": recorded(variant_spec().values)}, variant_spec(), str(CASE), "p.toml")
+
+
+@pytest.mark.parametrize("data, match", [({}, "no \\[spec\\] table"),
+                                         ({"spec": recorded(spec.load().values, "specs/mdac_sky130.toml")},
+                                          "not of tests/cases"),
+                                         ({"spec": recorded(spec.load().values)}, "current_budget_ua = 25.0")])
+def test_views_of_another_or_an_older_specification_fail(data, match):
+    with pytest.raises(verify.VerifyError, match=match):
+        verify.check_views(data, variant_spec(), str(CASE), "p.toml")
+
+
+def test_a_view_or_a_built_file_maps_into_the_variant_folder():
+    assert verify.variant_path("cells/{cell}.spice", "build/specs/v", "x") == "build/specs/v/views/cells/{cell}.spice"
+    assert verify.variant_path("views/mdac.predict.toml", "/tmp/v", "x") == "/tmp/v/views/views/mdac.predict.toml"
+    assert verify.variant_path("build/gds/{cell}.gds", "build/specs/v", "x") == "build/specs/v/gds/{cell}.gds"
+
+
+@pytest.mark.parametrize("path", ["tests/cases/x.spice", "/abs/cells/x.spice", "cells/../doc/x", "", "build"])
+def test_a_file_with_no_variant_copy_fails(path):
+    with pytest.raises(verify.VerifyError):
+        verify.variant_path(path, "build/specs/v", "the bench")
+
+
+def test_the_variant_configuration_points_at_its_own_files():
+    folder, predict_file = Path("build/specs/v"), Path("build/specs/v/views/views/mdac.predict.toml")
+    config = verify.variant_config(PROJECT, LIMITS, variant_spec(), folder, predict_file)
+    assert "include" not in config and "rebuilt" not in config and "fault" not in config
+    assert [corner["name"] for corner in config["corner"]] == ["tt", "ss", "ff", "sf", "fs"]
+    assert {(corner["vdd"], corner["temp"]) for corner in config["corner"]} == {(3.3, 27.0)}
+    assert config["library"]["schematic"] == "build/specs/v/views/cells/{cell}.spice"
+    current = next(bench for bench in config["bench"] if bench["name"] == "current")
+    assert current["deck"] == "build/specs/v/views/benches/current.sp"
+    assert current["post"] == ("python3 -m klamdacsizer.post.current --predict "
+                               "build/specs/v/views/views/mdac.predict.toml")
+    (row,) = config["spec"]
+    assert row["figure"].startswith("offset.") and row["samples"] == 40 and row["stretch"] is True
+    assert "min" not in row and "max" not in row
+
+
+def test_the_variant_corners_take_its_supply_and_temperature():
+    values = dict(variant_spec().values, **{"supply.vdd_v": 3.0, "supply.temp_c": 85.0})
+    config = verify.variant_config(PROJECT, LIMITS, spec.Spec("v.toml", values), Path("v"), Path("v/p.toml"))
+    assert {(corner["vdd"], corner["temp"]) for corner in config["corner"]} == {(3.0, 85.0)}
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda p: p.update(spice={"include": ["models/x.lib"]}), "can't carry spice"),
+    (lambda p: p["bench"][0].update(deck="tests/x.sp"), "no copy of it"),
+    (lambda p: p["bench"][0].update(post="python3 tests/post.py"), "is not a klamdacsizer post script"),
+    (lambda p: p["bench"][0].update(post=p["bench"][0]["post"] + " --predict views/x.toml"), "post script"),
+    (lambda p: p["bench"][0].update(command="make x"), "command bench"),
+    (lambda p: p["bench"][0].pop("deck"), "no deck"),
+    (lambda p: p.pop("bench"), "no \\[\\[bench\\]\\]"),
+])
+def test_a_configuration_the_variant_cant_follow_fails(change, match):
+    project = copy.deepcopy(PROJECT)
+    change(project)
+    with pytest.raises(verify.VerifyError, match=match):
+        verify.variant_config(project, LIMITS, variant_spec(), Path("v"), Path("v/p.toml"))
+
+
+def test_the_variant_configuration_is_valid_for_signoff(tmp_path):
+    if shutil.which("signoff") is None:
+        raise AssertionError("signoff is not on PATH")
+    config = verify.variant_config(PROJECT, LIMITS, variant_spec(), tmp_path, tmp_path / "p.toml")
+    path = tmp_path / "mdac.toml"
+    path.write_text(verify.config_text(config, "the test"))
+    assert path.read_text().startswith("# Generated by the test; do not edit.")
+    done = subprocess.run(["signoff", "validate", str(path)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, check=False)
+    assert done.returncode == 0, done.stdout
+
+
+def test_a_value_toml_cant_hold_fails():
+    with pytest.raises(verify.VerifyError, match="can't be written"):
+        verify.config_text({"kind": "analog", "corner": [{"vdd": float("nan")}]}, "the test")
+
+
+def fake_views(folder, values, predicted_total=19.058):
+    data = {"spec": recorded(values), "current": {"decks": ["benches/current.sp"], "compared": {"total_ua": "uA"},
+                                                  "ff": {"total_ua": predicted_total}}}
+    verify.predict.write(folder / "views" / "views" / "mdac.predict.toml", data, "the test")
+
+
+def run_variant(tmp_path, total):
+    fake_views(tmp_path, variant_spec().values)
+    write_run(tmp_path / "runs", "current", "ff", f"total_ua = {total}\n")
+    return verify.main(["--spec", str(CASE), "--views", str(tmp_path), "--runs", str(tmp_path / "runs"),
+                        "--no-run", "--bench", "current"])
+
+
+def test_a_variant_figure_past_its_field_is_a_miss(tmp_path, at_root, capsys):
+    assert run_variant(tmp_path, 19.1001) == 1
+    text = (tmp_path / "verify.rst").read_text()
+    assert "- current total_ua at ff: 19.1001 uA against supply.current_budget_ua, at most 19.1 uA." in text
+    output = capsys.readouterr()
+    assert "supply.current_budget_ua  at most 19.1" in output.out and "1 of 2 figures missed" in output.err
+    assert (tmp_path / "signoff" / "mdac.toml").exists()
+
+
+def test_a_variant_figure_at_its_field_is_met(tmp_path, at_root, capsys):
+    assert run_variant(tmp_path, 19.1) == 0
+    assert "Every figure meets its limit at every corner." in (tmp_path / "verify.rst").read_text()
+    assert "every figure met" in capsys.readouterr().out
+
+
+def test_a_variant_prediction_miss_fails_with_its_field_met(tmp_path, at_root):
+    fake_views(tmp_path, variant_spec().values, predicted_total=15.0)
+    write_run(tmp_path / "runs", "current", "ff", "total_ua = 19.0\n")
+    assert verify.main(["--spec", str(CASE), "--views", str(tmp_path), "--runs", str(tmp_path / "runs"),
+                        "--no-run"]) == 1
+    assert "against 15 uA predicted (26.7 %)" in (tmp_path / "verify.rst").read_text()
+
+
+@pytest.mark.parametrize("problem", ["garbled", "missing", "no views", "stale views", "no run"])
+def test_a_variant_that_cant_be_judged_fails(tmp_path, at_root, capsys, problem):
+    case = CASE
+    if problem == "garbled":
+        case = tmp_path / "garbled.toml"
+        case.write_text((ROOT / CASE).read_text().replace("vdd_v = 3.3", "vdd_v = \"3.3\""))
+    if problem == "missing":
+        case = Path("tests") / "cases" / "verify" / "nowhere.toml"
+    if problem == "stale views":
+        fake_views(tmp_path, spec.load().values)
+    if problem == "no run":
+        fake_views(tmp_path, variant_spec().values)
+    assert verify.main(["--spec", str(case), "--views", str(tmp_path), "--runs", str(tmp_path / "runs"),
+                        "--no-run"]) == 1
+    assert capsys.readouterr().err.startswith("verify: error:")
+    assert not (tmp_path / "verify.rst").exists()
+
+
+def test_the_default_still_writes_its_page_and_checks_pending(tmp_path, at_root, capsys):
+    verify.predict.write(tmp_path / "p.toml", DATA, "the test")
+    write_run(tmp_path / "runs", "current", "tt", "total_ua = 19.0\nvdd_ua = 20\n")
+    pending = tmp_path / "pending"
+    pending.write_text("klamdacsizer:predict:schematic:current:vdd_ua  missed at tt\n")
+    arguments = ["--predict", str(tmp_path / "p.toml"), "--runs", str(tmp_path / "runs"), "--no-run", "--bench",
+                 "current", "--corner", "tt", "--out", str(tmp_path / "page.rst"), "--pending", str(pending)]
+    assert verify.main(arguments) == 0
+    assert "- current vdd_ua at tt" in (tmp_path / "page.rst").read_text()
+    assert "current_vdd_ua_tt_error_pct = 33.33" in capsys.readouterr().out
+    pending.write_text("")
+    assert verify.main(arguments) == 1
+    assert "vdd_ua: missed on the schematic but not on signoff/pending" in capsys.readouterr().err
+
+
+def committed():
+    return {path: path.read_bytes() for folder in ("cells", "benches", "views") for path in (ROOT / folder).iterdir()
+            } | {ROOT / "doc" / "predictions.rst": (ROOT / "doc" / "predictions.rst").read_bytes()}
+
+
+def test_a_sized_variant_is_judged_against_its_own_current_budget(tmp_path, at_root, monkeypatch, capsys):
+    # The variant's 19.1 uA budget lies above every corner's predicted current, so the sizing keeps the
+    # default's design, and below the 19.17 uA that the schematic draws at ff (doc/predictions.rst).
+    for tool in ("ngspice", "signoff"):
+        if shutil.which(tool) is None:
+            raise AssertionError(f"{tool} is not on PATH")
+    monkeypatch.setenv("PATH", f"{Path(sys.executable).parent}{os.pathsep}{os.environ['PATH']}")
+    before = committed()
+    views.build(CASE, ROOT / "build" / "gmid", tmp_path)
+    status = verify.main(["--spec", str(CASE), "--views", str(tmp_path), "--bench", "current", "--corner", "ff",
+                          "--jobs", "1"])
+    text = (tmp_path / "verify.rst").read_text()
+    rows = {line.split()[1]: line.split() for line in text.splitlines() if line.startswith("current ")}
+    assert status == 1, text
+    measured = float(rows["total_ua"][5])
+    assert 19.1 < measured <= spec.load()["supply.current_budget_ua"]
+    assert "- current total_ua at ff:" in text and "against supply.current_budget_ua, at most 19.1 uA." in text
+    predicted = [line for line in text.splitlines() if line.startswith("current ") and "predicted" in line]
+    assert predicted and all(line.split()[-1] == "yes" for line in predicted)
+    assert committed() == before
