@@ -18,6 +18,7 @@ coherent FFT is in klamdacsizer/behav (doc/pipeline.rst). The open items of the 
     make          # the main job on the embedded specification (specs/mdac_sky130.toml)
     make test     # the views, pytest beside `signoff run signoff/mdac.toml`, then prints signoff/pending
     make verify   # every predicted figure against ngspice on the schematic; writes doc/predictions.rst
+    SPEC=path make verify   # another specification against its own fields; writes build/specs/PATH/verify.rst
     make mc       # 400 comparator offset samples a corner in build/mc, then mean, sigma, A_VT and histograms
     make conversions   # normal-mode conversions of the stage at the five corners (about 35 minutes a corner)
     python -m klamdacsizer.behav fft --out build/behav   # the nominal pipeline's spectrum and figures
@@ -39,6 +40,42 @@ bench with the 40 samples of its rows) and writes doc/predictions.rst. It fails 
 `klamdacsizer:predict:schematic:BENCH:FIGURE` row on signoff/pending, or when such a row is met everywhere. `make mc`
 writes one run folder a corner and seed with its own deck and run script, so that another scheduler can run them in
 place of `make -j`; `MC_JOBS` sets the processes.
+
+## Verifying another specification
+
+`SPEC=path make verify` sizes the specification as `make views` does and runs the same benches at every corner on
+its own views. It writes build/specs/PATH/signoff/mdac.toml, a configuration that takes the benches and cells of
+signoff/mdac.toml and points them at the variant's netlists, decks and prediction file. Its corners are the five
+process corners at the variant's supply and temperature, and it includes no locked file. The committed views and
+doc/predictions.rst are not touched.
+
+Each predicted figure is judged against its prediction with the same 20 % bound as the default's, and the figures
+below against the fields of the variant's own file. A figure exactly at its field meets it.
+
+| field | figure | bound |
+|---|---|---|
+| `accuracy.settling_error_pct_fs` | `settling.error_pct_fs` | at most |
+| `noise.budget_uvrms` | `noise.input_uvrms` | at most |
+| `supply.current_budget_ua` | `current.total_ua` | at most |
+| `accuracy.ota_gain_min_db` | `ota_gain.dc_gain_db` | at least |
+
+The table is printed and written to build/specs/PATH/verify.rst with the worst corner of each field. Any miss
+fails the target, and so do views older than the file, a bench that did not run and a figure that can't be read.
+A whole run takes about as long as the default's `make verify`, in which the settling bench alone takes about 8
+minutes a corner on one thread and the offset bench runs 200 samples.
+`build/venv/bin/python -m klamdacsizer.verify --spec path --bench current --corner ff`, with build/venv/bin first on
+PATH as make puts it, runs one bench at one corner.
+
+## Run time and cores
+
+The whole CI run, `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, builds the venv and the tables and then runs
+`make test`. It took 60.6 minutes on 8 cores at commit 9000a4a. The noise bench's start at the common mode since
+commit 2b0a046 should bring it to about 55 minutes, which is not measured yet (doc/budget.rst).
+
+`make test` uses every core. `JOBS=N` sets the ngspice processes of the gm/ID tables and the cores of `signoff run`
+in `make test` and of `signoff sim` in `make verify`. pytest does not take it. It runs its tests one after another
+beside signoff, and a few of them start two or three ngspice processes, so `make test` runs a few processes more
+than JOBS while pytest lasts.
 
 ## Tools the project needs
 
