@@ -66,9 +66,12 @@ def folder(spec_path):
 
 # The current bench converts a fixed input a little off zero, so the comparators split and the DAC draws charge. The
 # first period is a warm-up: the operating point leaves each comparator's output latch at its metastable point,
-# drawing current from VDD until the first strobe.
+# drawing current from VDD until the first strobe. The next two periods are measured.
 CURRENT_VID_V = 0.1
-CURRENT_RUN = {"release_ns": 5.0, "start_us": 5.0, "measured_us": 10.0, "step_ns": 10.0}
+
+
+def current_run(period_us):
+    return {"release_ns": 5.0, "start_us": period_us, "measured_us": 2 * period_us, "step_ns": 10.0}
 
 
 def _corner_tables(corners, figures):
@@ -127,7 +130,7 @@ def predictions(stage_design, spec, name):
         "signal_path": list(design.cell.signal_path),
         "conditions": {"vdd_v": vdd, "ibias_ua": round(design.currents["ibias"] * 1e6, 6), **references,
                        "vid_v": CURRENT_VID_V, "cload_ff": spec["load.backend_ff"],
-                       **stage_design.timing.conditions(), **CURRENT_RUN},
+                       **stage_design.timing.conditions(), **current_run(stage_design.timing.period_us)},
         "compared": {"total_ua": "uA", "vdd_ua": "uA", "ibias_ua": "uA", "vrefp_ua": "uA"},
         **_corner_tables(corners, stage_design.current),
     }

@@ -23,10 +23,11 @@ class Choices:
     normal_low_code: int = 3
     cal_high_code: int = 14
     cal_low_code: int = 1
-    # Each measured conversion's amplify phase lasts this long in the bench, and its end gives the settled value.
-    # 0.8 us past the 2.2 us of the row is more than 3 time constants of the quarter-width pair's loop, so what is
-    # left then is under a thousandth of the row.
-    long_phi2_us: float = 3.0
+    # Each measured conversion's amplify phase lasts long_phi2_ratio times phi2 in the bench, or long_phi2_us where
+    # set, and its end gives the settled value. 3 us against 2.2 us is more than 3 time constants of the quarter-width
+    # pair's loop past the row, which scale with phi2, so what is left then is under a thousandth of the row.
+    long_phi2_ratio: float = 3.0 / 2.2
+    long_phi2_us: float = None
     step_ns: float = 5.0            # largest transient step
     # In the decision slot the summing nodes float and the OTA runs open loop, so the bottom-plate switches'
     # signal-dependent charge drives the output toward the rail away from the coming residue (the bench at tt: 5
@@ -180,9 +181,11 @@ def bench_conditions(spec, plan, ota_design, choices=Choices(), timing_choices=c
     if choices.phi1_us * 1e3 < edges.p1e_lead_ns + edges.edge_ns:
         raise SizingError(f"Choices.phi1_us = {choices.phi1_us:g} us is shorter than the p1e lead of "
                           f"{edges.p1e_lead_ns:g} ns", "Choices.phi1_us", choices.phi1_us)
-    if choices.long_phi2_us <= edges.phi2_us:
-        raise SizingError(f"Choices.long_phi2_us = {choices.long_phi2_us:g} us is not longer than timing.phi2_us = "
-                          f"{edges.phi2_us:g} us", "Choices.long_phi2_us", choices.long_phi2_us)
+    long_phi2 = choices.long_phi2_us or round(choices.long_phi2_ratio * edges.phi2_us, 9)
+    if long_phi2 <= edges.phi2_us:
+        name = "Choices.long_phi2_us" if choices.long_phi2_us else "Choices.long_phi2_ratio"
+        raise SizingError(f"{name} gives a long phi2 of {long_phi2:g} us, not longer than timing.phi2_us = "
+                          f"{edges.phi2_us:g} us", name, long_phi2)
     found = {"vdd_v": spec["supply.vdd_v"], "ibias_ua": round(ota_design.currents["ibias"] * 1e6, 6),
              "vcm_v": plan.vcm_v, "vrefp_v": round(plan.vcm_v + plan.vref_v / 2, 9),
              "vrefn_v": round(plan.vcm_v - plan.vref_v / 2, 9),
@@ -190,7 +193,7 @@ def bench_conditions(spec, plan, ota_design, choices=Choices(), timing_choices=c
     found.update(edges.conditions())
     found["phi1_us"] = choices.phi1_us
     found["period_us"] = choices.phi1_us + edges.decision_us + edges.phi2_us + edges.gap_us
-    found["long_phi2_us"] = choices.long_phi2_us
+    found["long_phi2_us"] = long_phi2
     found["tstep_ns"] = choices.step_ns
     return found
 
