@@ -4,7 +4,24 @@ JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 SYSTEM_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-TABLES := build/gmid/tables.done
+GMID := build/gmid
+
+# tables of the views
+# TABLES=folder takes the gm/ID and noise tables found there, and TEMP=degrees sweeps both at that temperature into
+# build/gmid_TEMPC once. build/gmid holds the sweeps at the kit's 27 C. TEMP counts only on the command line, since
+# many shells export a TEMP that names a scratch folder.
+ifeq ($(origin TEMP),command line)
+ifdef TABLES
+$(error make takes TABLES=folder or TEMP=degrees, not both)
+endif
+TABLES := build/gmid_$(TEMP)C
+endif
+TABLES ?= $(GMID)
+ifeq ($(TABLES),$(GMID))
+SWEPT := $(GMID)/tables.done
+else ifeq ($(origin TEMP),command line)
+SWEPT := $(TABLES)/tables.done
+endif
 
 # Every recipe, post script and signoff bench finds the project's venv first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -12,7 +29,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 .PHONY: all venv gmid views test verify conversions mc clean
 
 all: views
-ifeq ($(SPEC),$(DEFAULT_SPEC))
+ifeq ($(SPEC) $(TABLES),$(DEFAULT_SPEC) $(GMID))
 	cp build/views/cells/*.spice cells/
 	cp build/views/benches/*.sp benches/
 	cp build/views/views/mdac.predict.toml views/
@@ -31,22 +48,27 @@ $(VENV)/ready: pyproject.toml
 
 # gm/ID tables
 gmid: | $(VENV)/ready
-	rm -f $(TABLES)
-	$(MAKE) $(TABLES)
+	rm -f $(GMID)/tables.done
+	$(MAKE) $(GMID)/tables.done
 
 # The tables are order-only for the views: a copy of the project made by signoff for a fault keeps its tables even
 # where the copy's times are newer than the tables'.
-$(TABLES): | $(VENV)/ready
-	$(PYTHON) -m klamdacsizer.gmid --out build/gmid --jobs $(JOBS)
-	$(PYTHON) -m klamdacsizer.gmid.noise --out build/gmid --jobs $(JOBS)
+$(GMID)/tables.done: | $(VENV)/ready
+	$(PYTHON) -m klamdacsizer.gmid --out $(GMID) --jobs $(JOBS)
+	$(PYTHON) -m klamdacsizer.gmid.noise --out $(GMID) --jobs $(JOBS)
 	touch $@
 
-views: | $(VENV)/ready $(TABLES)
-	$(PYTHON) -m klamdacsizer views --spec $(SPEC) --tables build/gmid
+build/gmid_%C/tables.done: | $(VENV)/ready
+	$(PYTHON) -m klamdacsizer.gmid --out $(@D) --temp=$* --jobs $(JOBS)
+	$(PYTHON) -m klamdacsizer.gmid.noise --out $(@D) --temp=$* --jobs $(JOBS)
+	touch $@
+
+views: | $(VENV)/ready $(SWEPT)
+	$(PYTHON) -m klamdacsizer views --spec $(SPEC) --tables $(TABLES)
 
 # pytest runs beside signoff, which leaves most cores idle while it runs one fault corner after another. The
 # verdict is signoff's last line; only SIGNOFF PASS is signed off. FAIL and ERROR fail this target, as does pytest.
-test: | $(VENV)/ready $(TABLES)
+test: | $(VENV)/ready $(GMID)/tables.done
 	$(MAKE) views SPEC=$(DEFAULT_SPEC)
 	$(PYTHON) -m pytest -q > build/pytest.log 2>&1 & tests=$$!; \
 	status=0; signoff run signoff/mdac.toml || status=$$?; \
@@ -62,13 +84,13 @@ conversions: | $(VENV)/ready
 # Comparator offset samples outside CI: one run folder a corner and seed under build/mc, each with its deck and run
 # script, so that make -j or a batch scheduler can spread them; then the statistics, A_VT and histograms.
 MC_JOBS ?= 4
-mc: | $(VENV)/ready $(TABLES)
+mc: | $(VENV)/ready $(GMID)/tables.done
 	$(PYTHON) -m klamdacsizer.mc prepare build/mc
 	$(MAKE) -C build/mc -j $(MC_JOBS)
 	$(PYTHON) -m klamdacsizer.mc collect build/mc
 
 # Every predicted figure against ngspice on the schematic at each corner; writes doc/predictions.rst.
-verify: | $(VENV)/ready $(TABLES)
+verify: | $(VENV)/ready $(GMID)/tables.done
 	$(PYTHON) -m klamdacsizer.verify
 
 clean:

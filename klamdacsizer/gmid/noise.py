@@ -296,10 +296,12 @@ def main(argv=None):
     parser.add_argument("--vds", nargs="+", type=float, default=list(grid.vds), help="|VDS| values, V")
     parser.add_argument("--vgs-step", type=float, default=grid.vgs_step, help="|VGS| step, V")
     parser.add_argument("--width", type=float, default=grid.width, help="finger width, um")
+    parser.add_argument("--temp", type=float, default=grid.temp, help="temperature of the sweeps, C")
     args = parser.parse_args(argv)
     start = time.monotonic()
     try:
-        grid = Grid(lengths=tuple(args.lengths), vds=tuple(args.vds), vgs_step=args.vgs_step, width=args.width)
+        grid = Grid(lengths=tuple(args.lengths), vds=tuple(args.vds), vgs_step=args.vgs_step, width=args.width,
+                    temp=args.temp)
         written = build(args.out, args.devices, args.corners, grid, args.jobs, args.runs)
     except (runner.RunError, TableError, values.ParseError, ValueError) as error:
         print(f"gmid.noise: {error}", file=sys.stderr)

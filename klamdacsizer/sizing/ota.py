@@ -284,15 +284,17 @@ def check_supply(spec, tables):
                                   f"be looked up", "supply.vdd_v", reach)
 
 
-def check_temperature(spec, tables):
-    """The tables must be swept at the specification's temperature."""
+def check_temperature(spec, tables, what="gm/ID"):
+    """The tables, gm/ID or noise, must be swept at the specification's temperature."""
     want = spec["supply.temp_c"]
     for corner, kinds in tables.items():
         for kind, table in kinds.items():
             if abs(table.temp_c - want) > 1e-6:
-                raise SizingError(f"supply.temp_c = {want:g} C, but the gm/ID table {kind} {corner} is swept at "
-                                  f"{table.temp_c:g} C ({table.source}); sweep tables at {want:g} C with "
-                                  f"python -m klamdacsizer.gmid --temp {want:g} --out FOLDER",
+                raise SizingError(f"supply.temp_c = {want:g} C, but the {what} table {kind} {corner} is swept at "
+                                  f"{table.temp_c:g} C ({table.source}); make views TEMP={want:g} sweeps the gm/ID "
+                                  f"and noise tables at {want:g} C into build/gmid_{want:g}C, as do python -m "
+                                  f"klamdacsizer.gmid --temp {want:g} --out FOLDER and python -m "
+                                  f"klamdacsizer.gmid.noise --temp {want:g} --out FOLDER",
                                   "supply.temp_c", table.temp_c)
 
 
@@ -676,6 +678,7 @@ def size(spec, tables, choices=Choices(), search=SEARCH, noise_tables=None, nois
         raise SizingError(str(error), "noise.sampled_uvrms", spec["noise.sampled_uvrms"]) from None
     if noise_tables is None:
         noise_tables = load_noise_tables(tables)
+    check_temperature(spec, noise_tables, "noise")
     plan = stage.stage_plan(spec)
     nfet = tables["tt"]["nfet"]
     vdd, vcm = spec["supply.vdd_v"], plan.vcm_v

@@ -30,9 +30,12 @@ with it. The project itself is not installed into it: every command runs from th
 several minutes) once, sizes the stage, writes every view under build/ and copies the netlists, bench decks and prediction file to
 cells/, benches/ and views/, where `[[rebuilt]]` in signoff/mdac.toml compares them. `make gmid` rebuilds the
 tables. `SPEC=path make views` sizes another specification inside the project and writes its views under
-build/specs/PATH/ (its path without `.toml`), never over the default's. A missing, garbled or out-of-range field,
-a current over the budget, a gain or phase margin out of reach, or tables swept at another temperature stops the
-sizing with an error naming the field, and nothing is written.
+build/specs/PATH/ (its path without `.toml`), never over the default's. The tables of build/gmid are swept at
+27 °C. A specification at another `[supply] temp_c` needs `make views TEMP=85`, which sweeps the gm/ID and noise
+tables at 85 °C into build/gmid_85C once and sizes with them, or `make views TABLES=folder` with tables swept
+elsewhere. Only the default specification on build/gmid is copied to cells/, benches/ and views/. A missing,
+garbled or out-of-range field, a current over the budget, a gain or phase margin out of reach, or tables swept at
+another temperature stops the sizing with an error naming the field, and nothing is written.
 
 `make verify` runs each bench with predicted figures through `signoff sim --schematic` at every corner (the offset
 bench with the 40 samples of its rows) and writes doc/predictions.rst. It fails when a miss has no
