@@ -189,7 +189,7 @@ def test_noisiest_corner_in_both_orders(values):
 
 
 def test_noise_share_just_past_the_quietest_fails(tables):
-    short = dataclasses.replace(ota.SEARCH, lengths=(1.0, 8.0))
+    short = dataclasses.replace(ota.SEARCH, lengths=(1.0, 8.0), unit_capacitor_max_f=0.0)
     spec = spec_module.load()
 
     def switch_for(share):

@@ -2,7 +2,6 @@ import dataclasses
 import math
 
 from . import array
-from . import plan as stage
 from .ota import DeviceSize, SizingError
 
 DIODE_FINGERS_MAX = 4     # pfet diode fingers searched for the replica's mirror ratio
@@ -147,7 +146,7 @@ def design(spec, tables, ota_design, ota_sizes, output_switch=None, choices=Choi
     if gate_nfet is None or gate_pfet is None:
         raise SizingError("the CMFB's output switch must be a transmission gate, with an nfet and a pfet",
                           "switches.cmfb_output", None)
-    plan = stage.stage_plan(spec)
+    plan = ota_design.plan
     vdd = spec["supply.vdd_v"]
     model = array.capacitor_model("tt", root)
     sense = choices.sense_units * plan.cu_f

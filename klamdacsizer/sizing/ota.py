@@ -21,11 +21,12 @@ GAIN_DEVICES = {"M1": "input pair", "M3": "pfet source", "M5": "pfet cascode", "
 
 class SizingError(ValueError):
     """No size meets the specification with the tables at hand. limit names the field or choice that stops it, and
-    best is the best figure that the search reached against that limit."""
+    best is the best figure that the search reached against that limit, current_ua the current it took where
+    named."""
 
-    def __init__(self, message, limit=None, best=None):
+    def __init__(self, message, limit=None, best=None, current_ua=None):
         super().__init__(message)
-        self.limit, self.best = limit, best
+        self.limit, self.best, self.current_ua = limit, best, current_ua
 
 
 class OperatingPointError(SizingError):
@@ -63,6 +64,8 @@ class Search:
     swing_steps: int = 14                   # bisection steps of the output range's edge
     swing_peak_points: int = 8              # output offsets where the gain's peak is sought
     vds_table_min_v: float = 0.1            # a cascode's VDS below this is outside the tables: no gain there
+    # Largest unit capacitor that the noise search tries; at or below the plan's unit the search is off.
+    unit_capacitor_max_f: float = 1e-12
 
 
 SEARCH = Search()
@@ -666,20 +669,9 @@ def _db(gain):
     return f"{20 * math.log10(gain):.2f} dB" if gain > 0 else "no gain"
 
 
-def size(spec, tables, choices=Choices(), search=SEARCH, noise_tables=None, noise_choices=None):
-    """Sizes of the OTA at tt and their predictions at every corner. The cascode and source lengths are searched;
-    the smallest gate area that keeps every limit of _checks at every corner is taken."""
-    check_temperature(spec, tables)
-    check_supply(spec, tables)
-    noise_choices = noise_choices or noise_module.NoiseChoices()
-    try:
-        split = noise_module.split(spec, noise_choices)
-    except noise_module.NoiseBudgetError as error:
-        raise SizingError(str(error), "noise.sampled_uvrms", spec["noise.sampled_uvrms"]) from None
-    if noise_tables is None:
-        noise_tables = load_noise_tables(tables)
-    check_temperature(spec, noise_tables, "noise")
-    plan = stage.stage_plan(spec)
+def _search(spec, tables, choices, plan, search, noise_tables, noise_choices, checks):
+    """(found, trials): found is (cp_f, gbw_target, sizes, predictions, noise) of the smallest gate area over the
+    cascode and source lengths that keeps every check, or None with every trial that has an operating point."""
     nfet = tables["tt"]["nfet"]
     vdd, vcm = spec["supply.vdd_v"], plan.vcm_v
     # The pair's capacitance on the summing node sets beta and so the GBW that the settling needs, so the two
@@ -712,7 +704,6 @@ def size(spec, tables, choices=Choices(), search=SEARCH, noise_tables=None, nois
     if not candidates:
         lengths = ", ".join(f"{length:g}" for length in search.lengths)
         raise SizingError(f"no cascode and source length in {lengths} um sizes the OTA's branches within the tables")
-    checks = _checks(spec, choices, split)
     trials = []
     for _, lc, ls, sizes in sorted(candidates, key=lambda c: c[0]):
         try:
@@ -727,16 +718,126 @@ def size(spec, tables, choices=Choices(), search=SEARCH, noise_tables=None, nois
             continue
         trial = Trial(sizes, predictions, lc, ls, noise)
         if all(passes(trial) for _, passes in checks):
-            return plan, cp_f, gbw_target, sizes, predictions, noise, split
+            return (cp_f, gbw_target, sizes, predictions, noise), trials
         trials.append(trial)
     if not trials:
         raise SizingError("no size of the search has an operating point inside the tables at every corner")
+    return None, trials
+
+
+def _unkept(checks, trials):
+    """(name, trials) of the first check that no trial keeps, with the trials that keep every check before it."""
     for check, passes in checks:
         kept = [trial for trial in trials if passes(trial)]
         if not kept:
-            raise _refusal(spec, choices, check, trials, search, split)
+            return check, trials
         trials = kept
     raise AssertionError("a trial keeps every limit but was not taken")
+
+
+def size(spec, tables, choices=Choices(), search=SEARCH, noise_tables=None, noise_choices=None):
+    """Sizes of the OTA at tt and their predictions at every corner. The cascode and source lengths are searched;
+    the smallest gate area that keeps every limit of _checks at every corner is taken. Where none meets the noise
+    share at the plan's unit capacitor, _noise_search raises the unit."""
+    check_temperature(spec, tables)
+    check_supply(spec, tables)
+    noise_choices = noise_choices or noise_module.NoiseChoices()
+    try:
+        split = noise_module.split(spec, noise_choices)
+    except noise_module.NoiseBudgetError as error:
+        raise SizingError(str(error), "noise.sampled_uvrms", spec["noise.sampled_uvrms"]) from None
+    if noise_tables is None:
+        noise_tables = load_noise_tables(tables)
+    check_temperature(spec, noise_tables, "noise")
+    plan = stage.stage_plan(spec)
+    checks = _checks(spec, choices, split)
+    found, trials = _search(spec, tables, choices, plan, search, noise_tables, noise_choices, checks)
+    if found is not None:
+        return (plan, *found, split)
+    check, trials = _unkept(checks, trials)
+    if check == "noise" and search.unit_capacitor_max_f > plan.cu_f:
+        return _noise_search(spec, tables, choices, plan, search, noise_tables, noise_choices, split)
+    raise _refusal(spec, choices, check, trials, search, split)
+
+
+def _total_noise(prediction, split):
+    """The total at one corner with the switches at their share of the budget, uV rms."""
+    return math.sqrt(prediction.ktc_uvrms ** 2 + _ota_noise(prediction) ** 2 + split.switch_uvrms ** 2)
+
+
+def _noisiest_total(trial, split):
+    return max(trial.noise.items(), key=lambda item: _total_noise(item[1], split))
+
+
+def _noise_search(spec, tables, choices, plan, search, noise_tables, noise_choices, split):
+    """The least unit capacitor, in whole steps of the plan's, whose OTA keeps every limit with the total noise
+    within the budget. A larger unit lowers the kT/C noise and, through the larger load, the OTA's thermal noise;
+    the GBW that the plan's settling needs then takes more current, so the current limit ends the search. The
+    unit is doubled until the noise is met or another limit fails, then bisected."""
+    budget = split.budget_uvrms
+    base = _checks(spec, choices, split)
+    checks = tuple(check for check in base if check[0] not in ("noise", "current"))
+    checks += (next(check for check in base if check[0] == "current"),
+               ("noise", lambda t: _total_noise(_noisiest_total(t, split)[1], split) <= budget))
+    outcomes = {}
+
+    def attempt(units):
+        at = stage.with_unit(plan, units * stage.CU_STEP_F)
+        try:
+            found, trials = _search(spec, tables, choices, at, search, noise_tables, noise_choices, checks)
+        except NotSettled:
+            raise
+        except SizingError:
+            outcomes[units] = ("tables", at, None)
+            return "tables"
+        if found is not None:
+            outcomes[units] = ("pass", at, found)
+            return "pass"
+        check, kept = _unkept(checks, trials)
+        outcomes[units] = (check, at, kept)
+        return check
+
+    low = round(plan.cu_f / stage.CU_STEP_F)
+    top = max(low, math.floor(search.unit_capacitor_max_f / stage.CU_STEP_F + 1e-9))
+    high = low
+    if attempt(low) == "noise":
+        while high < top:
+            low, high = high, min(2 * high, top)
+            if attempt(high) != "noise":
+                break
+        while high - low > 1 and outcomes[high][0] != "noise":
+            middle = (low + high) // 2
+            if attempt(middle) == "noise":
+                low = middle
+            else:
+                high = middle
+    passing = sorted(units for units, outcome in outcomes.items() if outcome[0] == "pass")
+    if passing:
+        _, at, found = outcomes[passing[0]]
+        worst = max(p.ktc_uvrms for p in found[4].values())
+        rest = budget ** 2 - worst ** 2 - split.switch_uvrms ** 2
+        taken = noise_module.Split(budget, worst, split.switch_uvrms, math.sqrt(max(rest, 0.0)))
+        return (at, *found, taken)
+    # The quietest trial within the current budget, or the quietest over it where none is within.
+    quiet = []
+    for check in ("noise", "current"):
+        quiet = quiet or [(units, trial) for units, (outcome, at, kept) in outcomes.items() if outcome == check
+                          for trial in kept]
+    span = f"{plan.cu_f * 1e15:g} to {top * stage.CU_STEP_F * 1e15:g} fF"
+    if not quiet:
+        raise SizingError(f"noise.budget_uvrms = {budget:g} uV: no unit capacitor from {span} sizes an OTA that "
+                          f"keeps the limits other than noise and current", "noise.budget_uvrms", None)
+    units, trial = min(quiet, key=lambda item: _total_noise(_noisiest_total(item[1], split)[1], split))
+    corner, p = _noisiest_total(trial, split)
+    total = _total_noise(p, split)
+    current = trial.worst("current_ua", most=True).current_ua
+    raise SizingError(
+        f"noise.budget_uvrms = {budget:g} uV: no unit capacitor from {span} gives a total within it with the OTA "
+        f"inside supply.current_budget_ua = {spec['supply.current_budget_ua']:g} uA and every other limit kept; the "
+        f"quietest total found is {total:.2f} uV at {corner} with a unit of {units * stage.CU_STEP_F * 1e15:g} fF "
+        f"(kT/C {p.ktc_uvrms:.2f} uV, OTA thermal {p.ota_thermal_uvrms:.2f} uV, flicker "
+        f"{p.ota_flicker_uvrms:.2f} uV, switches' share {split.switch_uvrms:g} uV), where the OTA takes "
+        f"{current:.3f} uA from VDD and IBIAS ({trial.where})", "noise.budget_uvrms", total, current)
 
 
 NETS = {  # name: kind, drain, gate, source, body, role, matched group

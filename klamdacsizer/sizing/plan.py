@@ -78,6 +78,12 @@ def stage_plan(spec):
                      enob_limit_bits=enob_bits(full_scale, spec["noise.budget_uvrms"], quantization))
 
 
+def with_unit(plan, cu_f):
+    """The plan with another unit capacitor: the array, the feedback units and the CMFB sense follow it."""
+    units = plan.dac_units + FEEDBACK_UNITS
+    return dataclasses.replace(plan, cu_f=cu_f, cs_f=units * cu_f, cf_f=FEEDBACK_UNITS * cu_f, cmfb_f=cu_f)
+
+
 def feedback_factor(plan, cp_f):
     """beta = Cf / (Cs + Cp): every unit and the OTA input capacitance Cp sit on the summing node in phi2."""
     return plan.cf_f / (plan.cs_f + cp_f)
