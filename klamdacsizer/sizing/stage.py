@@ -79,7 +79,21 @@ class StageDesign:
 
 
 def design(spec, tables):
-    """The whole stage sized from the specification, with its predictions at every corner of the tables."""
+    """The whole stage sized from the specification, with its predictions at every corner of the tables. Where the
+    OTA alone draws more than the current budget, the stage is sized without the budget, so that the refusal names
+    the whole stage's floor rather than the OTA's."""
+    try:
+        found = _design(spec, tables)
+    except ota.SizingError as error:
+        if error.limit != "supply.current_budget_ua":
+            raise
+        unbounded = dataclasses.replace(spec, values={**spec.values, "supply.current_budget_ua": math.inf})
+        found = dataclasses.replace(_design(unbounded, tables), spec=spec)
+    check_current(found)
+    return found
+
+
+def _design(spec, tables):
     timing = timing_module.timing(spec)
     ota_design, sizes = ota.design(spec, tables)
     array = array_module.size(spec, tables, cu_f=ota_design.plan.cu_f, corners=tuple(tables))
@@ -91,14 +105,13 @@ def design(spec, tables):
     in_loop = {corner: max(switches.switches[name].corners[corner].ron_ohm for name in ("dac_p", "dac_n", "feedback"))
                for corner in ota_design.predictions}
     settling = settling_module.size(spec, tables, ota_design, switch_ohm=in_loop)
-    found = StageDesign(spec=spec, timing=timing, ota=ota_design, ota_sizes=sizes, array=array, switches=switches,
-                        comparator=comparator, cmfb=cmfb, logic=logic, settling=settling)
-    check_current(found)
-    return found
+    return StageDesign(spec=spec, timing=timing, ota=ota_design, ota_sizes=sizes, array=array, switches=switches,
+                       comparator=comparator, cmfb=cmfb, logic=logic, settling=settling)
 
 
 def check_current(design):
-    """The stage's current within the budget at every corner, or an error naming each part's share."""
+    """The stage's current within the budget at every corner, or an error naming the stage's floor, the current of
+    the sizing that keeps every other limit, and each part's share."""
     budget = design.spec["supply.current_budget_ua"]
     corner = max(design.corners, key=lambda c: design.current(c)["total_ua"])
     found = design.current(corner)
@@ -112,8 +125,15 @@ def check_current(design):
               f"{COMPARATORS} comparators (VDD, dynamic)": COMPARATORS * comparator["current_vdd_ua"],
               "ladder (vrefp)": found["ladder_ua"], "DAC charge (vrefp)": found["dac_ua"]}
     parts = ", ".join(f"{name} {value:.3f} uA" for name, value in shares.items())
-    raise ota.SizingError(f"supply.current_budget_ua = {budget:g} uA is below the {found['total_ua']:.3f} uA that "
-                          f"the stage draws at {corner}: {parts}", "supply.current_budget_ua", found["total_ua"])
+    cu, planned = design.plan.cu_f, plan.stage_plan(design.spec).cu_f
+    raised = ""
+    if cu > planned:
+        noise = max(design.noise(c)["total_uvrms"] for c in design.corners)
+        raised = (f", with the unit capacitor raised from {planned * 1e15:g} to {cu * 1e15:g} fF for "
+                  f"noise.budget_uvrms = {design.spec['noise.budget_uvrms']:g} uV (a total of {noise:.2f} uV)")
+    raise ota.SizingError(f"supply.current_budget_ua = {budget:g} uA is below the stage's floor of "
+                          f"{found['total_ua']:.3f} uA at {corner}{raised}: {parts}", "supply.current_budget_ua",
+                          found["total_ua"], found["total_ua"])
 
 
 def context(design):
