@@ -253,7 +253,19 @@ whose output conductance limits the gain. The error for the gain at the output e
 the low and the high end. The noise error gives the quietest OTA's thermal and flicker parts. The current error
 gives each part's share. Before the search, the sizing stops when the tables were swept at another temperature than
 ``[supply] temp_c`` or end below ``[supply] vdd_v``, when ``[noise] sampled_uvrms`` and the switches' share leave
-nothing of the budget for the OTA, and when a noise table is missing or cannot be read.
+nothing of the budget for the OTA, and when a noise table is missing, cannot be read or was swept at another
+temperature.
+
+When the OTA noise is the first check that no trial passes, the sizing raises the unit capacitor above the plan's in
+whole fF. A larger unit lowers the kT/C noise, and its larger φ2 load lowers the OTA's thermal noise, while the gm1
+that the settling needs into that load, and with it the OTA's branch currents, grows. Each unit is sized with every
+check of the table, the current before the noise, and the noise check holds the total of the predicted kT/C part,
+the OTA's part and the switches' share to ``[noise] budget_uvrms``. The unit is doubled until the total is met or
+another check fails, and then bisected to the least unit that passes, up to ``Search.unit_capacitor_max_f`` (1 pF).
+The array, the CMFB capacitors and the switches follow the unit, and ``[noise] ktc_uvrms`` and ``ota_uvrms`` then
+hold the largest predicted kT/C part and what it leaves the OTA. When no unit passes, the error gives the quietest
+total found with the OTA inside the current budget, or over it where none is inside, with its parts, its unit and
+the OTA's current.
 
 .. list-table:: Stage plan and bench conditions, views/mdac.predict.toml
    :header-rows: 1

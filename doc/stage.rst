@@ -135,9 +135,10 @@ Sizing and predictions
 klamdacsizer/sizing/stage.py sizes the parts in order and writes each one's sizes, choices and figures to its own
 table of views/mdac.predict.toml. The OTA core comes first (doc/ota.rst), then the array for its unit, the
 switches for the array and the loop's crossover, the comparators and ladder around the array's unit, the CMFB
-around the OTA's sinks, the logic for the switches it drives, and the settling from the OTA's prediction. The stage
-stops with an error that names each part's share when its current passes ``[supply] current_budget_ua`` at any
-corner.
+around the OTA's sinks, the logic for the switches it drives, and the settling from the OTA's prediction. When the
+stage's current passes ``[supply] current_budget_ua`` at any corner, the sizing stops with an error that names the
+stage's floor, which is the current of the sizing that keeps every other limit, and each part's share. Where the OTA
+alone already draws more than the budget, the stage is sized without the budget to find that floor.
 
 .. list-table:: Predicted figures, views/mdac.predict.toml at commit c4e3be2
    :header-rows: 1
@@ -217,10 +218,10 @@ measured at +0.35 Vref and −0.35 Vref, and three ``cal`` conversions follow at
 1 and 14, the last two measured, for residues of ±Vref. Each measured conversion so follows one that ended at the
 opposite extreme residue, and the input moves by nine codes or more between conversions. The normal-mode inputs sit
 35 mV inside their code, beyond the ±30 mV that the offset rows allow, and the cal conversions carry the largest
-steps. Each measured amplify phase runs on to 4 us, and its end gives the settled value. The run uses reltol 1e-5
-and a 5 ns step ceiling. The post script voids a run whose code or settled residue (5 % of Vref) is not the
-expected one (DR10), or whose common mode fails the checks of the current bench, and compares the settling time to
-0.05 % FS and the fitted τ with the prediction (DR11).
+steps. Each measured amplify phase runs on for 3/2.2 of φ2, 3 us at the default's 2.2 us, and its end gives the
+settled value. The run uses reltol 1e-5 and a 5 ns step ceiling. The post script voids a run whose code or settled
+residue (5 % of Vref) is not the expected one (DR10), or whose common mode fails the checks of the current bench,
+and compares the settling time to 0.05 % FS and the fitted τ with the prediction (DR11).
 
 In the 0.3 us decision slot the summing nodes float and the OTA runs open loop. The bottom-plate switches leave
 a signal-dependent charge on the summing nodes, and the output slews towards a rail, away from the coming
@@ -318,6 +319,60 @@ Second opinions
      - a hand estimate of the channel charge against an ngspice transient of one switch on 50 fF and on the
        summing node (tests/test_switches.py, tests/cases/switches)
      - nfet half −9.7 mV by hand, −12.4 mV measured; summing node +0.29 against +0.19 mV
+
+Other specifications
+--------------------
+
+``make views SPEC=path`` sizes another specification (README.md). The benches' lengths follow its timing. The
+current bench warms up for one period and averages over the next two, and each measured amplify phase of the
+settling bench lasts 3/2.2 of φ2. tests/test_stage_sizing.py sizes the two variants of tests/cases/variants below.
+
+The half-rate variant runs at 100 kS/s with every phase twice as long, so φ2 is 4.4 us and the settling bench's
+measured amplify phases last 6 us. The plan's τ doubles, and the OTA is sized for half the GBW, with 1 uA a side in
+the pair.
+
+The 90 uV variant lowers ``[noise] budget_uvrms`` from 120 uV. At the plan's 72 fF unit no OTA meets what the
+85 uV kT/C share leaves, so the sizing raises the unit to 120 fF (doc/ota.rst), where the kT/C part is 65.2 uV and
+the OTA's thermal part 54.0 uV at tt. The pair then takes 2.25 uA a side, against 2 uA in the default.
+
+.. list-table:: Predicted figures at the worst corner, from the prediction files of ``make views
+   SPEC=tests/cases/variants/NAME.toml`` and, for the default, views/mdac.predict.toml, at commit 36a9196
+   :header-rows: 1
+   :widths: 34 24 14 14 14
+
+   * - figure
+     - key
+     - default
+     - half_rate
+     - noise_90uv
+   * - unit capacitor
+     - ``[stage] cu_ff``
+     - 72 fF
+     - 72 fF
+     - 120 fF
+   * - stage current
+     - ``[current.CORNER] total_ua``
+     - 19.071 uA at fs
+     - 12.734 uA at fs
+     - 20.535 uA at fs
+   * - input-referred noise
+     - ``[noise.CORNER] total_uvrms``
+     - 108.0 uV at ss
+     - 110.1 uV at ss
+     - 89.1 uV at ss
+   * - settling time to 0.05 % FS
+     - ``[settling.CORNER] settling_time_us``
+     - 1.63 us at fs
+     - 3.26 us at fs
+     - 1.60 us at fs
+   * - settling error at the end of φ2
+     - ``[settling.CORNER] error_pct_fs``
+     - 0.0018 % FS at fs
+     - 0.0018 % FS at fs
+     - 0.0016 % FS at fs
+
+The half-rate variant's noise is higher than the default's because its record's lowest bin is 24.4 Hz and its
+smaller pair has more flicker noise (38.5 uV at tt against 28.9 uV).
 
 Studies
 -------
