@@ -26,6 +26,10 @@ endif
 # Every recipe, post script and signoff bench finds the project's venv first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# numpy's BLAS takes one thread a process. Beside signoff's ngspice runs a threaded BLAS made a stage sizing take 24 s
+# in place of 6 s.
+export OPENBLAS_NUM_THREADS := 1
+
 .PHONY: all venv gmid views test verify conversions mc clean
 
 all: views
