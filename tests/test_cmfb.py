@@ -109,22 +109,26 @@ def test_unknown_corner_has_no_figures(sized):
 
 
 def replica_lines(netlist):
-    """The replica's instance lines MR1 to MR4 of the stage netlist, each with its continuation lines."""
-    found = {}
-    name = None
+    """The replica's instance lines MR1 to MR4 of the stage netlist, each with its continuation lines, and a line
+    a finger (XMR3_1, XMR3_2 and on) for a device of several fingers."""
+    found = {name: {} for name in REPLICA}
+    device = instance = None
     for line in netlist.splitlines():
-        if line.startswith("+") and name is not None:
-            found[name] += " " + line[1:].strip()
+        if line.startswith("+") and device is not None:
+            found[device][instance] += " " + line[1:].strip()
             continue
         words = line.split(maxsplit=1)
-        name = words[0].upper() if words and words[0].upper() in REPLICA else None
-        if name in found:
-            raise ValueError(f"the stage netlist has {name} twice")
-        if name is not None:
-            found[name] = line.strip()
-    if missing := [name for name in REPLICA if name not in found]:
+        instance = words[0].upper() if words else ""
+        device = re.sub(r"_\d+$", "", instance)
+        if device not in REPLICA:
+            device = None
+            continue
+        if instance in found[device]:
+            raise ValueError(f"the stage netlist has {instance} twice")
+        found[device][instance] = line.strip()
+    if missing := [name for name in REPLICA if not found[name]]:
         raise ValueError(f"the stage netlist has no {', '.join(missing)}")
-    return [found[name] for name in REPLICA]
+    return [line for name in REPLICA for line in found[name].values()]
 
 
 def replica_deck(corner, conditions, ota_netlist, replica):
@@ -239,10 +243,20 @@ def test_replica_lines_are_read_with_their_continuations():
                                       "xmr3 vb rp vdd vdd p w=1 l=8 m=13", "XMR4 vb vb vss vss n w=3 l=8 m=1"]
 
 
+def test_replica_lines_take_every_finger():
+    netlist = ("XMR1 rp ibias vss vss n w=1 l=8 m=1\nXMR2_1 rp rp vdd vdd p w=1 l=8 m=1\n"
+               "XMR2_2 rp rp vdd vdd p w=1\n+ l=8 m=1\nXMR3_1 vb rp vdd vdd p w=1 l=8 m=1\n"
+               "XMR4 vb vb vss vss n w=3 l=8 m=1\nXMR10 x x vss vss n w=1 l=1 m=1\n")
+    assert replica_lines(netlist) == ["XMR1 rp ibias vss vss n w=1 l=8 m=1", "XMR2_1 rp rp vdd vdd p w=1 l=8 m=1",
+                                      "XMR2_2 rp rp vdd vdd p w=1 l=8 m=1", "XMR3_1 vb rp vdd vdd p w=1 l=8 m=1",
+                                      "XMR4 vb vb vss vss n w=3 l=8 m=1"]
+
+
 @pytest.mark.parametrize("netlist, problem", [
     ("XMR1 a\nXMR2 b\nXMR4 d\n", "no XMR3"),
     ("", "no XMR1, XMR2, XMR3, XMR4"),
     ("XMR1 a\nXMR2 b\nXMR3 c\nXMR4 d\nXMR2 e\n", "XMR2 twice"),
+    ("XMR1 a\nXMR2 b\nXMR3_1 c\nXMR3_2 c\nXMR4 d\nXMR3_1 e\n", "XMR3_1 twice"),
 ])
 def test_missing_or_doubled_replica_line_fails(netlist, problem):
     with pytest.raises(ValueError, match=problem):

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from klamdacsizer import benches, predict
-from klamdacsizer.circuit import Cell
+from klamdacsizer.circuit import Cell, Device
 from klamdacsizer.sim import values
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,6 +18,9 @@ PREDICTIONS = predict.read(ROOT / predict.PREDICTION_FILE)
 DECKS = {deck: ROOT / "benches" / deck for deck in benches.DECKS}
 OTA_DECKS = sorted(deck for deck, bench in benches.DECKS.items() if bench == "ota_gain")
 PORTS = ("inp", "inn", "outp", "outn", "cmfb", "ibias", "vdd", "vss")
+# the devices whose fingers the open-loop deck reads
+HAND_DEVICES = tuple(Device(name, kind, "d", "g", "s", "b", 1.0, 1.0, 2, "hand") for name, kind in
+                     (("M1", "nfet"), ("M2", "nfet"), ("M6", "pfet"), ("M8", "nfet")))
 LOAD_F = 740.9e-15
 TOL = benches.REL_TOL
 
@@ -105,7 +108,7 @@ def test_check_names_the_bench_and_each_problem():
 @pytest.mark.parametrize("deck", OTA_DECKS)
 def test_rendered_deck_takes_the_conditions_of_the_prediction_data(deck):
     data = predict.read(CASES / "ota_gain_predict.toml")
-    cell = Cell("mdac_ota", PORTS, ())
+    cell = Cell("mdac_ota", PORTS, HAND_DEVICES)
     text = benches.render(deck, data, cell, "tests/cases/ota_gain_predict.toml")
     assert text.splitlines()[0].endswith("from tests/cases/ota_gain_predict.toml (make views); do not edit")
     assert ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt" in text.splitlines()

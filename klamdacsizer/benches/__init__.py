@@ -4,10 +4,11 @@ from pathlib import Path
 
 import jinja2
 
-from .. import kit, predict
+from .. import kit, netlist, predict
 
 _ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
                           undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+_ENV.globals["instances"] = netlist.instances
 
 # deck and the bench of its conditions
 DECKS = {"ota_gain.sp": "ota_gain", "ota_openloop.sp": "ota_gain", "loopgain.sp": "loopgain",

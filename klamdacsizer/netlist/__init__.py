@@ -2,8 +2,25 @@ from pathlib import Path
 
 import jinja2
 
+
+def fingers(name, count):
+    """The instance names of a device's fingers: the name itself for one finger, NAME_1 to NAME_count for more."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ValueError(f"{name}: {count!r} fingers; a device has a whole number of at least one")
+    return [name] if count == 1 else [f"{name}_{k}" for k in range(1, count + 1)]
+
+
+def instances(cell, name):
+    """The instance names of the fingers of device name in cell."""
+    found = [device for device in cell.devices if device.name == name]
+    if len(found) != 1:
+        raise ValueError(f"{cell.name} holds {len(found)} devices named {name}, not one")
+    return fingers(name, found[0].nf)
+
+
 _ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
                           undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+_ENV.globals["fingers"] = fingers
 
 ABOUT = {
     "mdac_ota": "folded-cascode OTA core, nfet input pair, cascoded loads, all biases mirrored from ibias, CMFB input cmfb",

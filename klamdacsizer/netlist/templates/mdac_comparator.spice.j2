@@ -12,7 +12,9 @@ XCN{{ unit }} an bn {{ cap_model }} w={{ cap_w }} l={{ cap_l }}
 {%- for group, devices in groups %}
 * {{ group }}
 {%- for d in devices %}
-X{{ d.name }} {{ d.nets }} {{ d.model }} w={{ d.w }} l={{ d.l }} m={{ d.m }}
+{%- for name in fingers(d.name, d.m) %}
+X{{ name }} {{ d.nets }} {{ d.model }} w={{ d.w }} l={{ d.l }} m=1
+{%- endfor %}
 {%- endfor %}
 {%- endfor %}
 .ends mdac_comparator

@@ -4,11 +4,11 @@
 {%- set n = models.nfet %}
 {%- set p = models.pfet %}
 {%- macro fet(name, kind, d, g, s, size) -%}
-{%- if kind == "nfet" -%}
-X{{ name }} {{ d }} {{ g }} {{ s }} vss {{ n }} w={{ "%.3f" | format(size.w_finger_um) }} l={{ "%.3f" | format(size.l_um) }} m={{ size.fingers }}
-{%- else -%}
-X{{ name }} {{ d }} {{ g }} {{ s }} vdd {{ p }} w={{ "%.3f" | format(size.w_finger_um) }} l={{ "%.3f" | format(size.l_um) }} m={{ size.fingers }}
-{%- endif -%}
+{%- for finger in fingers(name, size.fingers) -%}
+{%- if not loop.first %}
+{% endif -%}
+X{{ finger }} {{ d }} {{ g }} {{ s }} {{ "vss" if kind == "nfet" else "vdd" }} {{ n if kind == "nfet" else p }} w={{ "%.3f" | format(size.w_finger_um) }} l={{ "%.3f" | format(size.l_um) }} m=1
+{%- endfor -%}
 {%- endmacro %}
 {%- macro gate(name, a, b, on, off, switch) -%}
 {%- if switch.nfet %}
