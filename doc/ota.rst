@@ -18,13 +18,9 @@ diode MB3, which mirrors to the sources M3/M4 and to MB6. MB4 feeds the pfet cas
 MB6 carries twice the bias current into the wide-swing nfet cascode bias, the diode MB7 at the cascodes' current
 density on MB8 in triode. The sinks' VDS follows MB8's VDS at every corner.
 
-Mirrors are ratioed by whole fingers of one finger width and one length, and the netlist writes the fingers as
-``m``. MB1 has two fingers, so each mirror finger carries half the bias current, 0.25 uA, and the reference can be
-interleaved with the tail it sets. The tail has 16 fingers (4 uA) and each source 21 (5.25 uA), which leaves each
-cascode branch 3.25 uA. The kit scales a corner's threshold shift by the instance's ``w``, so a device written as
-``w = 3.5 nf = 7`` does not behave like ``w = 0.5 m = 7``. In an ngspice ``.op`` at fs with a 0.5 uA reference
-(commit 9d676b6), the tail carried 28 % more current written the first way. The extraction gives each finger a
-device of its own, as ``m`` does.
+Mirrors are ratioed by whole fingers of one finger width and one length. MB1 has two fingers, so each mirror finger
+carries half the bias current, 0.25 uA, and the reference can be interleaved with the tail it sets. The tail has 16
+fingers (4 uA) and each source 21 (5.25 uA), which leaves each cascode branch 3.25 uA.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -132,12 +128,50 @@ device of its own, as ``m`` does.
      - 8
      - triode device under MB7
 
+Fingers
+~~~~~~~
+
+The netlist writes each finger as an instance of its own with ``m = 1``, named after its device and numbered from
+1, so M1 is XM1_1 to XM1_8. A device of one finger keeps its name. The kit draws the threshold mismatch of delvto
+once an instance and divides it by the square root of ``mult``, which ngspice's ``m`` does not set. A device
+written as ``m = 8`` was eight copies of one draw with one finger's sigma, 2.83 times the sigma of the laid-out
+pair. Written a finger an instance, each finger has its own draw, as in the layout. LVS merges parallel fingers, so
+the drawn fingers still match the schematic's instances, and the extraction gives each finger a device of its own
+as well. The kit also scales a corner's threshold shift by the instance's ``w``, so a device written as
+``w = 3.5 nf = 7`` does not behave like seven fingers of ``w = 0.5``. In an ngspice ``.op`` at fs with a 0.5 uA
+reference (commit 9d676b6), the tail carried 28 % more current written the first way.
+
+tests/test_netlist.py holds 200 pairs of nfet_g5v0d10v5, each side 8 fingers of 2.2 um by 2 um as a diode at 5 uA,
+in one ngspice ``.op`` with the kit's tt_mm section and seed 1. The kit's term gives sigma(ΔVGS) = √2 · 8.2 mV·um /
+√(W L N). The test passes when the 200 samples' sigma lies within the chi-square bounds of 99.9 %, 0.838 to 1.168
+times that figure. The same pair written as one instance with ``m = 8`` must fall outside them.
+
+.. list-table:: sigma(ΔVGS) of the test's 200 pairs at tt_mm, commit 25429f0
+   :header-rows: 1
+
+   * - writing
+     - sigma mV
+     - over the kit's figure
+   * - the kit's term for 8 fingers
+     - 1.955
+     - 1
+   * - 8 instances (the cells' writing)
+     - 1.752
+     - 0.896
+   * - one instance, ``m = 8``
+     - 5.141
+     - 2.63
+
+The ota_gain, loopgain and noise benches at tt on the schematic print the same figures written either way, and the
+current bench's total moves from 19.04475 to 19.04479 uA. These runs are
+``signoff sim signoff/mdac.toml BENCH --schematic --corner tt`` at commit 5edb61e and at commit ab049d8.
+
 Sizing
 ------
 
 ``make views`` sizes the core from specs/mdac_sky130.toml, the gm/ID tables and the noise tables that ``make gmid``
-builds. It writes the sizes to cells/mdac_ota.spice, where ``w`` is the width of one finger and ``m`` the number of
-fingers, and the stage plan, the bench conditions and the predictions at every corner to views/mdac.predict.toml.
+builds. It writes the sizes to cells/mdac_ota.spice, where ``w`` is the width of one finger and each finger is an
+instance, and the stage plan, the bench conditions and the predictions at every corner to views/mdac.predict.toml.
 The design choices are the fields of ``Choices`` in klamdacsizer/sizing/ota.py, and the search bounds and
 operating-point guesses are the fields of ``Search``.
 
