@@ -138,7 +138,7 @@ def predictions(stage_design, spec, name):
         "signal_path": list(design.cell.signal_path),
         **settling_design.table(),
         "conditions": settling_design.conditions,
-        "compared": {"settling_time_us": "us", "tau_us": "us"},
+        "compared": {"settling_time_us": "us", "tau_us": "us", "error_pct_fs": "%"},
         **_corner_tables(corners, settling_design.figures),
     }
     conversions_design = conversions_module.design(spec, design)

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 import types
@@ -11,7 +12,7 @@ from klamdacsizer.gmid import lookup
 from klamdacsizer.post import settling as post
 from klamdacsizer.post.ota_gain import PostError
 from klamdacsizer.sim import values
-from klamdacsizer.sizing import ota, settling
+from klamdacsizer.sizing import cmfb, ota, settling, switches, timing
 from klamdacsizer.sizing import plan as stage
 
 # One run of the deck at tt on a stand-in stage (the OTA and array cells with ideal switches, comparators and a
@@ -77,6 +78,44 @@ def test_good_run_prints_settling_time_tau_and_prediction_error():
     assert float(found["pred_err_pct"]) == pytest.approx(max(errors), rel=1e-4)
     assert 0.1 < float(found["tau_us"]) < 0.3
     assert 0.5 < float(found["settling_time_us"]) < 2.2
+
+
+def test_error_at_the_end_of_phi2_is_compared_on_its_own_line():
+    lines = judge()
+    data = predict.read(PREDICTION)
+    predicted = data["settling"]["tt"]["error_pct_fs"]
+    measured = max(logged(f"{name}_error_pct_fs") for name in ("up", "down", "cal_up", "cal_down"))
+    line = next(line for line in lines if line.startswith("settling: error at the end of phi2"))
+    assert f"{measured:.4g} % FS against {predicted:.4g} % FS predicted" in line
+    assert f"{abs(measured / predicted - 1) * 100:.2f} % off" in line
+    # ten times the predicted error moves that comparison, not pred_err_pct
+    data["settling"]["tt"]["error_pct_fs"] = 10 * predicted
+    moved = judge(data=data)
+    assert figures(moved)["pred_err_pct"] == figures(lines)["pred_err_pct"]
+    assert f"{abs(measured / predicted / 10 - 1) * 100:.2f} % off" in "\n".join(moved)
+
+
+def test_each_case_prints_its_predicted_start():
+    data = predict.read(PREDICTION)
+    lines = judge()
+    for name in ("up", "down", "cal_up", "cal_down"):
+        want = f"({data['settling']['tt'][f'{name}_start_v']:.4f} V predicted)"
+        assert any(line.startswith(f"settling: {name}: output") and want in line for line in lines)
+
+
+@pytest.mark.parametrize("figure", ["tau_us", "settling_time_us", "error_pct_fs"])
+def test_prediction_that_compares_too_little_fails(figure):
+    data = predict.read(PREDICTION)
+    del data["settling"]["compared"][figure]
+    with pytest.raises(PostError, match=f"does not name {figure}"):
+        judge(data=data)
+
+
+def test_prediction_without_a_case_start_fails():
+    data = predict.read(PREDICTION)
+    del data["settling"]["tt"]["cal_down_start_v"]
+    with pytest.raises(predict.PredictionError, match="cal_down_start_v"):
+        judge(data=data)
 
 
 def test_wrong_code_voids():
@@ -344,7 +383,7 @@ def test_initial_error_of_the_cal_step():
 def test_corner_figures_of_one_pole(plan):
     p = prediction()
     conversions = settling.sequence(plan)
-    at = settling.corner_figures(plan, p, conversions, 2.2e-6, 0.002, 3.3)
+    at = settling.corner_figures(plan, p, conversions, 2.2e-6, 0.002)
     assert at.tau_us == pytest.approx(1 / (2 * math.pi * 0.85e6) * 1e6)
     assert at.load_ff == pytest.approx(30e-6 * 0.1145 / (2 * math.pi * 0.85e6) * 1e15)
     assert set(at.cases) == {"up", "down", "cal_up", "cal_down"}
@@ -352,42 +391,162 @@ def test_corner_figures_of_one_pole(plan):
     assert at.cases["cal_up"].settling_time_us > at.cases["up"].settling_time_us
 
 
-def test_output_slews_away_from_the_coming_residue_in_the_slot():
-    # 5 V/us for 0.3 us: 1.5 V, inside a rail of 2.7 V either way
-    assert settling.held_v(-0.9, 0.9, 5e6, 0.3e-6, 2.7) == pytest.approx(-2.4)
-    assert settling.held_v(0.9, -0.9, 5e6, 0.3e-6, 2.7) == pytest.approx(2.4)
-    # just past the rail it stops there
-    assert settling.held_v(-2.0, 2.0, 5e6, 0.3e-6, 2.7) == pytest.approx(-2.7)
-    assert settling.held_v(2.0, -2.0, 5e6, 0.3e-6, 2.7) == pytest.approx(2.7)
-    # an output already beyond the rail is not pulled back
-    assert settling.held_v(-2.0, 2.0, 5e6, 0.3e-6, 1.8) == pytest.approx(-2.0)
-    assert settling.held_v(-0.9, 0.9, 5e6, 0.0, 2.7) == pytest.approx(-0.9)
+def flat_stacks(source_a=5.25e-6, sink_a=3.25e-6, edge_v=0.0):
+    """Stacks that carry their bias currents, except within edge_v of either supply, where the sink or the source
+    falls linearly to zero."""
+    voltages = tuple(3.3 * k / 330 for k in range(331))
+
+    def share(v):
+        return min(1.0, v / edge_v) if edge_v else 1.0
+
+    return settling.Stacks(voltages, tuple(source_a * share(3.3 - v) for v in voltages),
+                           tuple(sink_a * share(v) for v in voltages))
 
 
-def test_slot_slewing_lengthens_the_settling(plan):
+def test_summing_step_of_charges_on_floating_plates():
+    # without plate capacitance the whole charge ends on the summing node's own capacitance
+    assert settling.summing_step_v([1e-15] * 17, [0.0] * 17, 72e-15, 80e-15) == pytest.approx(17e-15 / 80e-15)
+    # each plate's own capacitance keeps part of its charge and loads the node through its unit
+    cb, cu, cp = 4e-15, 72e-15, 80e-15
+    want = 17 * 1e-15 * cu / (cb + cu) / (cp + 17 * cb * cu / (cb + cu))
+    assert settling.summing_step_v([1e-15] * 17, [cb] * 17, cu, cp) == pytest.approx(want)
+    assert want < 17e-15 / cp
+    with pytest.raises(ValueError, match="16 charges for 17 plates"):
+        settling.summing_step_v([1e-15] * 16, [cb] * 17, cu, cp)
+
+
+def test_kick_of_the_plates_jump_to_the_input():
+    assert settling.kick_v([0.65] * 17, 2.65, 72e-15, 80e-15) == pytest.approx(
+        17 * 72e-15 * 2.0 / (17 * 72e-15 + 80e-15))
+    assert settling.kick_v([0.65, 2.65], 1.65, 72e-15, 80e-15) == pytest.approx(0.0)
+
+
+def test_stacks_interpolate_and_hold_at_the_ends():
+    found = settling.Stacks((0.0, 1.0, 2.0), (6e-6, 4e-6, 0.0), (0.0, 2e-6, 2e-6))
+    assert found.at(0.5) == pytest.approx((5e-6, 1e-6))
+    assert found.at(1.0) == pytest.approx((4e-6, 2e-6))
+    assert found.at(-0.1) == (6e-6, 0.0)
+    assert found.at(2.1) == (0.0, 2e-6)
+
+
+def drift(vd, drive, duration_s, stacks=None, steps=200):
+    return settling.drift_v(vd, lambda t: drive, duration_s, 500e-15, 4e-6, 36e-6, stacks or flat_stacks(), 1.65, steps)
+
+
+def test_drift_without_drive_holds_the_output():
+    assert drift(-1.2, 0.0, 0.3e-6) == pytest.approx(-1.2)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_in_the_pairs_linear_range_follows_gm(sign):
+    # 1 mV: each output takes gm1 / 2 of it, so the difference moves at gm1 x 1 mV / C
+    assert drift(0.0, sign * 1e-3, 10e-9) == pytest.approx(-sign * 36e-6 * 1e-3 / 500e-15 * 10e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_of_a_steered_pair_is_the_slew_rate(sign):
+    # the whole tail on one side: each output moves at half the tail over its capacitance
+    assert drift(0.0, sign * 2.0, 0.1e-6) == pytest.approx(-sign * 4e-6 / 500e-15 * 0.1e-6, rel=1e-6)
+
+
+def test_drift_of_a_steered_pair_with_a_small_cascode_current():
+    # 1.25 uA in each cascode: the falling output moves at that, the rising one at half the tail
+    found = drift(0.0, 2.0, 0.1e-6, flat_stacks(1.25e-6 + 2e-6, 1.25e-6))
+    assert found == pytest.approx(-(1.25e-6 + 2e-6) / 500e-15 * 0.1e-6, rel=1e-6)
+
+
+def test_drift_stops_where_the_stacks_carry_the_current():
+    # The stacks fall linearly within 0.4 V of the supplies. With the tail steered whole the falling output's
+    # cascode carries 1.25 uA, which its sink carries at 0.4 x 1.25 / 3.25 V, and the rising output's source
+    # carries its sink's 3.25 uA at 3.3 - 0.4 x 3.25 / 5.25 V.
+    found = drift(0.0, 2.0, 20e-6, flat_stacks(edge_v=0.4), steps=4000)
+    assert found == pytest.approx(0.4 * 1.25 / 3.25 - (3.3 - 0.4 * 3.25 / 5.25), abs=1e-3)
+    assert drift(0.0, -2.0, 20e-6, flat_stacks(edge_v=0.4), steps=4000) == pytest.approx(-found, abs=1e-9)
+
+
+def stub_loop(charges=None, top_tau_s=15e-9, refresh_f=144e-15, stacks=None):
+    charges = charges or {}
+    return settling.OpenLoop(charge=lambda name, v: charges.get(name, 0.0), dac_plate_f=2e-15, feedback_plate_f=2.5e-15,
+                             top_switch_f=1e-15, top_tau_s=top_tau_s, refresh_f=refresh_f,
+                             stacks=stacks or flat_stacks(), gap_s=0.1e-6, phi1_s=0.5e-6, decision_s=0.3e-6,
+                             steps=200, kick_taus=12.0)
+
+
+def phases(plan, loop, name="cal_up"):
     conversions = settling.sequence(plan)
-    held = settling.corner_figures(plan, prediction(), conversions, 2.2e-6, 0.002, 3.3)
-    slewed = settling.corner_figures(plan, prediction(), conversions, 2.2e-6, 0.002, 3.3, slot_s=0.3e-6)
-    assert slewed.cases["down"].start_v == pytest.approx(0.35 * VREF + 0.3e-6 * held.slew_current_ua * 2e-6
-                                                         / (held.load_ff * 1e-15))
-    assert slewed.cases["up"].start_v == pytest.approx(-(3.3 - 0.6))
-    assert slewed.cases["cal_up"].start_v == pytest.approx(-(3.3 - 0.6))
-    for name in held.cases:
-        assert slewed.cases[name].settling_time_us > held.cases[name].settling_time_us
-    assert slewed.tau_us == held.tau_us
+    index = [c.name for c in conversions].index(name)
+    return settling.phases(loop, plan, conversions[index - 1], conversions[index], 3.5e-6, 30e-6, 580e-15, 90e-15)
+
+
+def test_phases_without_charge_or_kick_share_the_output_with_the_refresh_capacitors(plan):
+    found = phases(plan, stub_loop(top_tau_s=1e-15))
+    assert found.gap_input_v == 0.0
+    assert found.decision_input_v == 0.0
+    assert found.phi1_start_v == pytest.approx(-2.0)
+    assert found.phi1_end_v == pytest.approx(-2.0 * 580 / (580 + 144))
+    assert found.start_v == pytest.approx(found.phi1_end_v)
+
+
+def test_phases_gap_input_follows_the_dac_code(plan):
+    # cal_up follows lead, DAC code 1: on the p side 14 plates leave vrefn, on the n side 14 leave vrefp
+    charges = {"dac_p": 0.6e-15, "dac_n": -0.7e-15}
+    found = phases(plan, stub_loop(charges, top_tau_s=1e-15))
+    plates_f = [2e-15] * 15 + [2.5e-15] * 2
+    want = (settling.summing_step_v([0.6e-15] + [-0.7e-15] * 14 + [0.0] * 2, plates_f, plan.cu_f, 90e-15)
+            - settling.summing_step_v([-0.7e-15] + [0.6e-15] * 14 + [0.0] * 2, plates_f, plan.cu_f, 90e-15))
+    assert found.gap_input_v == pytest.approx(want)
+    assert found.gap_input_v < 0
+    # sump below sumn raises voutp: the output moves back from -Vref
+    assert -2.0 < found.phi1_start_v < -1.0
+
+
+def test_phases_decision_input_follows_the_sampling_charge(plan):
+    found = phases(plan, stub_loop({"sample": 0.5e-15}, top_tau_s=1e-15))
+    assert found.decision_input_v == 0.0
+    assert found.start_v == pytest.approx(found.phi1_end_v)
+
+    def signal(name, v):
+        return 1e-15 * (v - 1.65) if name == "sample" else 0.0
+
+    loop = dataclasses.replace(stub_loop(top_tau_s=1e-15), charge=signal)
+    found = phases(plan, loop)
+    assert found.decision_input_v > 0
+    assert found.start_v < found.phi1_end_v
+
+
+def test_phases_kick_moves_the_output_against_the_input(plan):
+    # cal_up: the plates jump up on the p side and down on the n side, so voutp falls while the node settles
+    quick = phases(plan, stub_loop(top_tau_s=1e-15))
+    kicked = phases(plan, stub_loop(top_tau_s=15e-9))
+    assert kicked.phi1_end_v < quick.phi1_end_v - 0.1
+
+
+def test_open_loop_moves_the_start_and_lengthens_the_cal_settling(plan):
+    conversions = settling.sequence(plan)
+    held = settling.corner_figures(plan, prediction(), conversions, 2.2e-6, 0.002)
+    loop = dataclasses.replace(stub_loop(top_tau_s=1e-15), charge=lambda name, v: 1e-15 * (v - 1.65)
+                               if name == "sample" else 0.0)
+    moved = settling.corner_figures(plan, prediction(), conversions, 2.2e-6, 0.002, loop=loop)
+    assert held.cases["cal_up"].start_v == pytest.approx(-2.0)
+    assert held.cases["up"].start_v == pytest.approx(-2.0)
+    assert held.cases["down"].start_v == pytest.approx(0.35 * VREF)
+    assert moved.cases["cal_up"].start_v < -2.0
+    assert moved.cases["cal_down"].start_v > 2.0
+    assert moved.cases["cal_up"].settling_time_us > held.cases["cal_up"].settling_time_us
+    assert moved.tau_us == held.tau_us
 
 
 @pytest.mark.parametrize("tail_a, cascode_a, want", [(3.5e-6, 2.25e-6, 1.75e-6), (5.0e-6, 2.0e-6, 2.0e-6)])
 def test_slew_current_is_the_smaller_branch(plan, tail_a, cascode_a, want):
     at = settling.corner_figures(plan, prediction(tail_a=tail_a, cascode_a=cascode_a), settling.sequence(plan),
-                                 2.2e-6, 0.002, 3.3)
+                                 2.2e-6, 0.002)
     assert at.slew_current_ua == pytest.approx(want * 1e6)
 
 
 def test_summing_node_capacitance_slows_the_loop(plan):
     conversions = settling.sequence(plan)
-    base = settling.corner_figures(plan, prediction(), conversions, 2.2e-6, 0.002, 3.3)
-    more = settling.corner_figures(plan, prediction(), conversions, 2.2e-6, 0.002, 3.3, summing_extra_f=20e-15)
+    base = settling.corner_figures(plan, prediction(), conversions, 2.2e-6, 0.002)
+    more = settling.corner_figures(plan, prediction(), conversions, 2.2e-6, 0.002, summing_extra_f=20e-15)
     assert more.beta < base.beta
     assert more.tau_us > base.tau_us
 
@@ -397,19 +556,49 @@ def designed():
     spec = spec_module.load()
     tables = {corner: {kind: lookup.load(TABLES, kind, corner) for kind in ("nfet", "pfet")}
               for corner in kit.CORNERS}
-    design, _ = ota.design(spec, tables)
-    return design, settling.size(spec, tables, design)
+    design, sizes = ota.design(spec, tables)
+    crossover = {corner: p.loop_crossover_hz for corner, p in design.predictions.items()}
+    switch_set = switches.size(spec, tables, design.plan.cu_f, design.cp_f, crossover, timing.timing(spec))
+    refresh = cmfb.design(spec, tables, design, sizes, output_switch=switch_set.switches["cmfb_output"]).refresh_f
+    return types.SimpleNamespace(
+        design=design, sizes=sizes, tables=tables, held=settling.size(spec, tables, design),
+        moving=settling.size(spec, tables, design, switch_set=switch_set, refresh_f=refresh, sizes=sizes))
 
 
 def test_every_corner_and_the_quarter_pair_are_predicted(designed):
-    design, found = designed
+    for found in (designed.held, designed.moving):
+        for corner in kit.CORNERS:
+            figures = found.figures(corner)
+            quarter = found.quarter_figures(corner)
+            assert quarter["tau_us"] > 1.2 * figures["tau_us"]
+            assert quarter["error_pct_fs"] > figures["error_pct_fs"]
+            p = designed.design.predictions[corner]
+            assert figures["tau_us"] == pytest.approx(1e6 / (2 * math.pi * p.loop_crossover_hz), rel=0.01)
+            assert all(isinstance(value, float) for value in figures.values())
+        with pytest.raises(KeyError):
+            found.figures("nokit")
+
+
+def test_stacks_of_the_sized_ota(designed):
+    ops = designed.design.predictions["tt"].ops
+    found = settling.stacks(designed.tables["tt"], designed.sizes.devices, ops, 3.3, 67)
+    source, sink = found.at(1.65)
+    assert source == pytest.approx(ops["M3"].id_a, rel=1e-9)
+    assert sink == pytest.approx(ops["M9"].id_a, rel=1e-9)
+    assert found.at(0.0)[1] == 0.0
+    assert found.at(3.3)[0] == 0.0
+    assert all(a >= b for a, b in zip(found.source_a, found.source_a[1:]))
+    assert all(a <= b for a, b in zip(found.sink_a, found.sink_a[1:]))
+
+
+def test_open_loop_of_the_sized_stage(designed):
     for corner in kit.CORNERS:
-        figures = found.figures(corner)
-        quarter = found.quarter_figures(corner)
-        assert quarter["tau_us"] > 1.2 * figures["tau_us"]
-        assert quarter["error_pct_fs"] > figures["error_pct_fs"]
-        p = design.predictions[corner]
-        assert figures["tau_us"] == pytest.approx(1e6 / (2 * math.pi * p.loop_crossover_hz), rel=0.01)
-        assert all(isinstance(value, float) for value in figures.values())
-    with pytest.raises(KeyError):
-        found.figures("nokit")
+        held, moving = designed.held.corners[corner].cases, designed.moving.corners[corner].cases
+        up, down = moving["cal_up"], moving["cal_down"]
+        # the p2 switches' charge turns the output back from -Vref in the gap, the sampling switches' charge
+        # drives it past -Vref in the decision slot, and it stays inside the supplies
+        assert -2.0 < up.phi1_start_v < -1.0
+        assert -3.3 < up.start_v < -2.0
+        assert down.start_v == pytest.approx(-up.start_v, abs=1e-9)
+        assert down.gap_input_mv == pytest.approx(-up.gap_input_mv, abs=1e-9)
+        assert up.error_pct_fs > held["cal_up"].error_pct_fs

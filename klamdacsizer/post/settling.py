@@ -10,6 +10,9 @@ from .runner import PostError
 BENCH = "settling"
 # A void run prints every figure of the bench, deck and post as failed.
 FIGURES = ("error_pct_fs", "settling_time_us", "tau_us", "pred_err_pct")
+# pred_err_pct is the largest error of these two. The error at the end of phi2 is exponential in tau, so it is
+# compared on a line of its own and does not set pred_err_pct.
+PRED_FIGURES = ("settling_time_us", "tau_us")
 RUN_FILES = ("run.log", "run.sp")
 RESIDUE_LIMIT_VREF = 0.05   # settled residue from 8.5 Vid - (k - 7.5) Vref
 START_LIMIT_V = 0.010       # output common mode at the first measured conversion from the run's start
@@ -222,19 +225,27 @@ def judge(run_log, deck_text, data, corner):
     worst_error = worst({name: measured[f"{name}_error_pct_fs"] for name in names})
     worst_time = worst({name: t.settling_time_s for name, t in tails.items()})
     worst_tau = worst({name: t.tau_s for name, t in tails.items()})
-    figures = {"settling_time_us": worst_time[1] * 1e6, "tau_us": worst_tau[1] * 1e6}
+    figures = {"settling_time_us": worst_time[1] * 1e6, "tau_us": worst_tau[1] * 1e6,
+               "error_pct_fs": worst_error[1]}
     errors = predict.bench_errors(figures, data, BENCH, corner)
+    if missing := [name for name in (*PRED_FIGURES, "error_pct_fs") if name not in errors]:
+        raise PostError(f"the prediction file [{BENCH}.compared] does not name {', '.join(missing)}")
+    predicted = predict.figures(data, BENCH, corner, ["error_pct_fs"] + [
+        f"{name}_{figure}" for name in names for figure in ("start_v", "error_pct_fs")])
     lines = [f"settling_time_us = {figures['settling_time_us']:.6g}", f"tau_us = {figures['tau_us']:.6g}"]
     for name, t in tails.items():
         start = samples[name][0][1] + measured[f"{name}_settled_v"]
-        lines.append(f"{BENCH}: {name}: output {start:.4f} V when p2 rises, settling time "
-                     f"{t.settling_time_s * 1e6:.4f} us to {limit_pct:g} % FS, tau "
+        lines.append(f"{BENCH}: {name}: output {start:.4f} V when p2 rises ({predicted[f'{name}_start_v']:.4f} V "
+                     f"predicted), settling time {t.settling_time_s * 1e6:.4f} us to {limit_pct:g} % FS, tau "
                      f"{t.tau_s * 1e6:.4f} us fitted on {t.fit_samples} samples from {t.fit_from_v * 1e3:.4g} to "
-                     f"{t.fit_to_v * 1e3:.4g} mV, error {measured[f'{name}_error_pct_fs']:.4g} % FS")
+                     f"{t.fit_to_v * 1e3:.4g} mV, error {measured[f'{name}_error_pct_fs']:.4g} % FS "
+                     f"({predicted[f'{name}_error_pct_fs']:.4g} predicted)")
     parts = ", ".join(f"{name} {error:.2f} %" for name, error in errors.items())
     lines += [f"{BENCH}: worst error {worst_error[1]:.4g} % FS ({worst_error[0]}), settling time of "
               f"{worst_time[0]}, tau of {worst_tau[0]}",
-              f"pred_err_pct = {max(errors.values()):.6g}",
+              f"{BENCH}: error at the end of phi2 {worst_error[1]:.4g} % FS against {predicted['error_pct_fs']:.4g} "
+              f"% FS predicted, {errors['error_pct_fs']:.2f} % off",
+              f"pred_err_pct = {max(errors[name] for name in PRED_FIGURES):.6g}",
               f"{BENCH}: prediction error at {corner}: {parts}"]
     return lines
 

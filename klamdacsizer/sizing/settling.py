@@ -1,9 +1,11 @@
 import dataclasses
+import functools
 import math
 
 from . import plan as stage
+from . import switches as switch_module
 from . import timing as clocks
-from .ota import SizingError, check_temperature
+from .ota import CJ_F_PER_UM, SizingError, check_temperature
 
 # The error of the residue row is taken against full scale, FS = 2 Vref.
 FULL_SCALE_VREFS = 2.0
@@ -28,11 +30,13 @@ class Choices:
     # left then is under a thousandth of the row.
     long_phi2_us: float = 3.0
     step_ns: float = 5.0            # largest transient step
-    # In the decision slot the summing nodes float and the OTA runs open loop, so the bottom-plate switches'
-    # signal-dependent charge drives the output toward the rail away from the coming residue (the bench at tt: 5
-    # V/us for the 0.3 us slot). The prediction starts p2 from the previous residue moved so, at the slew rate
-    # and within the OTA's swing; False keeps the output held.
-    slot_slewing: bool = True
+    # Between two amplify phases the OTA runs open loop and the switches' charge on the floating plates steers
+    # its pair, so the output moves before p2 starts. False keeps it held at the last residue.
+    open_loop: bool = True
+    open_loop_steps: int = 200      # Euler steps of each open-loop interval
+    # The summing-node kick when p1 rises is followed for this many time constants of the top-plate switch.
+    kick_taus: float = 12.0
+    stack_points: int = 67          # output voltages where the stacks' currents are read, 0 to VDD
     # The tail fit of tau takes the error between these bounds, after slewing and above the run's resolution.
     fit_high_pct_fs: float = 0.5
     fit_low_pct_fs: float = 0.01
@@ -55,6 +59,10 @@ class Conversion:
 class CaseFigures:
     """The predicted settling of one measured conversion at one corner."""
 
+    gap_input_mv: float     # summing nodes' difference after p2 falls, from the p2 switches' charge
+    phi1_start_v: float     # output when p1 rises, after the gap
+    phi1_end_v: float       # output when p1 falls
+    decision_input_mv: float  # summing nodes' difference after p1 falls, from the sampling switches' charge
     start_v: float          # output when p2 rises
     step_v: float           # output error at the start of the amplify phase, after the charge sharing
     slew_us: float          # time until the OTA leaves its current limit
@@ -92,6 +100,10 @@ class SettlingDesign:
             name, value = at.worst(figure)
             found[figure] = value
         for name, case in at.cases.items():
+            found[f"{name}_gap_input_mv"] = case.gap_input_mv
+            found[f"{name}_phi1_start_v"] = case.phi1_start_v
+            found[f"{name}_phi1_end_v"] = case.phi1_end_v
+            found[f"{name}_decision_input_mv"] = case.decision_input_mv
             found[f"{name}_start_v"] = case.start_v
             found[f"{name}_step_v"] = case.step_v
             found[f"{name}_slew_us"] = case.slew_us
@@ -236,17 +248,178 @@ def time_to(error_v, step_v, tau_s, linear_v):
     return tau_s * (log_start - math.log(math.sinh(x1)))
 
 
-def held_v(previous_v, final_v, slew_rate, slot_s, rail_v):
-    """The output when p2 starts: the previous residue slewed away from the coming one for slot_s, within +-rail_v."""
-    moved = previous_v - math.copysign(slew_rate * slot_s, final_v)
-    limit = max(rail_v, abs(previous_v))
-    return max(-limit, min(limit, moved))
+def summing_step_v(charges, plates_f, unit_f, summing_f):
+    """The summing node's move when each charge lands on a floating bottom plate of plates_f, every plate tied to
+    the floating summing node through unit_f: sum Q Cu / (Cb + Cu) over Cp + sum Cb Cu / (Cb + Cu)."""
+    if len(charges) != len(plates_f):
+        raise ValueError(f"{len(charges)} charges for {len(plates_f)} plates")
+    moved = sum(charge * unit_f / (plate + unit_f) for charge, plate in zip(charges, plates_f))
+    return moved / (summing_f + sum(plate * unit_f / (plate + unit_f) for plate in plates_f))
 
 
-def corner_figures(plan, prediction, conversions, phi2_s, limit_v, vdd_v, summing_extra_f=0.0, load_extra_f=0.0,
-                   switch_ohm=0.0, slot_s=0.0):
-    """The settling of each measured conversion at one corner of the OTA's prediction; the output slews away from
-    the coming residue for slot_s before p2."""
+def kick_v(plates_v, input_v, unit_f, summing_f):
+    """The summing node's jump when p1 rises and every plate leaves its p2 voltage for the input, before the
+    top-plate switch pulls the node back to VCM."""
+    return unit_f * sum(input_v - v for v in plates_v) / (len(plates_v) * unit_f + summing_f)
+
+
+@dataclasses.dataclass(frozen=True)
+class Stacks:
+    """The current that an output's pfet source and nfet sink carry against the output's voltage, on a grid."""
+
+    voltages: tuple
+    source_a: tuple
+    sink_a: tuple
+
+    def at(self, v):
+        """(source, sink) at output v, linear between grid points and held beyond the grid's ends."""
+        grid = self.voltages
+        if v <= grid[0]:
+            return self.source_a[0], self.sink_a[0]
+        if v >= grid[-1]:
+            return self.source_a[-1], self.sink_a[-1]
+        index = min(int((v - grid[0]) / (grid[1] - grid[0])), len(grid) - 2)
+        share = (v - grid[index]) / (grid[index + 1] - grid[index])
+        return (self.source_a[index] + share * (self.source_a[index + 1] - self.source_a[index]),
+                self.sink_a[index] + share * (self.sink_a[index + 1] - self.sink_a[index]))
+
+
+def stacks(corner_tables, devices, ops, vdd_v, points):
+    """The source M3 at its bias gate with its drain at the higher of the folding node and the output, and the sink
+    M9 with its drain at the lower of the sink node and the output, each scaled to its operating current. The
+    cascode's own drop is left out, so the currents fall only once the output passes the node under the cascode.
+    Below the tables' least VDS a current falls linearly to zero."""
+    fold_v, sink_v = vdd_v - ops["M3"].vds, ops["M9"].vds
+
+    def read(kind, name, vds):
+        table, size = corner_tables[kind], devices[name]
+        least = table.vds[0]
+        point = table.at_vgs(ops[name].vgs, size.l_um, max(vds, least), 0.0, w=size.w_finger_um)
+        return point["id_w"] * size.w_total_um * min(1.0, max(vds, 0.0) / least)
+
+    source_scale = ops["M3"].id_a / read("pfet", "M3", ops["M3"].vds)
+    sink_scale = ops["M9"].id_a / read("nfet", "M9", ops["M9"].vds)
+    voltages = tuple(vdd_v * k / (points - 1) for k in range(points))
+    return Stacks(voltages, tuple(source_scale * read("pfet", "M3", vdd_v - max(fold_v, v)) for v in voltages),
+                  tuple(sink_scale * read("nfet", "M9", min(sink_v, v)) for v in voltages))
+
+
+def drift_v(vd, drive, duration_s, output_f, tail_a, gm1_s, output_stacks, vcm_v, steps):
+    """The differential output after duration_s open loop from vd, with drive(t) the summing nodes' difference
+    sump - sumn. The pair splits its tail as tanh, and each output takes its source's current less its pair
+    device's and less its sink's, within what the stacks carry at its voltage."""
+    outp, outn = vcm_v + vd / 2, vcm_v - vd / 2
+    step = duration_s / steps
+    for k in range(steps):
+        steered = tail_a / 2 * math.tanh(gm1_s * drive((k + 0.5) * step) / tail_a)
+        # sump is the gate of the pair device under voutp
+        source, sink = output_stacks.at(outp)
+        rise_p = (max(0.0, source - tail_a / 2 - steered) - sink) * step / output_f
+        source, sink = output_stacks.at(outn)
+        rise_n = (max(0.0, source - tail_a / 2 + steered) - sink) * step / output_f
+        outp, outn = outp + rise_p, outn + rise_n
+    return outp - outn
+
+
+@dataclasses.dataclass(frozen=True)
+class OpenLoop:
+    """The parts around the OTA that move its output between two amplify phases at one corner, and the times."""
+
+    charge: object          # charge(switch name, plate voltage) that one opening leaves on a plate, C
+    dac_plate_f: float      # a floating DAC unit's bottom plate: its switches' junctions and overlaps
+    feedback_plate_f: float
+    top_switch_f: float     # the top-plate switch's junctions on a summing node
+    top_tau_s: float        # the top-plate switch pulling a summing node back to VCM
+    refresh_f: float        # the CMFB's refresh capacitor, on each output while p1 is high
+    stacks: Stacks
+    gap_s: float
+    phi1_s: float
+    decision_s: float
+    steps: int
+    kick_taus: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Phases:
+    """The output at each edge between two amplify phases, and the summing nodes' differences that move it."""
+
+    gap_input_v: float
+    phi1_start_v: float
+    phi1_end_v: float
+    decision_input_v: float
+    start_v: float
+
+
+def phases(loop, plan, previous, conversion, tail_a, gm1_s, output_f, summing_f):
+    """Where the output stands at each edge from the previous conversion's settled residue to p2 of this one.
+    When p2 falls, the DAC and feedback switches leave their charge on the floating plates, and the summing nodes'
+    difference steers the pair through the gap. When p1 rises the refresh capacitors share the outputs' charge, and
+    the plates' jump to the input kicks the summing nodes until the top-plate switch pulls them back. When p1 falls
+    the sampling switches' charge steers the pair through the decision slot."""
+    vrefp, vrefn = plan.vcm_v + plan.vref_v / 2, plan.vcm_v - plan.vref_v / 2
+    units, code = plan.dac_units, previous.code
+    plates = {"p": [vrefp] * code + [vrefn] * (units - code) + [plan.vcm_v + previous.residue_v / 2] * 2,
+              "n": [vrefn] * code + [vrefp] * (units - code) + [plan.vcm_v - previous.residue_v / 2] * 2}
+    plates_f = [loop.dac_plate_f] * units + [loop.feedback_plate_f] * stage.FEEDBACK_UNITS
+    inputs = {"p": plan.vcm_v + conversion.vid_v / 2, "n": plan.vcm_v - conversion.vid_v / 2}
+
+    def switch(index, v):
+        if index >= units:
+            return "feedback"
+        return "dac_p" if v == vrefp else "dac_n"
+
+    def step(charges):
+        return summing_step_v(charges, plates_f, plan.cu_f, summing_f)
+
+    def drift(vd, drive, duration_s, load_f):
+        return drift_v(vd, drive, duration_s, load_f, tail_a, gm1_s, loop.stacks, plan.vcm_v, loop.steps)
+
+    # gap
+    gap = {side: step([loop.charge(switch(k, v), v) for k, v in enumerate(plates[side])]) for side in plates}
+    gap_input = gap["p"] - gap["n"]
+    phi1_start = drift(previous.residue_v, lambda t: gap_input, loop.gap_s, output_f)
+
+    # sample phase
+    shared = phi1_start * output_f / (output_f + loop.refresh_f)
+    kick = (kick_v(plates["p"], inputs["p"], plan.cu_f, summing_f)
+            - kick_v(plates["n"], inputs["n"], plan.cu_f, summing_f))
+    window = min(loop.phi1_s, loop.kick_taus * loop.top_tau_s)
+    phi1_end = drift(shared, lambda t: kick * math.exp(-t / loop.top_tau_s), window, output_f + loop.refresh_f)
+    if loop.phi1_s > window:
+        phi1_end = drift(phi1_end, lambda t: 0.0, loop.phi1_s - window, output_f + loop.refresh_f)
+
+    # decision slot
+    sampled = {side: step([loop.charge("sample", inputs[side])] * len(plates_f)) for side in plates}
+    decision_input = sampled["p"] - sampled["n"]
+    start = drift(phi1_end, lambda t: decision_input, loop.decision_s, output_f)
+    return Phases(gap_input, phi1_start, phi1_end, decision_input, start)
+
+
+def open_loop(corner, corner_tables, switch_set, refresh_f, devices, ops, vdd_v, conditions, choices):
+    """The OpenLoop of one corner from the sized switches, the CMFB's refresh capacitor and the OTA's devices."""
+    parts = switch_set.switches
+
+    def width_um(*names):
+        return sum(size.w_total_um for name in names for size in (parts[name].n, parts[name].p) if size is not None)
+
+    @functools.cache
+    def charge(name, v):
+        found = parts[name]
+        return switch_module.injection(corner_tables, found.kind, found.n, found.p, v, vdd_v, 1.0)[0]
+
+    return OpenLoop(charge=charge, dac_plate_f=CJ_F_PER_UM * width_um("sample", "dac_p", "dac_n"),
+                    feedback_plate_f=CJ_F_PER_UM * width_um("sample", "feedback"),
+                    top_switch_f=CJ_F_PER_UM * width_um("top"), top_tau_s=parts["top"].corners[corner].tau_s,
+                    refresh_f=refresh_f, stacks=stacks(corner_tables, devices, ops, vdd_v, choices.stack_points),
+                    gap_s=conditions["gap_us"] * 1e-6, phi1_s=conditions["phi1_us"] * 1e-6,
+                    decision_s=conditions["decision_us"] * 1e-6, steps=choices.open_loop_steps,
+                    kick_taus=choices.kick_taus)
+
+
+def corner_figures(plan, prediction, conversions, phi2_s, limit_v, summing_extra_f=0.0, load_extra_f=0.0,
+                   switch_ohm=0.0, loop=None):
+    """The settling of each measured conversion at one corner of the OTA's prediction. With loop, the output moves
+    open loop from the previous residue before p2 (phases); without, it is held there."""
     # the load that the OTA's crossover was predicted with, moved to this beta
     sized_f = prediction.gm1_s * prediction.beta / (2 * math.pi * prediction.loop_crossover_hz)
     cp_f = plan.cf_f / prediction.beta - plan.cs_f + summing_extra_f
@@ -265,42 +438,48 @@ def corner_figures(plan, prediction, conversions, phi2_s, limit_v, vdd_v, summin
     slew_rate = 2 * slew_current / load_f
     linear = slew_rate * tau
     held_f = load_f - (1 - beta) * plan.cf_f
-    # An output slewing open loop runs on until its source and cascode, or cascode and sink, leave saturation.
-    rail = 2 * min(vdd_v - plan.vcm_v - ops["M3"].vdsat - ops["M5"].vdsat,
-                   plan.vcm_v - ops["M7"].vdsat - ops["M9"].vdsat)
-    cases, previous = {}, 0.0
+    cases, previous = {}, None
     for conversion in conversions:
         if conversion.measured:
-            start = held_v(previous, conversion.residue_v, slew_rate, slot_s, rail)
-            step = initial_error_v(start, conversion.vid_v, conversion.residue_v, held_f, plan.cf_f, beta)
+            before = previous.residue_v if previous else 0.0
+            if loop is None or previous is None:
+                moved = Phases(0.0, before, before, 0.0, before)
+            else:
+                moved = phases(loop, plan, previous, conversion, ops["M0"].id_a, prediction.gm1_s, held_f,
+                               cp_f + loop.top_switch_f)
+            step = initial_error_v(moved.start_v, conversion.vid_v, conversion.residue_v, held_f, plan.cf_f, beta)
             error = error_after(phi2_s, step, tau, linear)
             cases[conversion.name] = CaseFigures(
-                start_v=start, step_v=abs(step), slew_us=max(0.0, abs(step) - linear) / slew_rate * 1e6,
+                gap_input_mv=moved.gap_input_v * 1e3, phi1_start_v=moved.phi1_start_v, phi1_end_v=moved.phi1_end_v,
+                decision_input_mv=moved.decision_input_v * 1e3, start_v=moved.start_v, step_v=abs(step),
+                slew_us=max(0.0, abs(step) - linear) / slew_rate * 1e6,
                 settling_time_us=time_to(limit_v, step, tau, linear) * 1e6,
                 error_pct_fs=error / (FULL_SCALE_VREFS * plan.vref_v) * 100)
-        previous = conversion.residue_v
+        previous = conversion
     return CornerFigures(tau_us=tau * 1e6, slew_current_ua=slew_current * 1e6, load_ff=load_f * 1e15, beta=beta,
                          cases=cases)
 
 
 def size(spec, tables, ota_design, choices=Choices(), timing_choices=clocks.TimingChoices(), summing_extra_f=0.0,
-         load_extra_f=0.0, switch_ohm=0.0):
+         load_extra_f=0.0, switch_ohm=0.0, switch_set=None, refresh_f=0.0, sizes=None):
     """The settling of the chained conversions at every corner of the OTA's prediction, and of the copy with the
     pair's W cut to a quarter. summing_extra_f and load_extra_f are capacitance a side on the summing node and the
     output beyond the OTA sizing's estimates; switch_ohm is the on-resistance in series with the array, one value or
-    {corner: value}."""
+    {corner: value}. With switch_set, the CMFB's refresh_f and the OTA's sizes, the output moves open loop before
+    each amplify phase; without them it is held at the previous residue."""
     check_temperature(spec, tables)
     plan = ota_design.plan
     conversions = sequence(plan, choices)
     conditions = bench_conditions(spec, plan, ota_design, choices, timing_choices)
     phi2 = spec["timing.phi2_us"] * 1e-6
     limit = spec["accuracy.settling_error_pct_fs"] / 100 * FULL_SCALE_VREFS * plan.vref_v
-    slot = spec["timing.decision_us"] * 1e-6 if choices.slot_slewing else 0.0
+    moving = choices.open_loop and switch_set is not None and sizes is not None
 
     def at(corner, p):
         ohm = switch_ohm[corner] if isinstance(switch_ohm, dict) else switch_ohm
-        return corner_figures(plan, p, conversions, phi2, limit, spec["supply.vdd_v"], summing_extra_f, load_extra_f,
-                              ohm, slot)
+        loop = (open_loop(corner, tables[corner], switch_set, refresh_f, sizes.devices, p.ops, spec["supply.vdd_v"],
+                          conditions, choices) if moving else None)
+        return corner_figures(plan, p, conversions, phi2, limit, summing_extra_f, load_extra_f, ohm, loop)
 
     corners = {corner: at(corner, p) for corner, p in ota_design.predictions.items()}
     quarter = {corner: at(corner, p) for corner, p in ota_design.quarter.items()}

@@ -90,7 +90,8 @@ def design(spec, tables):
     logic = logic_module.design(spec, tables, cmfb, switches=logic_module.from_switch_set(switches))
     in_loop = {corner: max(switches.switches[name].corners[corner].ron_ohm for name in ("dac_p", "dac_n", "feedback"))
                for corner in ota_design.predictions}
-    settling = settling_module.size(spec, tables, ota_design, switch_ohm=in_loop)
+    settling = settling_module.size(spec, tables, ota_design, switch_ohm=in_loop, switch_set=switches,
+                                    refresh_f=cmfb.refresh_f, sizes=sizes)
     found = StageDesign(spec=spec, timing=timing, ota=ota_design, ota_sizes=sizes, array=array, switches=switches,
                         comparator=comparator, cmfb=cmfb, logic=logic, settling=settling)
     check_current(found)
