@@ -14,6 +14,8 @@ from klamdacsizer.post import settling as post
 
 BENCH = "settling"
 VECTORS = ("v(voutp)", "v(voutn)", "v(xdut.sump)", "v(xdut.sumn)")
+# the ngspice settings of signoff's runs
+SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 EDGES = ("phi1_start_v", "phi1_end_v", "start_v")
 INPUTS = ("gap_input_mv", "decision_input_mv")
 
@@ -86,6 +88,7 @@ def main(argv=None):
         folder = args.build / corner
         folder.mkdir(parents=True)
         (folder / "run.sp").write_text(deck(text, views / "cells", corner))
+        (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
         folders[corner] = folder
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         list(pool.map(run, folders.values()))
