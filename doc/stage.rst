@@ -163,7 +163,7 @@ corner.
      - 877 kHz (873 to 885), 89.6°
    * - settling: τ, time to 0.05 % FS, error at 2.2 us
      - ``[settling.CORNER]``
-     - 0.172 us, 1.62 us, 0.0017 % FS (0.0015 to 0.0018); the cal conversions are the worst
+     - 0.172 us, 1.69 us, 0.0025 % FS (0.0022 to 0.0027) at commit 65abbe1; the cal conversions are the worst
    * - comparator σ at thresholds 1, 8 and 15
      - ``[comparator.CORNER] kN_sigma_mv``
      - 5.69 mV (5.63 to 5.77)
@@ -211,21 +211,135 @@ CMFB sense capacitor (DR2).
 settling
 ~~~~~~~~
 
-benches/settling.sp chains six conversions in one ngspice process a corner, with the load on throughout and the
-sample phase cut to 0.5 us, as the inputs are constant. A first conversion ends at −0.35 Vref, the next two are
-measured at +0.35 Vref and −0.35 Vref, and three ``cal`` conversions follow at Vid = ∓7.5 Vref/8.5 with force codes
-1 and 14, the last two measured, for residues of ±Vref. Each measured conversion so follows one that ended at the
-opposite extreme residue, and the input moves by nine codes or more between conversions. The normal-mode inputs sit
-35 mV inside their code, beyond the ±30 mV that the offset rows allow, and the cal conversions carry the largest
-steps. Each measured amplify phase runs on to 4 us, and its end gives the settled value. The run uses reltol 1e-5
-and a 5 ns step ceiling. The post script voids a run whose code or settled residue (5 % of Vref) is not the
-expected one (DR10), or whose common mode fails the checks of the current bench, and compares the settling time to
-0.05 % FS and the fitted τ with the prediction (DR11).
+benches/settling.sp chains five conversions in one ngspice process a corner, with the load on throughout and the
+sample phase cut to 0.5 us, as the inputs are constant. A ``cal`` conversion at Vid = −7.5 Vref/8.5 with force code
+1 ends at −Vref. Two measured cal conversions follow at Vid = ±7.5 Vref/8.5 with force codes 14 and 1, for residues
+of ±Vref, and then two measured normal-mode conversions at +0.35 Vref and −0.35 Vref. Each measured conversion so
+follows one that ended at the opposite extreme residue, and the input moves by nine codes or more between
+conversions. The normal-mode inputs sit 35 mV inside their code, beyond the ±30 mV that the offset rows allow, and
+the cal conversions carry the largest steps. Each measured amplify phase runs on to 4 us, and its end gives the
+settled value. The run uses reltol 1e-5 and a 5 ns step ceiling. The post script voids a run whose code or settled
+residue (5 % of Vref) is not the expected one (DR10), or whose common mode fails the checks of the current bench.
+It compares the settling time to 0.05 % FS and the fitted τ with the prediction, and these two set pred_err_pct
+(DR11). The error at the end of φ2 is compared on a line of its own and on the predictions page. It is exponential
+in τ, so a 20 % error in it is a 2 % error in τ.
 
-In the 0.3 us decision slot the summing nodes float and the OTA runs open loop. The bottom-plate switches leave
-a signal-dependent charge on the summing nodes, and the output slews towards a rail, away from the coming
-residue. So each amplify phase starts about 2.3 V (normal mode) or 2.6 V (cal) from its answer. The settling
-prediction models this slewing.
+Output before the amplify phase
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Between two amplify phases the OTA runs open loop, and its output moves at three edges before p2 rises.
+
+- When p2 falls, the DAC and feedback switches leave their channel charge on the bottom plates, which float through
+  the gap. The summing nodes end 72 to 123 mV apart, and the output moves back from the previous residue by 0.39 to
+  0.54 V in the 0.1 us gap.
+- When p1 rises, the CMFB's refresh capacitors join the outputs and take a fifth of their difference. The plates'
+  jump to the input drives the summing nodes by up to 3 V until the top-plate switch pulls them back, some 50 ns,
+  which moves the output by about 0.35 V the other way. The output so ends p1 0.05 to 0.27 V from where p1 found it.
+- When p1 falls, the sampling switches' charge leaves the summing nodes 80 to 104 mV apart, and the output runs
+  towards a rail at 4.4 to 5.2 V/us for the 0.3 us decision slot. It ends beyond the saturation edge of its sources
+  or sinks, which carry less there.
+
+The prediction (``phases`` in klamdacsizer/sizing/settling.py) takes the same steps. Each switch's charge is the
+switch sizing's estimate, half the channel and the overlap over the gate's swing (klamdacsizer/sizing/switches.py).
+It lands on a plate loaded by the junctions of the plate's switches and divides onto the summing node through the
+unit. The pair splits its tail as tanh of the summing nodes' difference. Each output takes its source's current
+less its pair device's and its sink's, with the source and sink read from the tables at the drain voltage that
+the output leaves them, so an output slows where its stack leaves saturation. The refresh capacitors take their
+share of the output's capacitance, and the kick decays with the top-plate switch's time constant.
+
+.. list-table:: Output and summing nodes at each edge at tt, predicted / measured, ``make -C studies/settling_start``
+   at commit 4580312
+   :header-rows: 1
+
+   * - figure
+     - cal_up
+     - up (+0.35 Vref)
+     - down (−0.35 Vref)
+   * - summing nodes in the gap, mV
+     - −165.8 / −120.7
+     - −165.8 / −122.7
+     - +111.3 / +72.9
+   * - output when p1 rises, V
+     - −1.384 / −1.462
+     - −1.384 / −1.457
+     - +0.182 / +0.311
+   * - output when p1 falls, V
+     - −1.454 / −1.523
+     - −1.438 / −1.504
+     - +0.455 / +0.576
+   * - summing nodes in the decision slot, mV
+     - +139.7 / +80.0
+     - +105.4 / +103.8
+     - −105.4 / −104.1
+   * - output when p2 rises, V
+     - −3.040 / −2.773
+     - −2.915 / −2.924
+     - +1.961 / +2.126
+   * - error at the end of φ2, % FS
+     - 0.00253 / 0.00257
+     - 0.00065 / 0.00086
+     - 0.00029 / 0.00043
+
+cal_down mirrors cal_up within 3 mV. The charge estimate puts the summing nodes 35 to 55 % further apart than the
+bench in the gap, and 75 % further in the cal conversions' decision slot, where the normal-mode ones agree within
+2 %. So the cal conversions start 0.27 V beyond the bench, which raises their predicted error by about a quarter.
+The predicted τ is 2.5 % shorter than the fitted one, which lowers the predicted error at 2.2 us by about a fifth.
+In the cal conversions, which set error_pct_fs, the two nearly cancel. The normal-mode conversions start within
+0.17 V of the bench and keep the τ error, and the bench's error is 1.3 to 1.5 times their predicted one.
+
+.. list-table:: Cal conversions at the five corners, predicted / measured, ``make -C studies/settling_start
+   CORNERS="ss ff sf fs" JOBS=2`` and ``CORNERS=tt`` at commit 4580312
+   :header-rows: 1
+
+   * - corner
+     - output when p2 rises, V
+     - error at the end of φ2, % FS
+     - miss of the error, %
+     - pred_err_pct, %
+     - error predicted at commit 5edb61e, % FS
+   * - tt
+     - −3.040 / −2.773
+     - 0.00253 / 0.00257
+     - 1.57
+     - 2.54
+     - 0.00171
+   * - ss
+     - −3.054 / −2.879
+     - 0.00249 / 0.00301
+     - 20.69
+     - 3.48
+     - 0.00164
+   * - ff
+     - −3.032 / −2.660
+     - 0.00249 / 0.00219
+     - 11.99
+     - 2.03
+     - 0.00171
+   * - sf
+     - −3.026 / −2.743
+     - 0.00217 / 0.00242
+     - 11.43
+     - 3.60
+     - 0.00147
+   * - fs
+     - −3.059 / −2.803
+     - 0.00267 / 0.00276
+     - 3.50
+     - 2.68
+     - 0.00178
+
+The bench's cal start moves from −2.66 V at ff to −2.88 V at ss, as the switches' charge in the decision slot
+grows from 74 to 87 mV. The estimate moves the other way, 146 to 134 mV, and keeps the predicted start within
+−3.03 to −3.06 V. The miss is abs(measured − predicted) / predicted, as the predictions page takes it. At ss the
+error at the end of φ2 misses by 20.7 %, past the page's 20 %, so the figure needs its row
+klamdacsizer:predict:schematic:settling:error_pct_fs on signoff/pending. The previous prediction started p2 at the
+saturation edge, −2.58 V, and its error missed by 28 to 83 %.
+
+A copy of the specification with a settling error of 0.01 % FS (``make -C studies/settling_start tight
+CORNERS=tt`` at commit 4580312) sizes a faster OTA, τ 0.137 us predicted against 0.1435 us fitted. Its cal
+conversions start at −3.09 V predicted and −2.89 V measured, and its error at the end of φ2 is 0.000104 % FS
+predicted against 0.000163 % FS measured, a miss of 56 %. The previous prediction gave 0.000067 % FS, a miss of
+142 %. There the τ that is 4.7 % short lowers the predicted error by some 40 % on its own.
 
 Results
 ~~~~~~~
@@ -329,6 +443,10 @@ threshold, and thresholds 1, 3, 13 and 15 moved by 150 to 250 mV towards zero (t
 their ideal values at the five corners (cells of commit 4f17b7f, 7 bisection steps over ±16 mV, a resolution of
 0.125 mV). The predicted mean includes a kick term of −2.9 to +2.9 mV, larger than the measured shift and of the
 other sign at threshold 3, so it stands as a bound.
+
+``make -C studies/settling_start`` runs the settling bench with its outputs and summing nodes written out and
+prints where the output stands at each edge before the amplify phase beside the prediction; its runs are in the
+settling part above.
 
 ``make -C studies/corners`` runs the shortest bench of each new block at the crossings of the process corners with
 the passive corners, and at −40 °C, 85 °C, 3.0 V and 3.6 V (studies/corners/README.rst). It ran on the cells of
