@@ -328,6 +328,9 @@ In the cal conversions, which set error_pct_fs, the two nearly cancel. The norma
      - 2.68
      - 0.00178
 
+``signoff sim signoff/mdac.toml settling --schematic`` at the five corners, commit c5bbdf2, prints the same
+figures, with residue_settling/schematic 0.0022 to 0.0030 % FS and pred_settling/schematic 2.03 to 3.60 %.
+
 The bench's cal start moves from −2.66 V at ff to −2.88 V at ss, as the switches' charge in the decision slot
 grows from 74 to 87 mV. The estimate moves the other way, 146 to 134 mV, and keeps the predicted start within
 −3.03 to −3.06 V. The miss is abs(measured − predicted) / predicted, as the predictions page takes it. At ss the
