@@ -1,7 +1,7 @@
 import os
 from pathlib import Path
 
-from . import benches
+from . import spice
 from .layout import tech
 
 NAME = "sky130A"
@@ -44,6 +44,6 @@ def read_lines(path, root=None):
     except OSError as error:
         raise KitError(f"{path}: can't be read: {error.strerror or error}") from None
     try:
-        return benches.logical_lines(text, str(path))
-    except benches.DeckError as error:
+        return spice.logical_lines(text, str(path))
+    except spice.SpiceError as error:
         raise KitError(str(error)) from None

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from klamdacsizer import benches, predict
+from klamdacsizer import benches, predict, spice
 from klamdacsizer.post import loopgain, ota_gain
 from klamdacsizer.sim import values
 
@@ -125,7 +125,7 @@ def test_rendered_deck_is_the_run_deck():
 
 
 def test_deck_composes_the_loop():
-    lines = [line for _, line in benches.logical_lines(DECK)]
+    lines = [line for _, line in spice.logical_lines(DECK)]
     assert "xdut sumn sump outp outn cmfb ibias vdd vss mdac_ota" in lines
     array = next(line.split() for line in lines if line.startswith("xarray "))
     assert array[1:3] == ["sump", "sumn"] and array[-2:] == ["vss", "mdac_array"] and len(array) == 1 + 2 + 34 + 2

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from .. import kit, predict
+from .. import kit, predict, spice
 
 _ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
                           undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
@@ -48,26 +48,14 @@ def spice_text(value, unit):
     return f"{value:.12g}{_PREFIX[scale]}"
 
 
-def logical_lines(text, source="the deck"):
-    """(line number, text) of each SPICE line with its '+' continuations joined and comments dropped."""
-    joined = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        stripped = raw.split(";", 1)[0].split(" $ ", 1)[0].strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise DeckError(f"{source}:{number}: a continuation line with no line before it")
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:])
-        else:
-            joined.append((number, stripped))
-    return joined
-
-
 def deck_parameters(text):
     """{name (lower case): [value text of each .param that sets it, in order]}."""
+    try:
+        lines = spice.logical_lines(text)
+    except spice.SpiceError as error:
+        raise DeckError(str(error)) from None
     found = {}
-    for _, line in logical_lines(text):
+    for _, line in lines:
         words = line.split(None, 1)
         if not words or words[0].lower() != ".param":
             continue

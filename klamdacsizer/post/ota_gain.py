@@ -3,7 +3,7 @@ import math
 import re
 import sys
 
-from .. import benches, predict
+from .. import benches, predict, spice
 from ..sim import values
 from . import runner
 from .runner import PostError
@@ -125,8 +125,8 @@ def read_devices(text, cell=DUT_CELL, source="cells.spice"):
     """{instance (lower case): Device} of the kit fets in subcircuit cell; X instances with four nets."""
     devices, inside, found = {}, False, False
     try:
-        lines = benches.logical_lines(text, source)
-    except benches.DeckError as error:
+        lines = spice.logical_lines(text, source)
+    except spice.SpiceError as error:
         raise PostError(str(error)) from None
     for number, line in lines:
         words = line.split()
