@@ -257,6 +257,137 @@ signoff run does for the rows' items while mdac_array has no layout. The predict
 The gain from the input to the kept charge gives Cs = 1219.9 fF a side, and the sampled part then implies a
 summing-node capacitance of about 84 fF, against the 80 fF the sizing predicts with its wiring allowance.
 
+Reference noise
+---------------
+
+The bench holds vrefp and vrefn as ideal sources. With white noise on vrefp − vrefn, the stage keeps input_noise
+within 120 uV at every code while the density stays below 44.5 nV/√Hz, the least of the ``.noise`` check below
+over the five corners. The hand calculation, which counts the loop's pole alone, allows 48.7 to 49.0 nV/√Hz.
+Noise common to both references does not count.
+
+Path to the residue
+~~~~~~~~~~~~~~~~~~~
+
+The references reach the residue only in phi2, through the 15 DAC units. At thermometer code k, k units of the
+p side are on vrefp and the other 15 − k on vrefn, and the n side has them the other way round. The differential
+residue therefore holds (k − 7.5)(vrefp − vrefn) beside 8.5 Vid, and noise that moves both references together
+moves both sides alike and drops out. Noise on vrefp − vrefn reaches the input with the weight |k − 7.5| / 8.5.
+The weight is 15/17 at the end codes 0 and 15 and 1/17 at codes 7 and 8, so the end codes set the limit.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+The loop passes the DAC units' charge through the same pole as the input's, at its crossover f_c, whose noise
+bandwidth is (π/2) f_c. A white density e_ref on vrefp − vrefn reaches the input at an end code as
+
+v_ref = (15/17) e_ref sqrt(π f_c / 2)
+
+and the stage keeps its bound while v_ref² + v_stage² ≤ (120 uV)², with v_stage the stage's own total.
+
+.. list-table:: Hand limit on e_ref at the end codes, schematic
+   :header-rows: 1
+
+   * - corner
+     - v_stage (uV)
+     - f_c (kHz)
+     - noise bandwidth (MHz)
+     - room for v_ref (uV)
+     - e_ref (nV/√Hz)
+   * - tt
+     - 108.38
+     - 903.4
+     - 1.419
+     - 51.51
+     - 49.01
+   * - ss
+     - 108.48
+     - 897.7
+     - 1.410
+     - 51.30
+     - 48.96
+   * - ff
+     - 108.31
+     - 919.9
+     - 1.445
+     - 51.66
+     - 48.71
+   * - sf
+     - 108.31
+     - 911.7
+     - 1.432
+     - 51.66
+     - 48.93
+   * - fs
+     - 108.47
+     - 900.1
+     - 1.414
+     - 51.33
+     - 48.92
+
+v_stage is the input figure of Results above (commit 94ee8fd). f_c is the crossover that the loopgain bench
+measured on the schematic, doc/predictions.rst (commit abbddf4 with changes).
+
+Check
+~~~~~
+
+``make -C studies/reference_noise CORNERS="tt ss ff sf fs" PROCESSES=2`` runs the committed noise deck at codes 0, 8
+and 15, each without and with white noise on vrefp − vrefn, one ngspice process a run. A resistor alone on its node
+gives the density as a voltage, and two noiseless controlled sources put half of it on each reference in opposite
+phase. The resistor is 143.7 kOhm for 48.8 nV/√Hz at 27 C. The reference part is the root of the difference of the
+squares of the two runs' amplify parts. The study divides it by the weight and the density to give the noise
+bandwidth, and scales the density to the total of 120 uV.
+
+.. list-table:: Reference noise at 48.8 nV/√Hz, code 15, cells and noise deck of commit 5edb61e, 27 C
+   :header-rows: 1
+
+   * - corner
+     - amplify part (uV)
+     - reference part (uV)
+     - input total (uV)
+     - noise bandwidth (MHz)
+     - limit (nV/√Hz)
+   * - tt
+     - 67.07
+     - 55.68
+     - 121.85
+     - 1.672
+     - 45.15
+   * - ss
+     - 67.25
+     - 54.66
+     - 121.47
+     - 1.612
+     - 45.80
+   * - ff
+     - 66.94
+     - 56.70
+     - 122.25
+     - 1.734
+     - 44.47
+   * - sf
+     - 66.96
+     - 55.99
+     - 121.93
+     - 1.691
+     - 45.03
+   * - fs
+     - 67.21
+     - 55.26
+     - 121.74
+     - 1.647
+     - 45.32
+
+Code 0 gives the same figures as code 15 to the last digit. At code 8 the reference part is 3.68 uV at tt, 1/15.1 of
+that of the end codes, where the weights give 1/15.
+
+The check's noise bandwidth is 14 to 20 % above the hand's. With the amplify part's integral stopped at 10 MHz
+(``STOP=1e7``, tt), the check reads 1.344 MHz, and one pole at 903.4 kHz gives f_c atan(10 MHz / f_c) =
+1.338 MHz. The excess therefore lies above 10 MHz, beyond the loop's pole. That fits the capacitive path from the
+DAC units through the summing nodes and the feedback units straight to the outputs, which the loop no longer holds
+down there and which ends only at the corner of the DAC switches. The check integrates to 100 GHz, as the bench
+does for the stage's own noise, so 44.5 nV/√Hz holds for a reference whose noise is white that far. A reference
+whose noise is filtered off below about 10 MHz may have the hand's 49 nV/√Hz.
+
 Fault ktc_factor_dropped
 ------------------------
 
