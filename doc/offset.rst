@@ -232,6 +232,143 @@ and must run again whenever a cell of the stage changes.
 The shifts move thresholds 1 and 15 away from zero by 0.5 to 1.0 mV. The sizing predicts a mean of the same sign,
 2.1 mV at tt and 1.4 to 2.9 mV over the corners, mostly from its bound on the isolation switches' kick.
 
+Decisions after earlier cycles
+------------------------------
+
+Each of the bench's decisions is the first after an operating point. In mdac_stage the comparator decides once a
+period, each time after the sample, strobe and reset of the period before. studies/offset_cycles compares the two
+on the same mismatch samples. For each corner and seed it writes the bench deck that ``make mc`` runs, with the
+corner's ``_mm`` section and ``.option seed``, and a cycled deck made from it. The cycled deck keeps the bench's
+circuit, models, seed and bisection, and replaces the clocks with the stage's edges (doc/stage.rst, Timing),
+repeated every period from the rise of p1. Each bisection step starts from the operating point with p1 and p1e
+high, holds the step's input for ``PERIODS`` periods and reads the decision 5 ns after lat falls in the last one.
+With ``EARLIER``, the input of the earlier periods lies that many mV from the step's.
+
+``make -C studies/offset_cycles LAST=40`` runs three periods at tt and sf, seeds 1 to 40, on the cells of commit
+5edb61e. The bench decks' offsets with the ladder shift added agree with the Results above, since a seed's deck is
+signoff's sample.
+
+.. list-table:: Cycled minus bench offsets over seeds 1 to 40, mV, with the sigma of each deck's offsets
+   :header-rows: 1
+
+   * - corner
+     - k
+     - mean
+     - sd
+     - worst
+     - σ bench
+     - σ cycled
+   * - tt
+     - 1
+     - −0.027
+     - 0.433
+     - −0.844
+     - 4.815
+     - 4.743
+   * -
+     - 8
+     - 0.052
+     - 0.495
+     - 1.031
+     - 5.024
+     - 4.986
+   * -
+     - 15
+     - −0.051
+     - 0.597
+     - −1.531
+     - 4.646
+     - 4.421
+   * - sf
+     - 1
+     - −0.014
+     - 0.417
+     - −0.719
+     - 4.765
+     - 4.713
+   * -
+     - 8
+     - 0.062
+     - 0.466
+     - 1.031
+     - 5.008
+     - 4.977
+   * -
+     - 15
+     - −0.062
+     - 0.567
+     - −1.500
+     - 4.578
+     - 4.381
+
+A sample's offset moves by 0.42 to 0.60 mV sd when the comparator has run a cycle before, with a mean of 0.062 mV
+or less and 1.53 mV at the worst. The cycled offsets' sigma is 0.6 to 4.8 % below the bench's, most at threshold 15.
+
+Variants at tt show where the difference comes from. Each row is one run of the study at tt with the settings
+named, against the bench or a variant that had run before.
+
+.. list-table:: Variants at tt, differences in mV, the largest magnitude over the three thresholds
+   :header-rows: 1
+
+   * - settings
+     - against
+     - seeds
+     - largest mean
+     - largest sd
+     - worst
+   * - ``PERIODS=1 LAST=17``
+     - bench
+     - 1 to 17
+     - 0.009
+     - 0.017
+     - 0.031
+   * - ``PERIODS=2``
+     - bench
+     - 1 to 20
+     - 0.064
+     - 0.605
+     - 1.219
+   * - ``PERIODS=3 AGAINST=periods2``
+     - two periods
+     - 1 to 20
+     - 0.008
+     - 0.021
+     - 0.062
+   * - ``PERIODS=2 LAST=10 EARLIER=100 AGAINST=periods2``
+     - two periods
+     - 1 to 10
+     - 0.013
+     - 0.031
+     - 0.062
+   * - ``PERIODS=2 LAST=10 EARLIER=-100 AGAINST=periods2_earlier+100mv``
+     - two periods, earlier +100 mV
+     - 1 to 10
+     - 0.006
+     - 0.018
+     - 0.031
+
+A first decision after the stage's full 2.4 us sample phase agrees with the bench within one bisection cell of
+31 uV, so neither the longer sample nor the clock sources move the offset. One earlier cycle carries the whole
+difference, and a third period adds at most two cells. The earlier cycle's decision does not matter either, since
+earlier inputs 100 mV above and below the step's give the same thresholds within one cell. The difference is
+therefore a fixed part of each sample's offset that a strobe and reset leave for the next decision and the
+operating point does not hold. Which node keeps it was not looked for.
+
+Cost
+~~~~
+
+The four decks of tt seed 1, run one after another with /usr/bin/time on a machine shared with other jobs, took
+13.2 s of CPU time for the bench, 16.5 s for one period, 38.9 s for two and 58.4 s for three. The main CI run holds
+200 samples of the bench. With two periods, the least that carries the difference, they would take 86 more
+core-minutes, at least 11 minutes of wall time even spread over all eight cores. CI is held to 60 minutes on 8
+cores, and doc/budget.rst puts the whole run at 60.6 minutes at commit 9000a4a and near 55 minutes since the noise
+bench's change, so either way the cycled bench would take it past the limit. The bench keeps its method.
+
+The rows stay sound with it. The means move by less than 0.1 mV against the ±30 mV of comparator_offset_kN, and
+the bench's sigma is the larger, so its mean ± 3σ reads a little wider than the running stage's. pred_offset_kN
+reads up to 5 % higher with the bench than it would with cycled decisions, so the miss of pred_offset_k15 at sf in
+the Results above would be deeper with them.
+
 make mc
 -------
 
