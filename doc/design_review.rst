@@ -6,9 +6,11 @@ page is the project's review table. Each finding keeps its ID and has one row, w
 severity, the fix, the test or run that covers it, and its status. A ``klamdacsizer:review:DRn`` row stays on
 signoff/pending until its finding is covered in full.
 
-The rows come from four sources. DR1 to DR13 are round 1, a reading of the whole plan. R2.1 to R2.5 are the five
+The rows come from six sources. DR1 to DR13 are round 1, a reading of the whole plan. R2.1 to R2.5 are the five
 cases of round 2, whose studies and figures follow the table. DR14 and DR15 are round 3, a reading of the plan
-around the built OTA core. I6.1 to I6.7 are the items of the repair issue that followed the OTA core.
+around the built OTA core. DR16 to DR22 are round 4, a reading of the layout, calibration and budget steps against
+the built schematic stage. I6.1 to I6.7 are the items of the repair issue that followed the OTA core, and I13.3 and
+I13.5 two findings of the repair issue that followed the noise, offset and pipeline benches.
 
 Severity and status
 -------------------
@@ -272,6 +274,94 @@ Review table
        ``signoff sim --schematic`` at the five corners, commit c4e3be2: output common mode at the ``.op`` −5.5 to
        −3.5 mV from VCM.
      - covered
+   * - DR16
+     - the cal bench and its fault break CI
+     - Method 2 as pairs (30 conversions), the normal-mode table (33) and the additivity cases (about 10) make about
+       73 stage conversions a corner. At 27 s each that is 172 core-minutes over five corners, and
+       unit_cap_open_steps runs the same bench again corner after corner, about 172 minutes of wall time, past
+       CI's 120 on any machine.
+     - high
+     - Method 2 as one chain of 16 conversions. The step heights are measured first, and a height that misses its
+       prediction past the pred_cal bound ends the run. No bench starts more processes than free cores. Step control
+       comes from the rows' accuracy, and one extracted conversion is timed before the top level's benches are
+       fixed, with the whole count on 2 and 8 cores in doc/budget.rst.
+     - BENCH_SETTINGS_PLACEHOLDER
+     - open: the cal bench is not built, and the extracted conversion and the whole count on 2 cores wait for the
+       drawn stage (step 4)
+   * - DR17
+     - the comparator's held gates pick up the strobe through unmatched wiring
+     - After the isolation switches open, gp and gn hold the input on about 20 fF each, and 2.6 V of the lat edge
+       couples through the wiring. 0.05 fF of coupling difference between gp and gn is 6.5 mV, of one sign in all 15
+       comparators, and about 0.08 fF fails comparator_offset_k1 and _k15.
+     - high
+     - A pair class in the router draws ap/an, bp/bn, gp/gn, dp/dn and op/on as mirror images about the cell's
+       axis, with lat and its copies on the axis. An own check on the comparator's extraction fails any switching
+       net whose coupling to the two nets of a pair differs by more than 0.01 fF.
+     - none yet
+     - open: mdac_comparator is not drawn (step 4)
+   * - DR18
+     - a layout fault voids the stage benches instead of failing their row
+     - Under a layout fault a deck can probe only nets labelled in the top cell. The stage decks hold xdut.cmfb and
+       read xdut.vb, and the current post script reads devices under xdut.xota, so the run ends in "singular
+       matrix" and is void. An opened top plate is also a node that only capacitors touch.
+     - high
+     - Every inner net that a stage deck or post script reads is labelled in the stage's top cell, and devices
+       are found by those nets. The stage decks carry ``.options rshunt=1e12``, shown on a clean run, and the
+       faulted copy's cal bench runs once at tt before the fault leaves signoff/pending.
+     - none yet
+     - open: mdac_stage is not drawn (step 4)
+   * - DR19
+     - the ENOB model reads other benches that signoff runs apart
+     - A fault simulates its one row alone and signoff empties its folders, so under unit_cap_open_steps the cal
+       bench finds no noise or offset figures. The offset bench gives thresholds 1, 8 and 15, not 15 offsets.
+     - medium
+     - The cal bench is self-contained. It takes the noise at the input_noise bound of 120 uV and every
+       threshold's offset at ±30 mV, the worst of the patterns all high, all low and alternating.
+     - none yet
+     - open: the cal bench is not built (step 5)
+   * - DR20
+     - the centroid check believes the generator's labels
+     - Every unit is the same cap_mim_m3_1, so LVS cannot tell which site is wired to which switch slice. Slices
+       wired in the wrong order pass LVS and labels while G8 sits off the centroid, and array_units_swapped moves
+       label and drawing together.
+     - high
+     - Each unit's group is derived from connectivity, by klayout.db's LayoutToNetlist from its met3 plate to the
+       bottom-plate port it reaches, and a label that disagrees fails the check. A test swaps two units' wires, not
+       the placement table.
+     - none yet
+     - open: mdac_array and its checks are not drawn (step 4)
+   * - DR21
+     - the sine histogram takes the stated amplitude and offset
+     - A record 0.5 % below its stated amplitude reads DNL −1/+5.38 LSB and INL ±28.4 LSB with 36 false missing
+       codes on an ideal quantizer. One missing code with the codes above it moved reads INL +2.61 LSB for
+       +0.36 LSB.
+     - medium
+     - Amplitude and offset are fitted from the record by a least-squares fit of the transition levels of its
+       cumulative histogram, and the INL is taken against the fitted line. A judged end code without hits is
+       refused.
+     - tests/test_behav.py: an ideal quantizer whose sine is 0.5 % below or above the stated −0.5 dBFS, at
+       offsets 0, +3.3 and −7.7 LSB, reads no missing codes, DNL below 0.03 LSB and INL below 0.015 LSB. Code
+       3000 missing with every code above it one LSB lower reads that code missing, an INL step of −1 LSB and
+       INL +0.44/−0.56 LSB, within 0.015 LSB of the quantizer's own transitions. Unequal planted codes in both
+       orders. A stray end code, a square wave and a short record fail (doc/pipeline.rst).
+     - covered
+   * - DR22
+     - the normal-mode table misses errors between codes and residues
+     - err(k) and memory(p) are measured at mid-code and added. A carried fraction 5e-4 of the previous residue
+       costs about 0.09 bit and a 2 mV error that depends on both codes about 0.26 bit, while the model reads the
+       ideal. A correction table rounded to whole output LSB costs 0.3 to 0.65 bit. doc/pipeline.rst gave a
+       4096-sample record as 0.04 bit low from one phase.
+     - high
+     - Conversions of extreme code pairs and of inputs a quarter code from the middle are compared with the
+       model's sum, and the difference is carried as a bound. The correction table keeps fraction bits of the
+       output LSB (``Stage.fraction_bits``). The 4096-sample figure is a statistic over 200 phases.
+     - ``python -m klamdacsizer.behav fraction-bits``, commit 8f2af34, 20 unit draws at 0.1 % with 120 uV rms: 0
+       fraction bits cost 0.169 to 0.423 bit (0.297 mean), 3 bits at most 0.010 bit, and without noise 0 bits
+       cost 0.304 to 0.615 bit. ``python -m klamdacsizer.behav phases``, commit 8f2af34: at −0.5 dBFS 200 phases
+       read 12.919 bit, 0.002 bit above 13 − 0.5/6.02, with a standard deviation of 0.009 bit. tests/test_behav.py
+       holds both.
+     - open: the comparison of extreme code pairs and quarter-code inputs with the model's sum waits for the cal
+       bench (step 5)
    * - R2.1
      - DAC code latched before the comparators decide
      - The plan latched the comparator outputs into the DAC at the end of φ1, before the decision slot, so the
@@ -445,6 +535,33 @@ Review table
        ``test_current_between_two_vsb_points_matches_a_single_op`` (tt, the pair's bias: −2.3 % where a linear
        blend reads +18.8 %). ``signoff run`` at commit ae05d11: pred_gain 7.9 % worst against 9.7 % (C extraction,
        commit 9d676b6) and 10.9 % (R/C, 2 um tables), the current within 1.8 % against 3 to 5 %.
+     - covered
+   * - I13.3
+     - the settling prediction starts the amplify phase at the saturation edge
+     - The prediction's error at the end of φ2 was 1.5 times under the measured one at tt (0.0017 against 0.0026 %
+       FS), because between amplify phases the OTA runs open loop and the output starts p2 near −2.8 V where the
+       prediction clamped it at −2.58 V.
+     - medium
+     - The sizing follows the output through the three edges before p2 (the p2 switches' charge on the floating
+       plates, the refresh capacitors and the plates' kick at p1, the sampling switches' charge in the decision
+       slot), each output within what its source and sink carry. The error at the end of φ2 is compared on its
+       own line and on the predictions page, while pred_err_pct stays on the settling time and τ (DR11).
+     - studies/settling_start and tests/test_settling.py. ``signoff sim signoff/mdac.toml settling --schematic``
+       at the five corners, commit c5bbdf2: the error at the end of φ2 1.6 to 12.0 % off the prediction at tt,
+       ff, sf and fs and 20.7 % at ss (doc/stage.rst).
+     - open: listed miss at ss (``klamdacsizer:predict:schematic:settling:error_pct_fs``)
+   * - I13.5
+     - mismatch of multi-finger devices
+     - The kit's delvto mismatch term divides by sqrt(mult), which ngspice's m does not set, so a device written
+       m = N drew one finger's sigma. The pair (m = 8) read 2.83 times its laid-out sigma, the sources (m = 21)
+       4.58 times and the replica mirror (m = 13) 3.6 times.
+     - medium
+     - Every finger of every cell is an instance of its own (NAME_1 to NAME_N, m = 1), as in the layout. The
+       open-loop deck sums its devices over their fingers.
+     - tests/test_netlist.py: 200 pairs of 8 fingers of 2.2 by 2 um at tt_mm and seed 1 read sigma(ΔVGS)
+       1.752 mV against the kit's 1.955 mV, within the 0.838 to 1.168 of it that 200 samples allow at 99.9 %. The
+       same pair written m = 8 reads 5.141 mV and fails. ``signoff run signoff/mdac.toml --only drawn`` passes LVS
+       of mdac_ota (commit e69fe14).
      - covered
 
 Rounds 1 and 3
