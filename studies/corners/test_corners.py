@@ -44,6 +44,16 @@ def test_ota_gain_just_past_its_limit(gain, missed):
     assert [row for row, _ in judge.rows_missed("ota_gain", {"dc_gain_db": gain})] == missed
 
 
+@pytest.mark.parametrize("error, missed", [(0.05, []), (0.05001, ["residue_settling"])])
+def test_residue_settling_just_past_its_limit(error, missed):
+    assert [row for row, _ in judge.rows_missed("settling", {"error_pct_fs": error})] == missed
+
+
+@pytest.mark.parametrize("noise, missed", [(120.0, []), (120.001, ["input_noise"])])
+def test_input_noise_just_past_its_limit(noise, missed):
+    assert [row for row, _ in judge.rows_missed("noise", {"input_uvrms": noise})] == missed
+
+
 def test_unmeasured_row_is_missed():
     assert [row for row, _ in judge.rows_missed("current", {})] == ["stage_current"]
 
@@ -67,6 +77,96 @@ def test_study_data_predicts_the_run_as_its_process_without_the_supply_condition
 def test_study_data_without_the_process_fails():
     with pytest.raises(judge.StudyError):
         judge.study_data({"current": {"tt": {}}}, "current", "ff_rc_high", "ff")
+
+
+def test_noise_study_data_takes_the_noise_bench_table():
+    data = {"noise_bench": {"conditions": {"vdd_v": 3.3}, "tt": {"input_uvrms": 107.9}}}
+    changed = judge.study_data(data, "noise", "tt_temp_90", "tt")
+    assert changed["noise_bench"]["tt_temp_90"] == {"input_uvrms": 107.9}
+    assert changed["noise_bench"]["conditions"] == {}
+
+
+@pytest.mark.parametrize("points", [[(85.0, 118.0), (95.0, 121.0)], [(95.0, 121.0), (85.0, 118.0)]])
+def test_crossing_between_two_runs_in_either_order(points):
+    assert judge.crossing(points, 120.0) == pytest.approx(85.0 + 10.0 * 2.0 / 3.0)
+
+
+def test_crossing_is_the_first_rise_through_the_limit():
+    points = [(27.0, 108.0), (90.0, 119.0), (100.0, 121.0), (110.0, 119.5), (125.0, 122.0)]
+    assert judge.crossing(points, 120.0) == pytest.approx(95.0)
+
+
+def test_crossing_just_at_and_just_under_the_limit():
+    assert judge.crossing([(80.0, 119.0), (90.0, 120.0)], 120.0) == pytest.approx(90.0)
+    assert judge.crossing([(80.0, 119.0), (90.0, 119.999)], 120.0) is None
+
+
+@pytest.mark.parametrize("points", [[(27.0, 121.0), (50.0, 122.0)], [(27.0, 108.0)], []])
+def test_crossing_not_bracketed_gives_none(points):
+    assert judge.crossing(points, 120.0) is None
+
+
+def test_crossing_with_two_runs_at_one_temperature_fails():
+    with pytest.raises(judge.StudyError):
+        judge.crossing([(90.0, 119.0), (90.0, 121.0)], 120.0)
+
+
+def test_crossings_print_the_temperature(capsys):
+    judged = {"tt_temp_85.0": (85.0, {"input_uvrms": 118.0}), "tt_temp_95.0": (95.0, {"input_uvrms": 121.0})}
+    assert judge.print_crossings("noise", judged, 0) == 0
+    assert "noise.input_noise_reached_at_c = 91.67" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("judged, failed", [
+    ({"a": (85.0, {"input_uvrms": 118.0}), "b": (95.0, {})}, 0),
+    ({"a": (85.0, {"input_uvrms": 118.0}), "b": (95.0, {"input_uvrms": 121.0})}, 1),
+    ({"a": (85.0, {"input_uvrms": 118.0})}, 0),
+    ({"a": (85.0, {"input_uvrms": 118.0}), "b": (95.0, {"input_uvrms": 119.0})}, 0),
+])
+def test_crossings_missing_a_figure_a_run_or_the_limit_fail(capsys, judged, failed):
+    assert judge.print_crossings("noise", judged, failed) == 1
+    assert "noise.input_noise_reached_at_c = failed" in capsys.readouterr().out
+
+
+def test_crossing_of_a_row_with_only_a_least_value_fails(capsys):
+    judged = {"a": (85.0, {"dc_gain_db": 70.0}), "b": (95.0, {"dc_gain_db": 64.0})}
+    assert judge.print_crossings("ota_gain", judged, 0) == 1
+    assert "ota_gain.ota_dc_gain_reached_at_c = failed" in capsys.readouterr().out
+
+
+SETTLING = {"settling": {"conversions": ["lead", "cal_up", "cal_down", "up", "down"],
+                         "residue_v": [-2.0, 2.0, -2.0, 0.7, -0.7]}}
+
+
+def test_cal_residues_are_short_of_the_ideal_on_either_side():
+    figures = {"cal_up_residue_v": 1.9908, "cal_up_settled_v": 1.9910, "cal_up_vocm_v": 1.6461,
+               "cal_down_residue_v": -1.9950, "cal_down_settled_v": -1.9960, "cal_down_vocm_v": 1.6440}
+    found = judge.cal_residues(figures, SETTLING)
+    assert found["cal_up_short_mv"] == pytest.approx(9.2)
+    assert found["cal_up_settled_short_mv"] == pytest.approx(9.0)
+    assert found["cal_up_voutp_v"] == pytest.approx(2.6415)
+    assert found["cal_down_short_mv"] == pytest.approx(5.0)
+    assert found["cal_down_settled_short_mv"] == pytest.approx(4.0)
+    assert found["cal_down_voutn_v"] == pytest.approx(2.6415)
+
+
+def test_cal_residue_past_the_ideal_is_negative():
+    figures = {"cal_up_residue_v": 2.001, "cal_up_settled_v": 2.0, "cal_up_vocm_v": 1.65,
+               "cal_down_residue_v": -2.001, "cal_down_settled_v": -2.0, "cal_down_vocm_v": 1.65}
+    found = judge.cal_residues(figures, SETTLING)
+    assert found["cal_up_short_mv"] == pytest.approx(-1.0)
+    assert found["cal_down_short_mv"] == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("table", [{}, {"conversions": ["lead", "up"], "residue_v": [-2.0, 0.7]},
+                                   {"conversions": ["cal_up", "cal_down"], "residue_v": [2.0]},
+                                   {"conversions": ["cal_up", "cal_down"], "residue_v": [2.0, "x"]},
+                                   {"conversions": ["cal_up", "cal_down"], "residue_v": [2.0, 0.0]}])
+def test_cal_residues_without_their_ideal_fail(table):
+    figures = {f"{name}_{figure}": 1.0 for name in judge.CAL_CONVERSIONS
+               for figure in ("residue_v", "settled_v", "vocm_v")}
+    with pytest.raises(judge.StudyError):
+        judge.cal_residues(figures, {"settling": table})
 
 
 import comparator  # noqa: E402
