@@ -143,6 +143,12 @@ def run_name(folder):
     return f"{match[1]}_{match[2]}_{text.replace('-', 'm').replace('.', 'p')}"
 
 
+def folder_order(folder):
+    """Sort key of a run folder: its name, with a trailing temperature or supply taken as a number."""
+    match = re.fullmatch(r"(.*)_(-?\d+(?:\.\d+)?)", folder.name)
+    return (match[1], float(match[2])) if match else (folder.name, 0.0)
+
+
 def judge_run(bench, folder, data):
     """The lines printed for one run folder."""
     run = run_name(folder.name)
@@ -221,7 +227,7 @@ def main(argv=None):
     parser.add_argument("--crossing", action="store_true",
                         help="also print the temperature at which each binding row's figure reaches its limit")
     args = parser.parse_args(argv)
-    folders = sorted(path for path in (Path(args.spec) / args.bench).glob("*") if path.is_dir())
+    folders = sorted((path for path in (Path(args.spec) / args.bench).glob("*") if path.is_dir()), key=folder_order)
     if not folders:
         print(f"judge: no run folders under {Path(args.spec) / args.bench}", file=sys.stderr)
         return 1

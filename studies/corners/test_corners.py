@@ -65,6 +65,14 @@ def test_run_names(folder, name):
     assert judge.run_name(folder) == name
 
 
+def test_folders_sort_by_their_temperature_or_supply():
+    names = ["tt_temp_125.0", "tt_temp_27.0", "tt_temp_-40.0", "tt_temp_90.0", "fs_vdd_3.6", "fs_vdd_3.0", "ss_rc_low",
+             "ss_rc_high"]
+    ordered = [path.name for path in sorted((Path(name) for name in names), key=judge.folder_order)]
+    assert ordered == ["fs_vdd_3.0", "fs_vdd_3.6", "ss_rc_high", "ss_rc_low", "tt_temp_-40.0", "tt_temp_27.0",
+                       "tt_temp_90.0", "tt_temp_125.0"]
+
+
 def test_study_data_predicts_the_run_as_its_process_without_the_supply_condition():
     data = {"current": {"conditions": {"vdd_v": 3.3, "vcm_v": 1.65}, "tt": {"total_ua": 18.9},
                         "ss": {"total_ua": 18.8}}}
