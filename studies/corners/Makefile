@@ -28,7 +28,7 @@ AT_rc = --corner $(RC)
 AT_temp = --corner tt,$(WORST_$(1)) --at temp=-40,85
 AT_vdd = --corner tt,$(WORST_$(1)) --at vdd=3.0,3.6
 AT_settling_temp = --corner tt --at temp=125
-AT_settling_vdd = --corner tt --at vdd=3.0
+AT_settling_vdd = --corner tt --at vdd=3.0,3.3
 AT_noise_temp = --corner tt --at temp=$(NOISE_TEMPS)
 CROSSING_noise_temp = --crossing
 
