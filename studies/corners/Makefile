@@ -57,7 +57,7 @@ $(SETS):
 
 comparator:
 	rm -rf $(BUILD)/comparator
-	cd $(ROOT) && $(PYTHON) studies/corners/comparator.py $(BUILD)/comparator
+	cd $(ROOT) && $(PYTHON) studies/corners/comparator.py --processes $(JOBS) $(BUILD)/comparator
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider $(CURDIR)/test_corners.py

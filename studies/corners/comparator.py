@@ -12,7 +12,7 @@ from klamdacsizer.sim import runner, values  # noqa: E402
 
 PROCESSES = 3
 COMBINED = "$PDK_ROOT/sky130A/libs.tech/combined"
-USAGE = "python comparator.py FOLDER [RUN ...]"
+USAGE = "python comparator.py [--processes N] FOLDER [RUN ...]"
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 LIMIT_MV = 30.0
 
@@ -58,6 +58,12 @@ def deck_at(text, conditions):
 
 
 def main(argv):
+    processes = PROCESSES
+    if argv[:1] == ["--processes"]:
+        if len(argv) < 2 or not argv[1].isdigit() or int(argv[1]) < 1:
+            print(f"usage: {USAGE}", file=sys.stderr)
+            return 2
+        processes, argv = int(argv[1]), argv[2:]
     if not argv:
         print(f"usage: {USAGE}", file=sys.stderr)
         return 2
@@ -72,7 +78,7 @@ def main(argv):
         for deck in ("offsets", "loaded"):
             text, where = study.render(design, spec, RUNS[name]["process"], deck, folder / name / deck)
             jobs.append((deck_at(text, RUNS[name]), where))
-    logs = iter(runner.run_many(jobs, PROCESSES))
+    logs = iter(runner.run_many(jobs, processes))
     for name in names:
         conditions = RUNS[name]
         process = conditions["process"]

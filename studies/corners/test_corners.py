@@ -202,3 +202,9 @@ def test_comparator_nominal_passives_take_the_typical_tables():
 def test_comparator_deck_without_its_library_line_or_one_vdd_fails(deck):
     with pytest.raises(SystemExit):
         comparator.deck_at(deck, comparator.condition("sf"))
+
+
+@pytest.mark.parametrize("argv", [[], ["--processes"], ["--processes", "0", "folder"], ["--processes", "x", "folder"],
+                                  ["--processes", "2"]])
+def test_comparator_command_line_without_a_folder_or_a_count_fails(argv):
+    assert comparator.main(argv) == 2
