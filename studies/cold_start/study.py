@@ -1,7 +1,4 @@
-"""Cold start of mdac_stage: `python study.py FOLDER [--corners ...] [--periods N]` runs the stage of cells/ from
-ramped supplies with no CMFB start held, one ngspice process a corner in FOLDER/CORNER, and prints 'name = value'
-lines: the output common mode's error from VCM at the end of each amplify phase, the ratio of successive errors and
-of successive changes, and the periods it takes to come within the limit."""
+"""Cold start of mdac_stage from ramped supplies, with no CMFB start held."""
 import argparse
 import sys
 from pathlib import Path
