@@ -90,8 +90,10 @@ Review table
      - covered on the schematic; pred_loop on the extraction waits for the layout of mdac_array
    * - DR3
      - CMFB start-up fits in no transient length
-     - A 1 V start error shrinks by 0.80 to 0.91 a period, so it takes 21 to 48 periods to reach 10 mV. The
-       current bench averaged 4 periods from t = 0.
+     - On the plan's figures a 1 V start error shrinks by 0.80 to 0.91 a period, so it takes 21 to 48 periods to
+       reach 10 mV, and the current bench averaged 4 periods from t = 0. On the built cells a cold start (supplies
+       ramped over 1 us, nothing held) brings the output common mode within 10 mV of VCM in 6 periods, the error
+       shrinking by 0.33 to 0.36 a period.
      - high
      - Every transient starts the CMFB capacitors from their steady state (``.ic`` without ``uic``) and checks
        the output common mode within 10 mV of it at the first measured period. DR15 takes the steady state from
@@ -101,7 +103,11 @@ Review table
        start charged to it. Each post script voids a run whose output common mode at the first measured period is
        more than 10 mV from the ``.op`` value (tests/test_current.py, tests/test_settling.py: just past and just
        inside 10 mV). ``signoff sim --schematic`` at the five corners, commit c4e3be2: start-up error 0.36 to 0.88
-       mV in the current bench and 0.26 to 0.64 mV in the settling bench.
+       mV in the current bench and 0.26 to 0.64 mV in the settling bench. ``make -C studies/cold_start`` (study of
+       commit ac20201, cells of commit 5edb61e, tt and ss): the common mode at the end of p2 starts 1029 mV (tt)
+       and 1083 mV (ss) from VCM, each period's change is 0.331 to 0.338 of the one before, the Cc/(Cc + Cs) of the
+       CMFB, and the error is within 10 mV from period 6 (8.53 mV at tt, 8.01 mV at ss). The benches keep the held
+       start, which saves those periods in every transient.
      - covered
    * - DR4
      - the noise bench reads the sampled noise low, and the kT/C fault then passes
