@@ -22,6 +22,8 @@ coherent FFT is in klamdacsizer/behav (doc/pipeline.rst). The open items of the 
     make mc       # 400 comparator offset samples a corner in build/mc, then mean, sigma, A_VT and histograms
     make conversions   # normal-mode conversions of the stage at the five corners (about 35 minutes a corner)
     python -m klamdacsizer.behav fft --out build/behav   # the nominal pipeline's spectrum and figures
+    python -m klamdacsizer.behav fraction-bits   # ENOB against the correction table's fraction bits
+    python -m klamdacsizer.behav phases          # ENOB of a 4096-sample record over 200 phases
 
 The first of them makes the project's virtual environment, build/venv, from pyproject.toml (its dependencies and
 the test extra, from PyPI) with the `python3` on PATH, and every later recipe, post script and signoff bench runs
@@ -72,8 +74,8 @@ PATH as make puts it, runs one bench at one corner.
 ## Run time and cores
 
 The whole CI run, `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, builds the venv and the tables and then runs
-`make test`. It took 60.6 minutes on 8 cores at commit 9000a4a. The noise bench's start at the common mode since
-commit 2b0a046 should bring it to about 55 minutes, which is not measured yet (doc/budget.rst).
+`make test`. It took 56.1 minutes on 8 cores at commit c8ca0ed, on a machine shared with other runs that CI took
+precedence over (doc/budget.rst).
 
 `make test` uses every core. `JOBS=N` sets the ngspice processes of the gm/ID tables and the cores of `signoff run`
 in `make test` and of `signoff sim` in `make verify`. pytest does not take it. It runs its tests one after another
