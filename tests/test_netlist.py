@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from klamdacsizer import benches, kit, mc, netlist, predict
+from klamdacsizer import benches, kit, mc, netlist, predict, spice
 from klamdacsizer.circuit import Cell, Device
 from klamdacsizer.sim import runner, values
 from klamdacsizer.sizing import comparator
@@ -82,7 +82,7 @@ def test_every_fet_of_the_cells_is_one_finger():
     # ngspice's m gives one threshold draw for all N copies, and mult would have to follow every m.
     count = 0
     for path in CELLS:
-        fets = [FET.match(line) for _, line in benches.logical_lines(path.read_text(), path.name)]
+        fets = [FET.match(line) for _, line in spice.logical_lines(path.read_text(), path.name)]
         fets = [match for match in fets if match]
         names = [match[1].upper() for match in fets]
         assert len(set(names)) == len(names), path.name
@@ -96,7 +96,7 @@ def test_every_fet_of_the_cells_is_one_finger():
 def test_fingers_of_the_ota_are_numbered_without_a_gap():
     path = ROOT / "cells" / "mdac_ota.spice"
     found = {}
-    for _, line in benches.logical_lines(path.read_text(), path.name):
+    for _, line in spice.logical_lines(path.read_text(), path.name):
         if match := FET.match(line):
             device, _, finger = match[1].upper().partition("_")
             found.setdefault(device, []).append(int(finger) if finger else 1)
