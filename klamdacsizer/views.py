@@ -68,7 +68,13 @@ def folder(spec_path):
 # first period is a warm-up: the operating point leaves each comparator's output latch at its metastable point,
 # drawing current from VDD until the first strobe.
 CURRENT_VID_V = 0.1
-CURRENT_RUN = {"release_ns": 5.0, "start_us": 5.0, "measured_us": 10.0, "step_ns": 10.0}
+CURRENT_RUN = {"release_ns": 5.0, "start_us": 5.0, "measured_us": 10.0, "step_ns": 50.0}
+CURRENT_RELTOL = 1e-3
+
+# The settling outputs are read on the 5 ns grid of tstep_ns, between the solver's time points. At reltol 1e-4 the
+# output when p2 rises, after the OTA has run open loop through the decision slot, moved by up to 65 mV and the
+# settling time by 0.7 %. A 50 ns ceiling moved the fitted tau by 0.7 %.
+SETTLING_SOLVER = {"reltol": 3e-5, "ceiling_ns": 20.0}
 
 
 def _corner_tables(corners, figures):
@@ -128,6 +134,7 @@ def predictions(stage_design, spec, name):
         "conditions": {"vdd_v": vdd, "ibias_ua": round(design.currents["ibias"] * 1e6, 6), **references,
                        "vid_v": CURRENT_VID_V, "cload_ff": spec["load.backend_ff"],
                        **stage_design.timing.conditions(), **CURRENT_RUN},
+        "reltol": CURRENT_RELTOL,
         "compared": {"total_ua": "uA", "vdd_ua": "uA", "ibias_ua": "uA", "vrefp_ua": "uA"},
         **_corner_tables(corners, stage_design.current),
     }
@@ -137,6 +144,7 @@ def predictions(stage_design, spec, name):
         "decks": [f"benches/{deck}" for deck, bench in benches.DECKS.items() if bench == "settling"],
         "signal_path": list(design.cell.signal_path),
         **settling_design.table(),
+        **SETTLING_SOLVER,
         "conditions": settling_design.conditions,
         "compared": {"settling_time_us": "us", "tau_us": "us"},
         **_corner_tables(corners, settling_design.figures),

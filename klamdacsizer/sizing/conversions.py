@@ -13,10 +13,10 @@ class Choices:
     reference_code: int = 8
     # Constant-input conversions need no full sample phase.
     phi1_us: float = 0.5
-    # The residue is read at a breakpoint of the clock. At tt, reltol 1e-5 with a 20 ns or a 50 ns ceiling kept
-    # each residue within 2.1 uV of a run at reltol 1e-6, and the wider ceiling saved no time.
-    step_ns: float = 20.0
-    reltol: float = 1e-5
+    # The residue is read at a breakpoint of the clock, and the table needs it to 0.2 mV. At tt, reltol 1e-3 with
+    # a 50 ns ceiling kept every residue within 65 uV of a run at reltol 1e-5 and a 20 ns ceiling.
+    step_ns: float = 50.0
+    reltol: float = 1e-3
 
 
 @dataclasses.dataclass(frozen=True)
