@@ -55,7 +55,7 @@ test: | $(VENV)/ready $(TABLES)
 	echo "== signoff/pending: open items"; cat signoff/pending; \
 	if [ $$tests_status -ne 0 ]; then echo "make test: pytest failed"; exit $$tests_status; fi; exit $$status
 
-# Normal-mode conversions at the five corners, outside CI: about 35 minutes a corner, two corners at a time.
+# Normal-mode conversions at the five corners, outside CI: about 7 minutes a corner, two corners at a time.
 conversions: | $(VENV)/ready
 	signoff sim signoff/mdac.toml conversions --schematic --corner tt,ss,ff,sf,fs -j 2 --out build/signoff/conversions
 

@@ -45,7 +45,7 @@ Vref = 2 V about VCM = 1.65 V. The CMFB starts from its steady state, as in the 
 
 Each code is read from dout1 to dout15 when p2 rises, after lat has fallen. The residue Voutp − Voutn is read
 where p2 starts to fall, as the back end samples it. That instant is a breakpoint of the clock source, so a time
-point falls on it. The run uses reltol 1e-5 and a 20 ns step ceiling.
+point falls on it. The run uses reltol 1e-3 and a 50 ns step ceiling.
 
 Figures and table
 -----------------
@@ -87,57 +87,23 @@ build/signoff/conversions/spec/conversions/. The bench is not part of ``make tes
 Accuracy and time
 -----------------
 
-The residues lie within about 0.1 mV of zero, so the run must resolve a few microvolts. Three runs of the deck cut
-to the lead conversion and codes 0 and 15 with code 8 after each (five conversions) compared the solver settings
-at tt. Each setting at reltol 1e-5 kept every residue of the four conversions after the lead within 2.1 uV of the
-run at reltol 1e-6. The first conversion after the operating point differed by 13 uV, and it is not in the
-table. The time is wall time with ten to twelve ngspice processes sharing the machine's eight cores.
-
-.. list-table:: Residues of the five-conversion runs at tt, uV
-   :header-rows: 1
-
-   * - reltol
-     - step ceiling
-     - code 0
-     - 8 after 0
-     - code 15
-     - 8 after 15
-     - time s
-   * - 1e-5
-     - 20 ns
-     - 73.93
-     - 30.63
-     - −83.65
-     - −38.83
-     - 393
-   * - 1e-5
-     - 50 ns
-     - 74.15
-     - 30.70
-     - −82.29
-     - −40.26
-     - 413
-   * - 1e-6
-     - 50 ns
-     - 73.82
-     - 31.37
-     - −83.25
-     - −40.95
-     - 654
-
-The wider step ceiling saved no time, so the bench keeps reltol 1e-5 and 20 ns. The whole run of 33 conversions took 34.1 minutes at tt on the loaded machine, 62 s a conversion.
+The table needs each residue to 0.2 mV, a twentieth of the back end's 3.9 mV step. doc/budget.rst (Solver settings)
+compares the settings at tt with a run ten times tighter on the first five conversions, and the whole run with the
+one at reltol 1e-5 and a 20 ns ceiling. At reltol 1e-3 with a 50 ns ceiling every entry stays within 65 uV of the
+run at reltol 1e-5, and a corner takes about 7 minutes on one thread. The table's shape at the scale of tens of
+microvolts, described below, comes from runs at reltol 1e-5 and is not resolved at these settings.
 
 Results
 -------
 
-Each corner ran in one ngspice process through ``signoff sim signoff/mdac.toml conversions --schematic --corner
-C``, with the conversions entry in the configuration, on the cells of commit a888470. No run was void, and every
-conversion decided its own code. The error of code k after code 8 is nearly flat over codes 0 to 3, at +70 to
-+83 uV, falls through the middle codes, and is nearly flat again over codes 12 to 15, at −78 to −92 uV. Code 8
-after code k carries the memory of the conversion before it. It falls over codes 0 to 7, steps up between codes
-8 and 9, and falls again over codes 9 to 15. Every error is below 0.1 mV, under a fortieth of the back end's
-3.9 mV step. The run times are wall times with four to twelve ngspice processes sharing the machine's eight
-cores.
+Each corner ran in one ngspice process through ``signoff sim signoff/mdac.toml conversions --schematic --corner C``,
+with the conversions entry in the configuration, on the cells of commit a888470, at reltol 1e-5 with a 20 ns step
+ceiling. No run was void, and every conversion decided its own code. The error of code k after code 8 is nearly flat
+over codes 0 to 3, at +70 to +83 uV, falls through the middle codes, and is nearly flat again over codes 12 to 15,
+at −78 to −92 uV. Code 8 after code k carries the memory of the conversion before it. It falls over codes 0 to 7,
+steps up between codes 8 and 9, and falls again over codes 9 to 15. Every error is below 0.1 mV, under a fortieth of
+the back end's 3.9 mV step. The run times are wall times with four to twelve ngspice processes sharing the machine's
+eight cores.
 
 .. list-table:: Summary a corner
    :header-rows: 1

@@ -19,7 +19,7 @@ coherent FFT is in klamdacsizer/behav (doc/pipeline.rst). The open items of the 
     make test     # the views, pytest beside `signoff run signoff/mdac.toml`, then prints signoff/pending
     make verify   # every predicted figure against ngspice on the schematic; writes doc/predictions.rst
     make mc       # 400 comparator offset samples a corner in build/mc, then mean, sigma, A_VT and histograms
-    make conversions   # normal-mode conversions of the stage at the five corners (about 35 minutes a corner)
+    make conversions   # normal-mode conversions of the stage at the five corners (about 7 minutes a corner)
     python -m klamdacsizer.behav fft --out build/behav   # the nominal pipeline's spectrum and figures
 
 The first of them makes the project's virtual environment, build/venv, from pyproject.toml (its dependencies and
