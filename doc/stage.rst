@@ -217,10 +217,10 @@ measured at +0.35 Vref and −0.35 Vref, and three ``cal`` conversions follow at
 1 and 14, the last two measured, for residues of ±Vref. Each measured conversion so follows one that ended at the
 opposite extreme residue, and the input moves by nine codes or more between conversions. The normal-mode inputs sit
 35 mV inside their code, beyond the ±30 mV that the offset rows allow, and the cal conversions carry the largest
-steps. Each measured amplify phase runs on to 4 us, and its end gives the settled value. The run uses reltol 1e-5
-and a 5 ns step ceiling. The post script voids a run whose code or settled residue (5 % of Vref) is not the
-expected one (DR10), or whose common mode fails the checks of the current bench, and compares the settling time to
-0.05 % FS and the fitted τ with the prediction (DR11).
+steps. Each measured amplify phase runs on to 4 us, and its end gives the settled value. The run uses reltol 3e-5
+and a 20 ns step ceiling, and reads its outputs on a 5 ns grid (doc/budget.rst). The post script voids a run whose
+code or settled residue (5 % of Vref) is not the expected one (DR10), or whose common mode fails the checks of the
+current bench, and compares the settling time to 0.05 % FS and the fitted τ with the prediction (DR11).
 
 In the 0.3 us decision slot the summing nodes float and the OTA runs open loop. The bottom-plate switches leave
 a signal-dependent charge on the summing nodes, and the output slews towards a rail, away from the coming
