@@ -219,7 +219,8 @@ of ±Vref, and then two measured normal-mode conversions at +0.35 Vref and −0.
 follows one that ended at the opposite extreme residue, and the input moves by nine codes or more between
 conversions. The normal-mode inputs sit 35 mV inside their code, beyond the ±30 mV that the offset rows allow, and
 the cal conversions carry the largest steps. Each measured amplify phase runs on for 3/2.2 of φ2, 3 us at the
-default's 2.2 us, and its end gives the settled value. The run uses reltol 1e-5 and a 5 ns step ceiling. The post script voids a run whose code or settled
+default's 2.2 us, and its end gives the settled value. The run uses reltol 3e-5 and a 20 ns step
+ceiling, and reads its outputs on a 5 ns grid (doc/budget.rst). The post script voids a run whose code or settled
 residue (5 % of Vref) is not the expected one (DR10), or whose common mode fails the checks of the current bench.
 It compares the settling time to 0.05 % FS and the fitted τ with the prediction, and these two set pred_err_pct
 (DR11). The error at the end of φ2 is compared on a line of its own and on the predictions page. It is exponential

@@ -20,7 +20,7 @@ coherent FFT is in klamdacsizer/behav (doc/pipeline.rst). The open items of the 
     make verify   # every predicted figure against ngspice on the schematic; writes doc/predictions.rst
     SPEC=path make verify   # another specification against its own fields; writes build/specs/PATH/verify.rst
     make mc       # 400 comparator offset samples a corner in build/mc, then mean, sigma, A_VT and histograms
-    make conversions   # normal-mode conversions of the stage at the five corners (about 35 minutes a corner)
+    make conversions   # normal-mode conversions of the stage at the five corners (about 7 minutes a corner)
     python -m klamdacsizer.behav fft --out build/behav   # the nominal pipeline's spectrum and figures
     python -m klamdacsizer.behav fraction-bits   # ENOB against the correction table's fraction bits
     python -m klamdacsizer.behav phases          # ENOB of a 4096-sample record over 200 phases
