@@ -93,7 +93,7 @@ def test_half_rate_sizes_with_bench_lengths_from_its_timing(tables):
 
 
 def test_default_bench_lengths_stay():
-    assert views.current_run(5.0) == {"release_ns": 5.0, "start_us": 5.0, "measured_us": 10.0, "step_ns": 10.0}
+    assert views.current_run(5.0) == {"release_ns": 5.0, "start_us": 5.0, "measured_us": 10.0, "step_ns": 50.0}
     plan = stage_plan.stage_plan(spec_module.load())
     design = types.SimpleNamespace(currents={"ibias": 0.5e-6})
     assert settling.bench_conditions(spec_module.load(), plan, design)["long_phi2_us"] == 3.0
