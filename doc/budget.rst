@@ -600,6 +600,20 @@ at the scale of tens of microvolts, as doc/conversions.rst describes it, is not 
      - ``build/venv/bin/python -m pytest -q -x``, same tree, nothing else running
      - 385.8
      - not measured
+   * - tests/test_verify.py, a variant sized and its current bench run at ff
+     - ``build/venv/bin/python -m pytest -q tests/test_verify.py``, commit f5e8d10, machine shared with other runs
+     - 349 to 455
+     - about 240
+   * - tests/test_stage_sizing.py, 24 tests
+     - ``OPENBLAS_NUM_THREADS=1 build/venv/bin/python -m pytest -q tests/test_stage_sizing.py``, commit 36a9196,
+       machine shared with other runs
+     - 131.7
+     - not measured
+   * - pytest, 1024 tests
+     - ``OPENBLAS_NUM_THREADS=1 build/venv/bin/python -m pytest -q``, commit 22db704 with the solver settings of
+       3f254ca, beside ``make verify``'s eight ngspice processes
+     - 812.1
+     - not measured
    * - make mc, 2000 runs (400 a corner)
      - ``make -C build/mc -j N``, 2 to 8 processes shared with other work
      - about 7300 (03:52 to 05:56)
@@ -627,8 +641,16 @@ specification, took 3636 s (60.6 minutes) on 8 cores and ended SIGNOFF OPEN with
 minutes, and its faults 1995 s, set by the quarter-pair settling fault's five corners one after another at about
 6.5 minutes each. No 2-core machine was measured.
 
-Two changes since then shorten the run. The noise bench on the extracted OTA takes about 30 s a corner (commit
-2b0a046), which saves about 5 minutes of the spec group. At the settings of commit 3f254ca the settling bench takes
+The whole CI run at commit c8ca0ed took 3367 s (56.1 minutes) on 8 cores and ended SIGNOFF OPEN with exit 0. The
+machine also ran other simulations, and the CI run's processes were given precedence over them (their autogroup at
+nice −20), so the figure is an upper one. pytest, 849 tests, took 572 s beside signoff, the spec group 854 s and the
+faults 2065 s. That commit starts the operating points of the noise, ota_gain and loopgain benches with the OTA
+outputs at vcm. An earlier run on the same machine without that start in ota_gain, under heavier load, lost
+ota_gain at tt to its 5-minute limit: on mdac_ota's R/C extraction the deck took 66 s alone at tt with three gmin
+steppings and 12 s with the start, and its dc gain moved by 0.0003 dB.
+
+Two changes since commit 9000a4a shorten the run. The noise bench on the extracted OTA takes about 30 s a corner
+(commit 2b0a046), which saves about 5 minutes of the spec group. At the settings of commit 3f254ca the settling bench takes
 0.6 of its earlier time (265 against 433 CPU seconds at tt, and 260 against 433 under the quarter-pair patch), and
 the current bench 0.3 (32 against 104). The faults group, still set by the quarter-pair settling fault, should fall
 from 1995 s to about 1200 s, five corners at about 3.9 minutes instead of 6.5. In the spec group the two benches

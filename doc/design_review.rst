@@ -209,10 +209,14 @@ Review table
      - Settling predictions are compared through the settling time to 0.05 % FS and the fitted τ, in seconds,
        and error_pct_fs stays the binding figure. The settling deck runs at reltol 1e-5 with a step of 5 ns or
        less.
-     - benches/settling.sp runs at reltol 1e-5 with a 5 ns step ceiling and prints the settling time to 0.05 % FS
-       and τ fitted on the tail (least squares of ln|e| between 0.5 and 0.01 % FS). The post script compares those
-       two, in seconds, with ``[settling.CORNER]``; error_pct_fs stays the binding figure. ``signoff sim
-       --schematic`` at the five corners, commit c4e3be2: pred_settling/schematic 2.03 to 5.51 %.
+     - benches/settling.sp runs at reltol 3e-5 with a 20 ns step ceiling, its outputs read on a 5 ns grid. These
+       are the loosest settings that hold the settling time and τ to 1 % against a run at reltol 1e-6 and 0.5 ns
+       (0.16 % and 0.11 % at tt, doc/budget.rst), and DR16's step control from the rows' accuracy replaces the
+       plan's fixed reltol 1e-5 and 5 ns. The deck prints the settling time to 0.05 % FS and τ fitted on the tail
+       (least squares of ln|e| between 0.5 and 0.01 % FS). The post script compares those two, in seconds, with
+       ``[settling.CORNER]``, and they set pred_err_pct. error_pct_fs stays the binding figure. The error at the
+       end of φ2 is compared as well, in % FS, on a line of its own and on the predictions page (I13.3).
+       ``signoff sim --schematic`` at the five corners, commit 3f254ca: pred_settling/schematic 2.08 to 5.49 %.
      - covered on the schematic
    * - DR12
      - the quarter-width pair barely moves gain or settling
@@ -224,10 +228,11 @@ Review table
        listed miss, and the design is not weakened.
      - tests/faults/ota_pair_quarter.patch, ``[ota_pair_quarter.CORNER]`` and ``[ota_pair_quarter_settling.CORNER]``
        of views/mdac.predict.toml. Both entries are listed misses. Gain: extracted 73.41 to 74.07 dB against the 66
-       dB row, predicted 73.07 to 73.64 dB (the fault's copy in ``signoff run`` at commit 4f17b7f). Settling: 0.020
-       to 0.028 % FS predicted under the fault, and 0.022 to 0.040 % FS on the schematic with the fault's netlist (τ
+       dB row, predicted 73.07 to 73.64 dB (the fault's copy in ``signoff run`` at commit 4f17b7f). Settling: 0.027
+       to 0.039 % FS predicted under the fault (commit 65abbe1), and 0.022 to 0.040 % FS on the schematic with the fault's netlist (τ
        0.229 to 0.243 us against 0.227 to 0.238 us predicted; ``signoff sim --schematic`` on a copy with the patch,
-       commit c4e3be2), against the 0.05 % FS row.
+       commit c4e3be2), against the 0.05 % FS row. At the settling bench's settings of commit 3f254ca the patched
+       copy reads 0.0299 % FS at tt.
      - covered: both entries listed with their figures
    * - DR13
      - CI cannot fit its budget as written
@@ -241,9 +246,9 @@ Review table
      - doc/budget.rst: wall and CPU seconds of ``make gmid``, ``make views``, pytest and each signoff check group
        (commit 9d676b6), and each stage bench at one corner with the faults that run (commit c4e3be2). The stage
        benches run one ngspice process a corner with the conversions chained and φ1 cut to 0.5 us.
-     - open: on 8 cores the whole run took 60.6 minutes at commit 9000a4a, with pytest beside signoff, and the
-       noise bench on the extracted OTA has since gone from about 6 minutes to about 30 s a corner; the
-       100-minute bar on 2 cores is not measured and not expected to hold
+     - open: on 8 cores the whole run took 60.6 minutes at commit 9000a4a and 56.1 minutes at commit c8ca0ed, with
+       the noise, ota_gain and loopgain benches started at vcm; the stage benches' solver settings of commit
+       3f254ca should bring it to about 40 minutes. The 100-minute bar on 2 cores is not measured
    * - DR14
      - the amplify-phase noise breaks the 120 uV row
      - kT/C of 833 fF is 99.7 uV, or 101.2 uV with the 24.8 fF summing-node parasitic. The core's φ2 noise over
@@ -291,7 +296,11 @@ Review table
        prediction past the pred_cal bound ends the run. No bench starts more processes than free cores. Step control
        comes from the rows' accuracy, and one extracted conversion is timed before the top level's benches are
        fixed, with the whole count on 2 and 8 cores in doc/budget.rst.
-     - BENCH_SETTINGS_PLACEHOLDER
+     - Step control from the rows' accuracy: ``make -C studies/bench_settings`` runs the settling, current and
+       conversions benches at tt against runs ten times tighter (commit 3f254ca, doc/budget.rst, Solver settings).
+       The settling bench holds its settling time and τ within 0.16 % and 0.11 % at reltol 3e-5 and 20 ns, the
+       current within 0.032 uA at reltol 1e-3 and 50 ns with KLU, and the conversions' entries within 16 uV of
+       the tight run over five conversions at reltol 1e-3 and 50 ns.
      - open: the cal bench is not built, and the extracted conversion and the whole count on 2 cores wait for the
        drawn stage (step 4)
    * - DR17
@@ -554,8 +563,9 @@ Review table
        own line and on the predictions page, while pred_err_pct stays on the settling time and τ (DR11).
      - studies/settling_start and tests/test_settling.py. ``signoff sim signoff/mdac.toml settling --schematic``
        at the five corners, commit c5bbdf2: the error at the end of φ2 1.6 to 12.0 % off the prediction at tt,
-       ff, sf and fs and 20.7 % at ss (doc/stage.rst).
-     - open: listed miss at ss (``klamdacsizer:predict:schematic:settling:error_pct_fs``)
+       ff, sf and fs and 20.7 % at ss (doc/stage.rst). ``make verify`` at commit a04a40c, with the bench's solver
+       settings of DR16 and the fingers of I13.5: 2.1 to 19.7 %, the largest at ss (doc/predictions.rst).
+     - covered, within 0.3 % of the bound at ss
    * - I13.5
      - mismatch of multi-finger devices
      - The kit's delvto mismatch term divides by sqrt(mult), which ngspice's m does not set, so a device written

@@ -336,9 +336,10 @@ figures, with residue_settling/schematic 0.0022 to 0.0030 % FS and pred_settling
 The bench's cal start moves from −2.66 V at ff to −2.88 V at ss, as the switches' charge in the decision slot
 grows from 74 to 87 mV. The estimate moves the other way, 146 to 134 mV, and keeps the predicted start within
 −3.03 to −3.06 V. The miss is abs(measured − predicted) / predicted, as the predictions page takes it. At ss the
-error at the end of φ2 misses by 20.7 %, past the page's 20 %, so the figure needs its row
-klamdacsizer:predict:schematic:settling:error_pct_fs on signoff/pending. The previous prediction started p2 at the
-saturation edge, −2.58 V, and its error missed by 28 to 83 %.
+error at the end of φ2 misses by 20.7 %, past the page's 20 %. ``make verify`` at commit a04a40c, with the
+settling bench at reltol 3e-5 and a 20 ns ceiling and every finger an instance of its own, reads 2.1 to 19.7 %,
+within the 20 % at every corner but by only 0.3 % at ss (doc/predictions.rst). The previous prediction started p2 at
+the saturation edge, −2.58 V, and its error missed by 28 to 83 %.
 
 A copy of the specification with a settling error of 0.01 % FS (``make -C studies/settling_start tight
 CORNERS=tt`` at commit 4580312) sizes a faster OTA, τ 0.137 us predicted against 0.1435 us fitted. Its cal
