@@ -509,7 +509,7 @@ prints where the output stands at each edge before the amplify phase beside the 
 settling part above.
 
 ``make -C studies/corners`` runs the shortest bench of each new block at the crossings of the process corners with
-the passive corners, and at −40 °C, 85 °C, 3.0 V and 3.6 V (studies/corners/README.rst). It ran on the cells of
+the passive corners, and at −40 °C, 85 °C, 3.0 V and 3.6 V (doc/corners.rst). It ran on the cells of
 commit 5edb61e. No block stopped working at those conditions and none missed a binding row. The stage drew 18.56 to
 19.68 uA. At 125 °C the settling error is 0.0203 % FS, reached 1.998 us into the 2.2 us phase. At 3.0 V the ±Vref
 residue falls 13.3 mV short of 2 V, 9.2 mV more than at 3.3 V. input_noise reaches 120 uV at 91.2 °C.

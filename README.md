@@ -106,5 +106,6 @@ CI: `bash .ci/run` installs the Debian packages it uses and runs `make test`.
     signoff/        mdac.toml, mdac.limits.toml (locked copy), pending (the open items)
     tests/          pytest; cases/ written here, faults/ planted faults
     doc/            design_review.rst (the review table), stage.rst, ota.rst, noise.rst, offset.rst,
-                    conversions.rst, pipeline.rst, budget.rst
+                    conversions.rst, pipeline.rst, predictions.rst, budget.rst, and the studies' pages
+                    corners.rst and cold_start.rst
     studies/        studies of the plan and of design choices, each with a Makefile that prints its figures
