@@ -657,4 +657,10 @@ from 1995 s to about 1200 s, five corners at about 3.9 minutes instead of 6.5. I
 free about 20 core-minutes, some 2 to 3 minutes on 8 cores. The whole run should so take about 40 minutes on
 8 cores. On 2 cores, from CPU time, the spec group would take about 24 minutes (34 before commit 3f254ca), the
 faults about 20 and the gm/ID tables about 9, some 53 minutes together. The noise characterization, pytest beside
-signoff and the views were not measured on 2 cores. Neither estimate was measured as a whole run.
+signoff and the views were not measured on 2 cores.
+
+The whole CI run at commit 3a40ee8, which holds both changes and every finger as an instance of its own, took
+2355 s (39.3 minutes) on 8 cores with nothing else running, and ended SIGNOFF OPEN with exit 0. Its CPU time was
+142 minutes of user time and 2.7 of system time. pytest, 1024 tests, took 757 s beside signoff, the spec group
+696 s and the faults 1212 s. From its CPU time a 2-core machine needs at least 73 minutes, and the faults' one
+settling corner after another sets a floor of its own. No 2-core machine was measured.

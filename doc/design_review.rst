@@ -246,9 +246,9 @@ Review table
      - doc/budget.rst: wall and CPU seconds of ``make gmid``, ``make views``, pytest and each signoff check group
        (commit 9d676b6), and each stage bench at one corner with the faults that run (commit c4e3be2). The stage
        benches run one ngspice process a corner with the conversions chained and φ1 cut to 0.5 us.
-     - open: on 8 cores the whole run took 60.6 minutes at commit 9000a4a and 56.1 minutes at commit c8ca0ed, with
-       the noise, ota_gain and loopgain benches started at vcm; the stage benches' solver settings of commit
-       3f254ca should bring it to about 40 minutes. The 100-minute bar on 2 cores is not measured
+     - open: on 8 cores the whole run took 60.6 minutes at commit 9000a4a, 56.1 minutes at commit c8ca0ed with
+       the noise, ota_gain and loopgain benches started at vcm, and 39.3 minutes at commit 3a40ee8 with the stage
+       benches' solver settings of commit 3f254ca. The 100-minute bar on 2 cores is not measured
    * - DR14
      - the amplify-phase noise breaks the 120 uV row
      - kT/C of 833 fF is 99.7 uV, or 101.2 uV with the 24.8 fF summing-node parasitic. The core's φ2 noise over

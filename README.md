@@ -74,8 +74,7 @@ PATH as make puts it, runs one bench at one corner.
 ## Run time and cores
 
 The whole CI run, `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, builds the venv and the tables and then runs
-`make test`. It took 56.1 minutes on 8 cores at commit c8ca0ed, on a machine shared with other runs that CI took
-precedence over (doc/budget.rst).
+`make test`. It took 39.3 minutes on 8 cores at commit 3a40ee8 (doc/budget.rst).
 
 `make test` uses every core. `JOBS=N` sets the ngspice processes of the gm/ID tables and the cores of `signoff run`
 in `make test` and of `signoff sim` in `make verify`. pytest does not take it. It runs its tests one after another
