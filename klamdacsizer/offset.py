@@ -60,8 +60,9 @@ def conditions(spec, plan, timing):
 
 
 def table(stage_design, shifts=SHIFT_FILE):
-    """The [offset] bench table: conditions, the bisection, and at each corner the comparator's predicted sigma and
-    the ladder shift of each threshold. shifts is the shift file, or None for a table without the shifts."""
+    """The [offset] bench table: conditions, the bisection, the statistic of each compared figure over the samples,
+    and at each corner the comparator's predicted sigma, mean and worst offset and the ladder shift of each
+    threshold. shifts is the shift file, or None for a table without the shifts."""
     corners = stage_design.corners
     if shifts is not None:
         shifts = read_shift(shifts, corners)
@@ -74,7 +75,10 @@ def table(stage_design, shifts=SHIFT_FILE):
         "copies": 1,
         "options": OPTIONS,
         "conditions": conditions(stage_design.spec, stage_design.plan, stage_design.timing),
-        "compared": {f"k{k}_over_pred": "V/V" for k in THRESHOLDS},
+        "compared": {**{f"k{k}_over_pred": "V/V" for k in THRESHOLDS}, **{f"k{k}_worst_mv": "mV" for k in THRESHOLDS}},
+        "statistics": {**{f"k{k}_over_pred": {"statistic": "sigma", "of": f"k{k}_over_pred"} for k in THRESHOLDS},
+                       **{f"k{k}_worst_mv": {"statistic": "worst", "of": f"k{k}_mv"} for k in THRESHOLDS}},
+        "sources": {f"k{k}_worst_mv": f"comparator.k{k}_worst_mv" for k in THRESHOLDS},
     }
     for corner in corners:
         figures = stage_design.comparator.figures(corner)
@@ -86,5 +90,6 @@ def table(stage_design, shifts=SHIFT_FILE):
                 at[f"k{k}_shift_mv"] = shifts[corner][k]
             # The sigma of each sample's offset over the predicted sigma is 1.
             at[f"k{k}_over_pred"] = 1.0
+            at[f"k{k}_worst_mv"] = figures[f"k{k}_worst_mv"]
         found[corner] = at
     return found

@@ -15,7 +15,7 @@ LINEAR_UNITS = ("V/V", "Hz", "deg", "uA", "A", "V", "uV", "mV", "s", "us", "pF",
 UNITS = ("dB",) + LINEAR_UNITS
 
 # bench tables that are not corners
-BENCH_TABLES = ("conditions", "compared")
+BENCH_TABLES = ("conditions", "compared", "statistics", "sources")
 
 
 class PredictionError(ValueError):

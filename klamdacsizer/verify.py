@@ -1,10 +1,12 @@
 """`python -m klamdacsizer.verify` runs each predicted bench on the schematic at every corner through `signoff sim`
-and writes the predictions page: figure, corner, predicted, measured, error and run. With --spec of another
-specification it runs the benches on that specification's views and judges them against its own fields."""
+and writes the predictions page: figure, corner, predicted, measured, error and run. Each predicted figure that no
+bench compares must stand on signoff/pending; --uncompared prints those rows. With --spec of another specification
+it runs the benches on that specification's views and judges them against its own fields."""
 import argparse
 import dataclasses
 import json
 import math
+import re
 import shlex
 import statistics
 import subprocess
@@ -22,6 +24,14 @@ LIMIT_PCT = 20.0
 RUN_LOGS = ("run.log", "post.log")
 PENDING = Path("signoff") / "pending"
 PENDING_PREFIX = "klamdacsizer:predict:schematic:"
+# The locked pending list lets the project's copy only narrow its rows, so the rows of figures that no bench compares
+# narrow klamdacsizer:predict:schematic:* as well; no bench is named uncompared.
+UNCOMPARED_PREFIX = f"{PENDING_PREFIX}uncompared:"
+UNCOMPARED_REASON = "not compared by any bench:"
+PENDING_KEY_WIDTH = 38
+STATISTICS = {"sigma": "the sample sigma (n - 1) of {of}",
+              "worst": "the larger of abs(mean + 3 s) and abs(mean - 3 s) of {of}, with s the sample sigma (n - 1)"}
+FIGURE_NAME = re.compile(r"[a-z_][a-z0-9_]*")
 
 # figure of a signoff bench, the specification field that bounds it, and the sense of the bound
 BOUNDS = {
@@ -142,12 +152,51 @@ def sample_folders(out, bench, corner, samples):
     return [Path(out) / bench / "spec" / bench / f"{corner}_sample_{index}" for index in range(1, samples + 1)]
 
 
-def sampled(folders, names):
-    """{name: sigma over the samples} of each figure, with the sample sigma (n - 1), as signoff's rows take it."""
+def sample_sigma(values):
+    return statistics.stdev(values)
+
+
+def sample_worst(values):
+    """The larger of abs(mean + 3 s) and abs(mean - 3 s), as signoff's 3sigma rows take mean and sigma."""
+    mean, sigma = statistics.fmean(values), statistics.stdev(values)
+    return max(abs(mean + 3 * sigma), abs(mean - 3 * sigma))
+
+
+def statistics_of(data, table):
+    """{figure: (statistic, printed figure)} of each compared figure of a sampled bench, from [TABLE.statistics]."""
+    kinds = predict.compared(data, table)
+    held = data[table].get("statistics")
+    if not isinstance(held, dict):
+        raise VerifyError(f"[{table}] runs mismatch samples but has no statistics table, so no compared figure "
+                          f"has a statistic")
+    if extra := sorted(set(held) - set(kinds)):
+        raise VerifyError(f"[{table}.statistics] gives {', '.join(extra)}, which [{table}.compared] does not name")
+    found = {}
+    for figure in kinds:
+        entry = held.get(figure)
+        if not isinstance(entry, dict):
+            raise VerifyError(f"[{table}.statistics] gives no statistic for {figure}, which the bench compares over "
+                              f"its samples")
+        if unknown := sorted(set(entry) - {"statistic", "of"}):
+            raise VerifyError(f"[{table}.statistics.{figure}]: unknown key {', '.join(unknown)}")
+        statistic, of = entry.get("statistic"), entry.get("of")
+        if statistic not in STATISTICS:
+            raise VerifyError(f"[{table}.statistics.{figure}]: statistic = {statistic!r} is not one of "
+                              f"{', '.join(STATISTICS)}")
+        if not isinstance(of, str) or not FIGURE_NAME.fullmatch(of):
+            raise VerifyError(f"[{table}.statistics.{figure}]: of = {of!r} is not the name of a printed figure")
+        found[figure] = (statistic, of)
+    return found
+
+
+def sampled(folders, wanted):
+    """{figure: its statistic over the samples} of wanted, {figure: (statistic, printed figure)}."""
     if len(folders) < 2:
-        raise VerifyError("a sigma needs two samples or more")
+        raise VerifyError("a statistic over samples needs two samples or more")
+    names = list(dict.fromkeys(of for _, of in wanted.values()))
     found = [measured(folder, names) for folder in folders]
-    return {name: statistics.stdev(one[name] for one in found) for name in names}
+    functions = {"sigma": sample_sigma, "worst": sample_worst}
+    return {figure: functions[statistic]([one[of] for one in found]) for figure, (statistic, of) in wanted.items()}
 
 
 def pending_keys(text):
@@ -156,7 +205,8 @@ def pending_keys(text):
 
 def pending_problems(comparisons, pending_text):
     """A miss without its pending row, or a pending row of this page whose figure now meets the limit."""
-    keys = {key for key in pending_keys(pending_text) if key.startswith(PENDING_PREFIX) and not key.endswith("*")}
+    keys = {key for key in pending_keys(pending_text) if key.startswith(PENDING_PREFIX) and not key.endswith("*")
+            and not key.startswith(UNCOMPARED_PREFIX)}
     missed = {c.key for c in comparisons if c.missed}
     checked = {c.key for c in comparisons}
     problems = [f"{key}: missed on the schematic but not on signoff/pending" for key in sorted(missed - keys)]
@@ -164,19 +214,201 @@ def pending_problems(comparisons, pending_text):
     return problems
 
 
+# predicted figures and their coverage
+
+def tables(data, path=()):
+    """(dotted name, table) of each table of the prediction file at any depth, apart from corner and bench tables."""
+    for name, value in data.items():
+        if isinstance(value, dict) and name not in kit.CORNERS and name not in predict.BENCH_TABLES:
+            yield ".".join((*path, name)), value
+            yield from tables(value, (*path, name))
+
+
+def table_at(data, dotted):
+    table = data
+    for part in dotted.split("."):
+        table = table.get(part) if isinstance(table, dict) else None
+    return table if isinstance(table, dict) else None
+
+
+def corner_tables(table):
+    return {corner: table[corner] for corner in kit.CORNERS if isinstance(table.get(corner), dict)}
+
+
+def predicted(data):
+    """{table: [figure, ...]} of each table with corner tables, a figure being a key of any of them."""
+    found = {}
+    for name, table in tables(data):
+        if at := corner_tables(table):
+            found[name] = list(dict.fromkeys(key for one in at.values() for key in one))
+    return found
+
+
+def sources(data, name):
+    """{figure: (table, figure)} of [TABLE.sources], the predicted figure that each copy in the corner tables
+    takes."""
+    held = table_at(data, name).get("sources", {})
+    if not isinstance(held, dict):
+        raise VerifyError(f"[{name}] sources = {held!r} is not a table")
+    found = {}
+    for figure, source in held.items():
+        origin, _, copied = source.rpartition(".") if isinstance(source, str) else ("", "", "")
+        if not origin or not FIGURE_NAME.fullmatch(copied):
+            raise VerifyError(f"[{name}.sources] {figure} = {source!r} is not TABLE.FIGURE")
+        found[figure] = (origin, copied)
+    return found
+
+
+def copy_problems(data):
+    """A copy that differs from its source at a corner, or a copy or source that is missing."""
+    problems = []
+    for name, table in tables(data):
+        copies = sources(data, name)
+        at = corner_tables(table)
+        if copies and not at:
+            problems.append(f"[{name}.sources]: [{name}] has no corner tables to hold the copies")
+        for figure, (origin, copied) in copies.items():
+            source = table_at(data, origin) or {}
+            for corner, one in at.items():
+                held = source.get(corner, {}).get(copied) if isinstance(source.get(corner), dict) else None
+                if figure not in one:
+                    problems.append(f"[{name}.{corner}] has no {figure}, which [{name}.sources] copies from "
+                                    f"{origin}.{copied}")
+                elif held is None:
+                    problems.append(f"[{origin}.{corner}] has no {copied}, the source of [{name}.{corner}] {figure}")
+                elif one[figure] != held:
+                    problems.append(f"[{name}.{corner}] {figure} = {one[figure]!r} differs from its source "
+                                    f"[{origin}.{corner}] {copied} = {held!r}")
+    return problems
+
+
+def compared_figures(data):
+    """(table, figure) of each compared figure, and of the source of each compared copy."""
+    found = set()
+    for name, table in tables(data):
+        kinds = table.get("compared")
+        if not isinstance(kinds, dict):
+            continue
+        copies = sources(data, name)
+        for figure in kinds:
+            found.add((name, figure))
+            if figure in copies:
+                found.add(copies[figure])
+    return found
+
+
+def uncompared(data):
+    """{table: [figure, ...]} of the predicted figures that no bench compares."""
+    done = compared_figures(data)
+    found = {name: [figure for figure in figures if (name, figure) not in done]
+             for name, figures in predicted(data).items()}
+    return {name: figures for name, figures in found.items() if figures}
+
+
+def pending_row(key, reason):
+    return f"{key:<{PENDING_KEY_WIDTH}}  {reason}"
+
+
+def uncompared_rows(data):
+    return [pending_row(f"{UNCOMPARED_PREFIX}{name}", f"{UNCOMPARED_REASON} {', '.join(figures)}")
+            for name, figures in uncompared(data).items()]
+
+
+def listed(pending_text):
+    """({table: [figure, ...]} of the uncompared rows on signoff/pending, [problem, ...] of rows that can't be
+    read)."""
+    rows, problems = {}, []
+    for line in pending_text.splitlines():
+        if not line.startswith(UNCOMPARED_PREFIX):
+            continue
+        key, *rest = line.split(None, 1)
+        name, reason = key.removeprefix(UNCOMPARED_PREFIX), "".join(rest).strip()
+        names = [word.strip() for word in reason.removeprefix(UNCOMPARED_REASON).split(",")]
+        if not reason.startswith(UNCOMPARED_REASON) or not all(FIGURE_NAME.fullmatch(word) for word in names):
+            problems.append(f"{key}: the reason is not '{UNCOMPARED_REASON} FIGURE, FIGURE, ...'")
+        elif name in rows:
+            problems.append(f"{key}: on signoff/pending twice")
+        else:
+            rows[name] = names
+    return rows, problems
+
+
+def coverage_problems(data, pending_text):
+    """A predicted figure neither compared nor listed, and a listed one that is compared or not predicted."""
+    rows, problems = listed(pending_text)
+    figures, done = predicted(data), compared_figures(data)
+    for name, names in rows.items():
+        key = f"{UNCOMPARED_PREFIX}{name}"
+        if name not in figures:
+            problems.append(f"{key}: [{name}] has no corner tables in the prediction file")
+            continue
+        for figure in names:
+            if (name, figure) in done:
+                problems.append(f"{key}: {figure} is compared")
+            elif figure not in figures[name]:
+                problems.append(f"{key}: {figure} is not a predicted figure of [{name}]")
+    for name, names in uncompared(data).items():
+        problems += [f"{name}.{figure}: neither compared nor on signoff/pending as {UNCOMPARED_PREFIX}{name} "
+                     f"(python -m klamdacsizer.verify --uncompared)" for figure in names
+                     if figure not in rows.get(name, ())]
+    return problems
+
+
 def _number(value):
     return f"{value:.5g}"
 
 
-def page(comparisons, command, commit):
+def _names(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def sample_sentences(data, comparisons):
+    """What each compared figure of a sampled bench is over its samples."""
+    sentences = []
+    for table in dict.fromkeys(c.bench for c in comparisons if c.samples > 1):
+        count = max(c.samples for c in comparisons if c.bench == table)
+        parts = []
+        held = statistics_of(data, table)
+        for statistic, text in STATISTICS.items():
+            figures = [figure for figure, (kind, _) in held.items() if kind == statistic]
+            if not figures:
+                continue
+            printed = [held[figure][1] for figure in figures]
+            of = "the samples' values" if printed == figures else f"the samples' {_names(printed)}"
+            parts.append(f"{_names(figures)} {'is' if len(figures) == 1 else 'are'} {text.format(of=of)}")
+        sentences.append(f"The {table} bench runs {count} mismatch samples at each corner. Its "
+                         f"{', and its '.join(parts)}.")
+    return sentences
+
+
+def source_sentences(data):
+    sentences = []
+    for name, _ in tables(data):
+        if copies := sources(data, name):
+            held = [f"{origin}.{copied}" for origin, copied in copies.values()]
+            sentences.append(f"The corner tables of [{name}] copy {_names(held)}.")
+    if sentences:
+        sentences.append("Each copy is checked against its source at every corner, and a compared copy counts as a "
+                         "comparison of its source.")
+    return sentences
+
+
+def page(comparisons, command, commit, data=None):
+    """The predictions page; data, the prediction file, adds what each sampled figure is, the copies and the
+    figures that no bench compares."""
+    opening = [f"Each figure that a bench's compared table names is compared with ngspice on the schematic at every "
+               f"corner by ``signoff sim signoff/mdac.toml BENCH --schematic --corner CORNER``, at commit {commit}. "
+               f"The error is abs(measured - predicted) / abs(predicted) in linear units, and a figure misses above "
+               f"{LIMIT_PCT:g} %. Each miss stands on signoff/pending as {PENDING_PREFIX}BENCH:FIGURE."]
+    if data is not None:
+        opening += sample_sentences(data, comparisons) + source_sentences(data)
+        opening.append(f"Every other predicted figure, a key of a corner table that no bench compares, is listed "
+                       f"below by table and stands on signoff/pending as {UNCOMPARED_PREFIX}TABLE."
+                       if uncompared(data) else "Every key of a corner table of the prediction file is compared.")
     lines = [f".. generated by {command} at commit {commit}; do not edit", "",
              "Predictions on the schematic", "============================", "",
-             f"Each predicted figure of the prediction file is compared with ngspice on the schematic at every corner "
-             f"by ``signoff sim signoff/mdac.toml BENCH --schematic --corner CORNER``, at commit {commit}. The error "
-             f"is abs(measured - predicted) / abs(predicted) in linear units, and a figure misses above "
-             f"{LIMIT_PCT:g} %. Where a bench runs several mismatch samples, the measured figure is the sample sigma "
-             f"of the samples' values. Each miss stands on signoff/pending as {PENDING_PREFIX}BENCH:FIGURE.", ""]
-    lines[5] = textwrap.fill(lines[5], 115)
+             textwrap.fill(" ".join(opening), 115), ""]
     header = ("Bench", "Figure", "Unit", "Corner", "Samples", "Predicted", "Measured", "Error (%)", "Met")
     rows = [(c.bench, c.figure, c.unit, c.corner, str(c.samples), _number(c.predicted), _number(c.measured),
              f"{c.error_pct:.2f}", "no" if c.missed else "yes") for c in comparisons]
@@ -192,6 +424,10 @@ def page(comparisons, command, commit):
                   f"{_number(c.predicted)} {c.unit} predicted ({c.error_pct:.1f} %)." for c in misses]
     else:
         lines += ["Every figure is within the limit at every corner."]
+    if data is not None and (left := uncompared(data)):
+        lines += ["", "Figures not compared", "--------------------", ""]
+        lines += [textwrap.fill(f"- {name}: {', '.join(figures)}.", 115, subsequent_indent="  ", break_on_hyphens=False)
+                  for name, figures in left.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -437,12 +673,15 @@ def run_bench(args, data, table, limits, config, runs, spec=None):
     if samples and bound_names:
         raise VerifyError(f"{bench}: a bench with mismatch samples has no single figure for "
                           f"{', '.join(bound_names)} to judge")
+    if not samples and "statistics" in data[table]:
+        raise VerifyError(f"[{table}.statistics]: the specification asks the {bench} bench for no samples")
+    wanted = statistics_of(data, table) if samples else {}
     if not args.no_run:
         simulate(config, bench, corners, [args.signoff], runs, args.jobs, samples)
     rows = []
     for corner in corners:
         if samples:
-            found = sampled(sample_folders(runs, bench, corner, samples), list(kinds))
+            found = sampled(sample_folders(runs, bench, corner, samples), wanted)
         else:
             found = measured(run_folder(runs, bench, corner), [*kinds, *bound_names])
         if spec:
@@ -453,20 +692,28 @@ def run_bench(args, data, table, limits, config, runs, spec=None):
 
 def default(args):
     data = predict.read(args.predict or predict.PREDICTION_FILE)
+    if args.uncompared:
+        for row in uncompared_rows(data):
+            print(row)
+        return 0
     limits = tomllib.loads(Path(args.limits).read_text())
+    pending_text = Path(args.pending).read_text()
     runs = args.runs or "build/signoff/verify"
+    # printed before the runs, which a missing log or a failed run stops
+    problems = copy_problems(data) + coverage_problems(data, pending_text)
+    for problem in problems:
+        print(f"verify: {problem}", file=sys.stderr)
     comparisons = []
     for table in args.bench or benches(data):
         comparisons += run_bench(args, data, table, limits, args.config, runs)
-    pending_text = Path(args.pending).read_text()
     command = "make verify (python -m klamdacsizer.verify)"
-    Path(args.out or "doc/predictions.rst").write_text(page(comparisons, command, commit_name()))
+    Path(args.out or "doc/predictions.rst").write_text(page(comparisons, command, commit_name(), data))
     for c in comparisons:
         print(f"{c.bench}_{c.figure}_{c.corner}_error_pct = {c.error_pct:.4g}")
-    problems = pending_problems(comparisons, pending_text)
-    for problem in problems:
+    missed = pending_problems(comparisons, pending_text)
+    for problem in missed:
         print(f"verify: {problem}", file=sys.stderr)
-    return 1 if problems else 0
+    return 1 if problems or missed else 0
 
 
 def variant(args):
@@ -490,6 +737,7 @@ def variant(args):
     config.parent.mkdir(parents=True, exist_ok=True)
     config.write_text(text)
     runs = Path(args.runs) if args.runs else folder / VARIANT_RUNS
+    problems = copy_problems(data)
     rows = []
     for table in args.bench or benches(data):
         rows += run_bench(args, data, table, limits, config, runs, spec)
@@ -497,8 +745,12 @@ def variant(args):
     out = Path(args.out) if args.out else folder / VARIANT_PAGE
     out.write_text(variant_page(rows, source, folder, command, commit_name()))
     print("\n".join(variant_table(rows)))
+    for problem in problems:
+        print(f"verify: {problem}", file=sys.stderr)
     if misses := sum(row.missed for row in rows):
         print(f"verify: {source}: {misses} of {len(rows)} figures missed; see {out}", file=sys.stderr)
+        return 1
+    if problems:
         return 1
     print(f"verify: {source}: every figure met; see {out}")
     return 0
@@ -517,12 +769,16 @@ def main(argv=None):
     parser.add_argument("--out", help="page; default doc/predictions.rst or the variant's verify.rst")
     parser.add_argument("--pending", default=str(PENDING))
     parser.add_argument("--no-run", action="store_true", help="read the last runs' logs without simulating")
+    parser.add_argument("--uncompared", action="store_true", help="print the signoff/pending rows of the predicted "
+                        "figures that no bench compares, and run nothing")
     parser.add_argument("--signoff", default="signoff", help="the sign-off command")
     parser.add_argument("--runs", help="folder of the runs, one a bench; default build/signoff/verify or the "
                                        "variant's signoff/verify")
     parser.add_argument("--jobs", type=int, default=5, help="cores for signoff sim")
     args = parser.parse_args(argv)
     try:
+        if args.uncompared and not is_default(args.spec):
+            raise VerifyError("--uncompared prints the rows of the project's own signoff/pending; it takes no --spec")
         return default(args) if is_default(args.spec) else variant(args)
     except (VerifyError, predict.PredictionError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"verify: error: {error}", file=sys.stderr)

@@ -104,21 +104,203 @@ def test_the_samples_come_from_the_rows_of_the_bench():
     assert verify.samples_of(limits, "noise") == 0
 
 
+SIGMA = {"k1_over_pred": ("sigma", "k1_over_pred")}
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_a_sampled_figure_is_the_sample_sigma(tmp_path, order):
     values = [0.5, 1.5, 1.0][::order]
     for index, value in enumerate(values, 1):
         write_run(tmp_path, "offset", f"tt_sample_{index}", f"k1_over_pred = {value}\n")
     folders = verify.sample_folders(tmp_path, "offset", "tt", 3)
-    assert verify.sampled(folders, ["k1_over_pred"]) == {"k1_over_pred": pytest.approx(0.5)}
+    assert verify.sampled(folders, SIGMA) == {"k1_over_pred": pytest.approx(0.5)}
 
 
 def test_a_missing_sample_fails(tmp_path):
     write_run(tmp_path, "offset", "tt_sample_1", "k1_over_pred = 1\n")
     with pytest.raises(verify.VerifyError, match="did not happen"):
-        verify.sampled(verify.sample_folders(tmp_path, "offset", "tt", 2), ["k1_over_pred"])
+        verify.sampled(verify.sample_folders(tmp_path, "offset", "tt", 2), SIGMA)
     with pytest.raises(verify.VerifyError, match="two samples"):
-        verify.sampled(verify.sample_folders(tmp_path, "offset", "tt", 1), ["k1_over_pred"])
+        verify.sampled(verify.sample_folders(tmp_path, "offset", "tt", 1), SIGMA)
+
+
+# mean 3, s 2: abs(3 + 6) = 9 beats abs(3 - 6) = 3; mean -2.5, s 1.5: abs(-2.5 - 4.5) = 7 beats abs(-2.5 + 4.5) = 2
+@pytest.mark.parametrize("values, worst", [([1.0, 5.0, 3.0], 9.0), ([3.0, 5.0, 1.0], 9.0),
+                                           ([-1.0, -4.0, -2.5], 7.0), ([-2.5, -4.0, -1.0], 7.0)])
+def test_the_worst_is_the_larger_side_of_mean_and_three_sigma(values, worst):
+    assert verify.sample_worst(values) == pytest.approx(worst)
+
+
+SAMPLED = Path(__file__).resolve().parent / "cases" / "verify" / "sampled"
+
+
+def sampled_data():
+    return tomllib.loads((SAMPLED / "predict.toml").read_text())
+
+
+def sampled_folders():
+    return verify.sample_folders(SAMPLED / "runs", "offset", "tt", 3)
+
+
+def test_each_sampled_figure_takes_its_statistic():
+    found = verify.sampled(sampled_folders(), verify.statistics_of(sampled_data(), "offset"))
+    assert found == {"k1_over_pred": pytest.approx(1.0), "k15_over_pred": pytest.approx(1.0, abs=1e-5),
+                     "k1_worst_mv": pytest.approx(9.0), "k15_worst_mv": pytest.approx(7.0)}
+
+
+def no_statistics(data):
+    del data["offset"]["statistics"]
+
+
+def no_worst(data):
+    del data["offset"]["statistics"]["k15_worst_mv"]
+
+
+def unknown(data):
+    data["offset"]["statistics"]["k1_worst_mv"]["statistic"] = "mean"
+
+
+def garbled(data):
+    data["offset"]["statistics"]["k1_worst_mv"]["of"] = "k1 mv"
+
+
+@pytest.mark.parametrize("change, match", [(no_statistics, "no statistics table"),
+                                           (no_worst, "no statistic for k15_worst_mv"),
+                                           (unknown, "'mean' is not one of sigma, worst"),
+                                           (garbled, "not the name of a printed figure")])
+def test_a_sampled_figure_without_a_known_statistic_fails(change, match):
+    data = sampled_data()
+    change(data)
+    with pytest.raises(verify.VerifyError, match=match):
+        verify.statistics_of(data, "offset")
+
+
+def test_a_statistic_of_a_figure_the_logs_dont_print_fails():
+    data = sampled_data()
+    data["offset"]["statistics"]["k1_worst_mv"]["of"] = "k8_mv"
+    with pytest.raises(verify.VerifyError, match="no value for k8_mv"):
+        verify.sampled(sampled_folders(), verify.statistics_of(data, "offset"))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_a_copy_that_differs_from_its_source_fails(corner):
+    data = sampled_data()
+    assert verify.copy_problems(data) == []
+    source = data["comparator"][corner]["k15_worst_mv"]
+    data["offset"][corner]["k15_worst_mv"] = 7.51
+    assert verify.copy_problems(data) == [f"[offset.{corner}] k15_worst_mv = 7.51 differs from its source "
+                                          f"[comparator.{corner}] k15_worst_mv = {source!r}"]
+    del data["offset"][corner]["k15_worst_mv"]
+    assert "has no k15_worst_mv" in verify.copy_problems(data)[0]
+
+
+def pending_text():
+    return (SAMPLED / "pending").read_text()
+
+
+def test_the_sampled_case_lists_every_figure_it_does_not_compare():
+    assert verify.coverage_problems(sampled_data(), pending_text()) == []
+    assert verify.uncompared(sampled_data()) == {"comparator": ["k1_mean_mv", "k15_mean_mv"],
+                                                 "offset": ["k1_sigma_mv", "k15_sigma_mv"]}
+
+
+def test_a_figure_neither_compared_nor_listed_fails():
+    text = pending_text().replace(", k15_mean_mv", "")
+    assert verify.coverage_problems(sampled_data(), text) == [
+        "comparator.k15_mean_mv: neither compared nor on signoff/pending as klamdacsizer:predict:schematic:uncompared:"
+        "comparator (python -m klamdacsizer.verify --uncompared)"]
+
+
+@pytest.mark.parametrize("figure, problem", [("k1_worst_mv", "k1_worst_mv is compared"),
+                                             ("k2_mean_mv", "k2_mean_mv is not a predicted figure of [comparator]")])
+def test_a_listed_figure_that_is_compared_or_not_predicted_fails(figure, problem):
+    text = pending_text().replace("k15_mean_mv", f"k15_mean_mv, {figure}")
+    assert verify.coverage_problems(sampled_data(), text) == [
+        f"klamdacsizer:predict:schematic:uncompared:comparator: {problem}"]
+
+
+@pytest.mark.parametrize("row, problem", [
+    ("klamdacsizer:predict:schematic:uncompared:offset.compared  not compared by any bench: k1_over_pred",
+     "[offset.compared] has no corner tables"),
+    ("klamdacsizer:predict:schematic:uncompared:ladder  not compared by any bench: shift_k1_mv",
+     "[ladder] has no corner tables"),
+    ("klamdacsizer:predict:schematic:uncompared:offset  not compared: k1_sigma_mv, k15_sigma_mv", "the reason is not"),
+    ("klamdacsizer:predict:schematic:uncompared:offset  not compared by any bench: k1_sigma_mv k15_sigma_mv",
+     "the reason is not"),
+    ("klamdacsizer:predict:schematic:uncompared:offset", "the reason is not"),
+    ("klamdacsizer:predict:schematic:uncompared:comparator  not compared by any bench: k1_mean_mv, k15_mean_mv",
+     "on signoff/pending twice"),
+])
+def test_a_row_of_no_predicted_table_or_garbled_fails(row, problem):
+    problems = verify.coverage_problems(sampled_data(), pending_text() + row + "\n")
+    assert problem in problems[0]
+
+
+def test_the_uncompared_rows_are_those_of_the_case(capsys):
+    assert verify.main(["--predict", str(SAMPLED / "predict.toml"), "--uncompared"]) == 0
+    rows = [line for line in pending_text().splitlines() if not line.startswith("#")]
+    assert capsys.readouterr().out.splitlines() == rows
+
+
+def test_the_project_lists_every_figure_it_does_not_compare():
+    data = verify.predict.read(ROOT / "views" / "mdac.predict.toml")
+    assert verify.copy_problems(data) == []
+    assert verify.coverage_problems(data, (ROOT / "signoff" / "pending").read_text()) == []
+
+
+def run_sampled(tmp_path, data=None, pending=None, limits=None):
+    predict_file, pending_file, limits_file = SAMPLED / "predict.toml", SAMPLED / "pending", SAMPLED / "limits.toml"
+    if data is not None:
+        predict_file = tmp_path / "predict.toml"
+        verify.predict.write(predict_file, data, "the test")
+    if pending is not None:
+        pending_file = tmp_path / "pending"
+        pending_file.write_text(pending)
+    if limits is not None:
+        limits_file = tmp_path / "limits.toml"
+        limits_file.write_text(limits)
+    return verify.main(["--predict", str(predict_file), "--runs", str(SAMPLED / "runs"), "--no-run", "--corner",
+                        "tt", "--limits", str(limits_file), "--pending", str(pending_file), "--out",
+                        str(tmp_path / "page.rst")])
+
+
+def test_the_sampled_case_compares_each_statistic(tmp_path, capsys):
+    assert run_sampled(tmp_path) == 0
+    out = capsys.readouterr().out
+    assert "offset_k1_worst_mv_tt_error_pct = 10" in out and "offset_k15_worst_mv_tt_error_pct = 6.667" in out
+    text = " ".join((tmp_path / "page.rst").read_text().split())
+    assert ("The offset bench runs 3 mismatch samples at each corner. Its k1_over_pred and k15_over_pred are the "
+            "sample sigma (n - 1) of the samples' values, and its k1_worst_mv and k15_worst_mv are the larger of "
+            "abs(mean + 3 s) and abs(mean - 3 s) of the samples' k1_mv and k15_mv, with s the sample sigma "
+            "(n - 1).") in text
+    assert "The corner tables of [offset] copy comparator.k1_worst_mv and comparator.k15_worst_mv. Each copy" in text
+    assert "- comparator: k1_mean_mv, k15_mean_mv. - offset: k1_sigma_mv, k15_sigma_mv." in text
+
+
+def test_the_sampled_case_fails_on_a_copy_or_a_figure_not_listed(tmp_path, capsys):
+    data = sampled_data()
+    data["offset"]["ss"]["k1_worst_mv"] = 10.4
+    assert run_sampled(tmp_path, data=data, pending=pending_text().replace("k1_sigma_mv, ", "")) == 1
+    err = capsys.readouterr().err
+    assert "verify: [offset.ss] k1_worst_mv = 10.4 differs from its source" in err
+    assert "verify: offset.k1_sigma_mv: neither compared nor on signoff/pending" in err
+    assert (tmp_path / "page.rst").exists()
+
+
+def test_a_figure_not_listed_is_printed_though_the_runs_are_missing(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text(pending_text().replace("k1_sigma_mv, ", ""))
+    assert verify.main(["--predict", str(SAMPLED / "predict.toml"), "--runs", str(tmp_path / "runs"), "--no-run",
+                        "--limits", str(SAMPLED / "limits.toml"), "--pending", str(pending), "--out",
+                        str(tmp_path / "page.rst")]) == 1
+    err = capsys.readouterr().err
+    assert "verify: offset.k1_sigma_mv: neither compared nor on signoff/pending" in err
+    assert "verify: error:" in err and "did not happen" in err
+
+
+def test_statistics_of_a_bench_without_samples_fail(tmp_path, capsys):
+    assert run_sampled(tmp_path, limits="[[spec]]\nfigure = \"noise.input_uvrms\"\n") == 1
+    assert "asks the offset bench for no samples" in capsys.readouterr().err
 
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -303,6 +485,20 @@ def test_a_variant_prediction_miss_fails_with_its_field_met(tmp_path, at_root):
     assert "against 15 uA predicted (26.7 %)" in (tmp_path / "verify.rst").read_text()
 
 
+def test_a_variant_copy_that_differs_from_its_source_fails(tmp_path, at_root, capsys):
+    fake_views(tmp_path, variant_spec().values)
+    path = tmp_path / "views" / "views" / "mdac.predict.toml"
+    data = verify.predict.read(path)
+    data["current"]["sources"] = {"total_ua": "budget.total_ua"}
+    data["budget"] = {"ff": {"total_ua": 19.0}}
+    verify.predict.write(path, data, "the test")
+    write_run(tmp_path / "runs", "current", "ff", "total_ua = 19.0\n")
+    assert verify.main(["--spec", str(CASE), "--views", str(tmp_path), "--runs", str(tmp_path / "runs"),
+                        "--no-run", "--bench", "current"]) == 1
+    error = capsys.readouterr().err
+    assert "[current.ff] total_ua = 19.058 differs from its source [budget.ff] total_ua = 19.0" in error
+
+
 @pytest.mark.parametrize("problem", ["garbled", "missing", "no views", "stale views", "no run"])
 def test_a_variant_that_cant_be_judged_fails(tmp_path, at_root, capsys, problem):
     case = CASE
@@ -329,7 +525,9 @@ def test_the_default_still_writes_its_page_and_checks_pending(tmp_path, at_root,
     arguments = ["--predict", str(tmp_path / "p.toml"), "--runs", str(tmp_path / "runs"), "--no-run", "--bench",
                  "current", "--corner", "tt", "--out", str(tmp_path / "page.rst"), "--pending", str(pending)]
     assert verify.main(arguments) == 0
-    assert "- current vdd_ua at tt" in (tmp_path / "page.rst").read_text()
+    text = " ".join((tmp_path / "page.rst").read_text().split())
+    assert "- current vdd_ua at tt" in text
+    assert "Every key of a corner table of the prediction file is compared." in text
     assert "current_vdd_ua_tt_error_pct = 33.33" in capsys.readouterr().out
     pending.write_text("")
     assert verify.main(arguments) == 1
