@@ -176,8 +176,10 @@ runs.
      - −15.30 to 13.27
      - 0.868, 0.899, 0.847
 
-Every offset row holds with half its room. The sigma of the 40 samples is 10 to 21 % below the sizing's, and at sf
-the row pred_offset_k15 misses its 0.8 bound by 0.007.
+Every offset row holds with half its room. The sigma of the 40 samples was 10 to 21 % below the sizing of that
+commit, and at sf the row pred_offset_k15 missed its 0.8 bound by 0.007. The sizing now refers the pair's gates to
+the input through the plates' capacitance before the strobe and predicts 4.98 to 5.11 mV. Scaled to it, the ratios
+above become 0.90 to 1.02; that is arithmetic on these runs, not a new run.
 
 Loaded-ladder shift
 -------------------
@@ -229,8 +231,16 @@ and must run again whenever a cell of the stage changes.
      - 0.508
      - 0.234, −0.234
 
-The shifts move thresholds 1 and 15 away from zero by 0.5 to 1.0 mV. The sizing predicts a mean of the same sign,
-2.1 mV at tt and 1.4 to 2.9 mV over the corners, mostly from its bound on the isolation switches' kick.
+The shifts move thresholds 1 and 15 away from zero by 0.5 to 1.0 mV. The study's deck runs at ngspice's default
+reltol of 1e-3, and threshold 1 at tt moves with it. The same deck for threshold 1 alone at reltol 1e-5 reads
+−0.133 mV for the stage, a shift of −0.180 mV, and reltol 1e-6 reads the same (cells of commit c6fd45d). With the
+other comparators' isolation gates driven 20 ns after lat it reads −0.070 mV, so their kick moves threshold 1 by
+−0.063 mV.
+
+The sizing predicts a mean of the same sign, −0.19 mV at threshold 1 at tt and −0.07 to −0.39 mV over the corners.
+It adds the taps' residual at lat rise with the plates' load before the strobe, 0.01 mV, and the isolation pfets'
+kick, −0.20 mV. A comparator's gates take the kick only through their own isolation pfets, while these still
+conduct in the first 0.1 to 0.2 ns of lat's edge, so they see a few per cent of the taps' step.
 
 Decisions after earlier cycles
 ------------------------------
@@ -402,7 +412,7 @@ Results
 ``make mc`` ran 400 samples at each of the five corners, seeds 1 to 400, one triplet a run, on the cells of commit
 8d2121e. The 2000 runs took two hours, mostly on six to eight processes.
 
-.. list-table:: Offsets with the ladder shift over 400 samples a corner, mV, with the sizing's prediction in brackets
+.. list-table:: Offsets with the ladder shift over 400 samples a corner, mV, the prediction of 8d2121e in brackets
    :header-rows: 1
    :widths: 10 8 10 14 18 20 20
 
@@ -548,9 +558,11 @@ Results
      - 7.86
      - 8.2
 
-The samples' sigma is 5.2 to 5.6 mV, 1 to 10 % below the sizing's 5.6 to 5.8 mV, and the fitted A_VT of the nfet
-is 7.4 to 7.9 mV um against the kit's 8.2 mV um. At tt the sigma of seeds 1 to 40, the CI samples, is 4 to 15 %
-below that of the 400, so the pred_offset rows read lower in CI than the prediction's error alone. The means lie
-between −0.7 and +0.9 mV, with a standard error of 0.27 mV. At thresholds 1 and 15 the sizing predicts ∓1.4 to
-∓2.9 mV, which holds its bound on the isolation switches' kick, and the histograms in build/mc/offset_kN.png sit
-that much nearer zero than their predicted curves. Every mean ± 3σ lies within −16.7 to +17.2 mV.
+The samples' sigma is 5.2 to 5.6 mV, 1 to 10 % below the sizing of commit 8d2121e (5.6 to 5.8 mV), and the fitted
+A_VT of the nfet is 7.4 to 7.9 mV um against the kit's 8.2 mV um. The sizing now predicts 4.98 to 5.11 mV, which
+the samples exceed by 4 to 9 %, and the A_VT fitted to it would lie above the kit's. At tt the sigma of seeds 1 to
+40, the CI samples, is 4 to 15 % below that of the 400, so the pred_offset rows read lower in CI than the
+prediction's error alone. The means lie between −0.7 and +0.9 mV, with a standard error of 0.27 mV. The sizing of
+commit 8d2121e predicted ∓1.4 to ∓2.9 mV at thresholds 1 and 15, and the histograms in build/mc/offset_kN.png sit
+that much nearer zero than their predicted curves. The sizing now predicts ∓0.07 to ∓0.39 mV. Every mean ± 3σ lies
+within −16.7 to +17.2 mV.

@@ -164,27 +164,116 @@ def test_strobe_reaches_the_latch_two_inverters_after_the_isolation():
 
 # gate isolation
 
-def test_isolation_kick_by_hand(design):
-    # At threshold 1 only comparator 15 shares taps 3 and 31: its p plate (tap 31) sits far above VCM and conducts
-    # through the whole rise to the opening level, its n plate (tap 3) far below and does not.
+def open_state(tables, design, corner):
+    """(plate load, gate capacitance) before the strobe, as the sizing takes them."""
     s = design.sizes
-    size = s.devices["MGP"]
+    point = comparator._open_point(tables[corner], s, 1.65, 3.3)
+    pair_f = point["cgg_w"] * s.devices["M1"].w_total_um
+    return (comparator._plate_load(s, design.choices, design.mismatch, pair_f),
+            pair_f + comparator.CJ_F_PER_UM * s.devices["MGP"].w_total_um)
+
+
+def segments(design, corner):
+    model = comparator.ladder_sizing.resistor_model(corner)
+    return comparator.ladder_sizing.biased_segments(model, design.ladder.w_um, design.ladder.l_um, 2.65, 0.65)
+
+
+def test_prediction_reads_the_ladder_segments_by_default(spec, tables, design):
+    found = comparator.predict(spec, tables["ss"], design.sizes, design.choices, design.mismatch, design.ladder, "ss")
+    assert found.offset[1]["mean_mv"] == pytest.approx(design.corners["ss"].offset[1]["mean_mv"], rel=1e-12)
+    assert found.offset[1]["sigma_mv"] == pytest.approx(design.corners["ss"].offset[1]["sigma_mv"], rel=1e-12)
+
+
+def kick(tables, design, corner, resistances, steps=comparator.KICK_STEPS, gate_f=None):
+    load, gate_open_f = open_state(tables, design, corner)
+    return comparator.isolation_kick_mv(tables[corner]["pfet"], design.sizes, design.choices, design.mismatch, load,
+                                        gate_open_f if gate_f is None else gate_f, resistances, design.ladder.ctap_f,
+                                        3.3, 1.65, 2.0, 1e-9, steps)
+
+
+def test_plate_before_the_strobe_by_hand(tables, design):
+    # The tail is off, so the pair carries only the tail's off current and its gates hold far less than at the strobe.
+    s = design.sizes
+    n = tables["tt"]["nfet"]
+    point = comparator._open_point(tables["tt"], s, 1.65, 3.3)
+    tail = 1.65 - point["vgs"]
+    off = n.at_vgs(vgs=0.0, l=8.0, vds=tail, vsb=0.0, w=0.42)["id_w"] * 0.42
+    assert 2 * point["id_w"] * 4.0 == pytest.approx(off, rel=1e-6)
+    at = design.corners["tt"]
+    cplate = point["cgg_w"] * 4.0 + 1e-15 * (0.42 + 0.42 + 2 * 0.42) + 3e-15
+    assert at.cplate_f == pytest.approx(cplate, rel=1e-9)
+    assert at.attenuation == pytest.approx(at.cin_f / (at.cin_f + cplate), rel=1e-9)
+    assert 0.85 < at.attenuation < 0.9
     for corner, at in design.corners.items():
-        load = design.ladder.load[corner]
-        channel = 0.5 * design.mismatch.cox_f_um2 * size.w_total_um * size.l_um
-        step = channel * at.isolation_opens_v * load.cin_f / (load.cin_f + load.cplate_f) / (
-            design.ladder.ctap_f + 2 * load.switched_f)
-        assert at.kick_mv[1] == pytest.approx(-1e3 * step, rel=1e-9)
-        assert at.offset[1]["isolation_kick_mv"] == at.kick_mv[1]
+        assert at.cplate_f < design.ladder.load[corner].cplate_f - 8e-15
+
+
+def test_isolation_kick_by_hand(tables, design):
+    # With the ladder's spreading taken out, only comparator 15's p plate (tap 31) moves threshold 1's taps apart:
+    # comparator 1's own plates load both taps alike, and comparator 15's n plate sits too low to conduct. Comparator
+    # 1's gates take the step through their own pfets, a small share, so the first-order integral holds to a few %.
+    load, gate_f = open_state(tables, design, "tt")
+    p = tables["tt"]["pfet"]
+    size = design.sizes.devices["MGP"]
+    attenuation = load.cin_f / (load.cin_f + load.cplate_f)
+    tap_f = design.ladder.ctap_f + 2 * load.switched_f
+    plate = 1.65 + attenuation * (0.65 + 2 * 31 / 34 - (1.65 + comparator.ladder_sizing.threshold_v(1, 2.0) / 2))
+    level = plate - comparator._isolation_vth(p, size, plate, 3.3)
+    assert 1.0 < level < 3.3
+    steps = 2000
+    dt, dlat = 1e-9 / steps, 3.3 / steps
+    total = 0.0
+    for i in range(steps):
+        lat = (i + 0.5) * dlat
+        step = 0.5 * design.mismatch.cox_f_um2 * 0.42 * 0.5 * attenuation * min(lat, level) / tap_f
+        conductance = comparator.switch_sizing.conductance_w(p, 1.65 - lat, 1.65, 0.5, 0.42)[0] * 0.42
+        total -= step * conductance / gate_f * dt
+    found = kick(tables, design, "tt", [1e30] * 34)
+    assert found[1] == pytest.approx(1e3 * total, rel=0.05)
+    assert found[15] == pytest.approx(-1e3 * total, rel=0.05)
+    # the spreading lowers it and keeps its sign
+    spread = kick(tables, design, "tt", segments(design, "tt"))
+    assert found[1] < spread[1] < 0.7 * found[1] < 0
+    assert spread[1] == pytest.approx(design.corners["tt"].kick_mv[1], rel=1e-9)
 
 
 def test_isolation_kick_is_odd_about_the_middle_threshold(design):
     for at in design.corners.values():
         assert at.kick_mv[8] == 0.0
         for k in range(1, 8):
-            assert at.kick_mv[k] == pytest.approx(-at.kick_mv[16 - k], abs=1e-12)
+            assert at.kick_mv[k] == pytest.approx(-at.kick_mv[16 - k], rel=1e-3)
             # outer thresholds move away from zero
-            assert at.kick_mv[k] <= 0.0
+            assert at.kick_mv[k] < 0.0
+
+
+@pytest.mark.parametrize("steps, gate_f, count", [(0, 6e-15, 34), (2.5, 6e-15, 34), (10, 0.0, 34),
+                                                  (10, float("nan"), 34), (10, 6e-15, 33)])
+def test_isolation_kick_refuses_garbled_inputs(tables, design, steps, gate_f, count):
+    with pytest.raises(ValueError):
+        kick(tables, design, "tt", [2e4] * count, steps=steps, gate_f=gate_f)
+
+
+def test_loaded_shift_with_the_ladder_load_is_the_ladder_shift(design):
+    # the same relaxation as the ladder's sizing, so only the load differs
+    for corner in ("tt", "sf"):
+        found = comparator.loaded_shift_mv(segments(design, corner), design.ladder.load[corner], design.ladder.ctap_f,
+                                           design.ladder.settle_ns * 1e-9, 1.65, 2.0)
+        for k in range(1, 16):
+            assert found[k] == pytest.approx(design.ladder.corners[corner].shift_mv[k], rel=1e-9, abs=1e-12)
+
+
+def test_mean_terms_at_threshold_1(tables, design):
+    at = design.corners["tt"]
+    load, _ = open_state(tables, design, "tt")
+    shift = comparator.loaded_shift_mv(segments(design, "tt"), load, design.ladder.ctap_f, 100e-9, 1.65, 2.0)
+    offset = at.offset[1]
+    assert offset["ladder_load_mv"] == pytest.approx(shift[1], rel=1e-9)
+    # the plate before the strobe loads the taps less, so they have settled further by lat rise
+    assert 0 < offset["ladder_load_mv"] < 0.1 * design.ladder.corners["tt"].shift_mv[1]
+    assert offset["mean_mv"] == pytest.approx(offset["ladder_load_mv"] + offset["ladder_bias_mv"]
+                                              + offset["isolation_kick_mv"], rel=1e-12)
+    assert -0.5 < offset["mean_mv"] < -0.05
+    assert at.offset[15]["mean_mv"] == pytest.approx(-offset["mean_mv"], rel=1e-3)
 
 
 def test_threshold_shifts_of_every_comparator(design):

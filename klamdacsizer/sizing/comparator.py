@@ -1,6 +1,8 @@
 import dataclasses
 import math
 
+import numpy as np
+
 from .. import kit
 from . import ladder as ladder_sizing
 from . import plan as stage
@@ -17,6 +19,7 @@ MODELS = {"nfet": kit.MODELS["nfet"], "pfet": kit.MODELS["pfet"]}
 KIT_NAMES = ("sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5", "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5",
              "sw_tox_hv_nom", "sw_mm_cmim", "sw_cap_mim_ca", "sw_cap_mim_dw")
 CAPACITOR_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+KICK_STEPS = 200                # time steps of the lat edge in the isolation kick
 
 # name: kind, drain, gate, source, body, group
 NETS = {
@@ -168,7 +171,7 @@ class Sizes:
 @dataclasses.dataclass(frozen=True)
 class ComparatorCorner:
     cin_f: float
-    cplate_f: float                 # the floating plate's capacitance to ground, the pair's gate included
+    cplate_f: float                 # the floating plate to ground before the strobe, the pair's gate included
     cbottom_f: float
     attenuation: float              # cin / (cin + cplate)
     v_tail_v: float                 # tail node when lat rises
@@ -178,6 +181,7 @@ class ComparatorCorner:
     sigma_cap_mv: float
     injection_cm_mv: float          # step of both plates when p1e falls
     offset: dict                    # k: {mean_mv, sigma_mv, sigma_with_ladder_mv, worst_mv, ...}
+    load_shift_mv: dict             # k: threshold shift from the taps' residual of the plates' load, every k
     kick_mv: dict                   # k: threshold shift from the other comparators' isolation pfets, every k
     gate_f: float                   # the pair's gate node once the isolation opens
     isolation_ohm: float            # isolation pfet with its plate at VCM
@@ -218,8 +222,9 @@ class ComparatorDesign:
         """{k: the predicted mean shift of threshold k at corner} for every comparator of the stage."""
         if corner not in self.corners:
             raise KeyError(f"the comparator has no figures at corner {corner!r}")
-        at, kick = self.ladder.corners[corner], self.corners[corner].kick_mv
-        return {k: at.shift_mv[k] + at.bias_shift_mv[k] + kick[k] for k in range(1, ladder_sizing.COMPARATORS + 1)}
+        at, here = self.ladder.corners[corner], self.corners[corner]
+        return {k: here.load_shift_mv[k] + at.bias_shift_mv[k] + here.kick_mv[k]
+                for k in range(1, ladder_sizing.COMPARATORS + 1)}
 
     def table(self):
         s = self.sizes
@@ -295,6 +300,26 @@ def _tail_node(tables, s, vcm, vdd, steps=40):
     return vt, point
 
 
+def _open_point(tables, s, vcm, vdd, steps=40):
+    """The pair before the strobe, its gates at VCM: the tail's gate is low, so the tail node stands where the pair's
+    current meets the tail's off current, found by bisection over a fixed count of steps inside the tables' VDS
+    range."""
+    n = tables["nfet"]
+    tail, pair = s.devices["M0"], s.devices["M1"]
+    low, high = n.vds[0], vcm
+
+    def excess(vt):
+        i_tail = n.at_vgs(vgs=0.0, l=tail.l_um, vds=vt, vsb=0.0, w=tail.w_finger_um)["id_w"] * tail.w_total_um
+        point = n.at_vgs(vgs=vcm - vt, l=pair.l_um, vds=vdd - vt, vsb=min(vt, n.vsb[-1]), w=pair.w_finger_um)
+        return i_tail - 2 * point["id_w"] * pair.w_total_um
+
+    for _ in range(steps):
+        middle = (low + high) / 2
+        low, high = (low, middle) if excess(middle) > 0 else (middle, high)
+    vt = (low + high) / 2
+    return n.at_vgs(vgs=vcm - vt, l=pair.l_um, vds=vdd - vt, vsb=min(vt, n.vsb[-1]), w=pair.w_finger_um)
+
+
 def _gate_f(size, mismatch):
     return mismatch.cox_f_um2 * size.w_total_um * size.l_um
 
@@ -310,12 +335,18 @@ def _node_capacitance(s, mismatch, node):
     return total
 
 
-def predict(spec, tables, s, choices, mismatch, ladder, corner):
+def predict(spec, tables, s, choices, mismatch, ladder, corner, resistances=None):
+    """The comparator's figures at one corner. resistances are the ladder's segments there, from vrefn up, by default
+    read from the kit's resistor model."""
     n, p = tables["nfet"], tables["pfet"]
     vdd, vcm, rate = spec["supply.vdd_v"], stage.VCM_V, spec["converter.rate_sps"]
+    if resistances is None:
+        resistances = segments(ladder, corner)
     d = s.devices
     vt, point = _tail_node(tables, s, vcm, vdd)
-    load = tap_load(spec, tables, s, choices, mismatch)
+    # The plates settle and the isolation opens with the pair off, whose gates then hold far less than at the strobe.
+    opened = _open_point(tables, s, vcm, vdd)
+    load = _plate_load(s, choices, mismatch, opened["cgg_w"] * d["M1"].w_total_um)
     cin, cplate, cbottom = load.cin_f, load.cplate_f, load.cbottom_f
     attenuation = cin / (cin + cplate)
     latch = d["M3"]
@@ -347,14 +378,17 @@ def predict(spec, tables, s, choices, mismatch, ladder, corner):
     injection_cm, _, _ = switch_sizing.injection(tables, "tg", n_switch, p_switch, vcm, vdd, cin + cplate)
     common = math.sqrt(sum(value ** 2 for value in sigma_v.values()))
     at_ladder = ladder.corners[corner]
-    kick = isolation_kick_mv(p, s, mismatch, load, attenuation, vdd, vcm, stage.VREF_PLAN_V, ladder.ctap_f)
+    load_shift = loaded_shift_mv(resistances, load, ladder.ctap_f, ladder.settle_ns * 1e-9, vcm, stage.VREF_PLAN_V)
+    gate_open_f = opened["cgg_w"] * d["M1"].w_total_um + CJ_F_PER_UM * d["MGP"].w_total_um
+    kick = isolation_kick_mv(p, s, choices, mismatch, load, gate_open_f, resistances, ladder.ctap_f, vdd, vcm,
+                             stage.VREF_PLAN_V, clocks.timing(spec).edge_ns * 1e-9)
     offset = {}
     for k in THRESHOLDS:
-        mean = at_ladder.shift_mv[k] + at_ladder.bias_shift_mv[k] + kick[k]
+        mean = load_shift[k] + at_ladder.bias_shift_mv[k] + kick[k]
         sigma = common * 1e3
         with_ladder = math.hypot(sigma, at_ladder.sigma_mv[k])
         # The plate switches' injection and the common mode reach both sides alike, so their mean terms are zero.
-        offset[k] = {"mean_mv": mean, "ladder_load_mv": at_ladder.shift_mv[k],
+        offset[k] = {"mean_mv": mean, "ladder_load_mv": load_shift[k],
                      "ladder_bias_mv": at_ladder.bias_shift_mv[k], "isolation_kick_mv": kick[k],
                      "injection_mean_mv": 0.0,
                      "common_mode_mean_mv": 0.0, "sigma_mv": sigma,
@@ -365,7 +399,8 @@ def predict(spec, tables, s, choices, mismatch, ladder, corner):
     return ComparatorCorner(
         cin_f=cin, cplate_f=cplate, cbottom_f=cbottom, attenuation=attenuation, v_tail_v=vt,
         gm_id_pair=point["gm_id"], front_gain=front_gain, sigma_mv={k: v * 1e3 for k, v in sigma_v.items()},
-        sigma_cap_mv=cap * 1e3, injection_cm_mv=injection_cm * 1e3, offset=offset, kick_mv=kick,
+        sigma_cap_mv=cap * 1e3, injection_cm_mv=injection_cm * 1e3, offset=offset, load_shift_mv=load_shift,
+        kick_mv=kick,
         gate_f=gate["gate_f"], isolation_ohm=gate["ron_ohm"], isolation_opens_v=gate["opens_v"],
         gate_noise_mv=gate["noise_v"] / attenuation * 1e3,
         current_vdd_ua=charge * rate * 1e6,
@@ -399,43 +434,101 @@ def isolation(spec, p, s, choices, mismatch, point, corner):
     return {"ron_ohm": ron, "gate_f": gate_f, "opens_v": vcm - vth, "noise_v": noise}
 
 
-def isolation_kick_mv(p, s, mismatch, load, attenuation, vdd, vcm, vref, ctap_f):
-    """{k: shift of threshold k} from the isolation pfets of the other comparators. While lat rises to the level at
-    which comparator k's pfets open (its plates sit at VCM), each pfet that still conducts couples half its channel
-    onto its plate, and through its capacitor onto its tap. Comparator 16 - k shares both taps of k with plates on
-    either side of VCM, one pfet on, the other off, so the two taps step apart. The edge is too short for the ladder
-    to spread the charge, so each tap takes its own."""
+def segments(ladder, corner, root=None):
+    """The ladder's segment resistances at corner, at their bias, from vrefn up."""
+    vcm, vref = stage.VCM_V, stage.VREF_PLAN_V
+    return ladder_sizing.biased_segments(ladder_sizing.resistor_model(corner, root), ladder.w_um, ladder.l_um,
+                                         vcm + vref / 2, vcm - vref / 2)
+
+
+def _ladder_modes(resistances, tap_f):
+    """(rates in 1/s, vectors, scale) of the ladder's inner taps, each tap_f to ground: a tap error e relaxes as
+    scale * vectors @ (exp(-rates t) * vectors.T @ (e / scale))."""
+    r = np.asarray(resistances, dtype=float)
+    inner = len(r) - 1
+    g = np.zeros((inner, inner))
+    for i, conductance in enumerate(1 / r):
+        for a in (i - 1, i):
+            if 0 <= a < inner:
+                g[a, a] += conductance
+        if 0 <= i - 1 and i < inner:
+            g[i - 1, i] -= conductance
+            g[i, i - 1] -= conductance
+    scale = 1 / np.sqrt(np.asarray(tap_f, dtype=float))
+    rates, vectors = np.linalg.eigh(g * scale[:, None] * scale[None, :])
+    return rates, vectors, scale
+
+
+def loaded_shift_mv(resistances, load, ctap_f, settle_s, vcm, vref):
+    """{k: threshold shift} of every comparator from the taps' residual at lat rise, settle_s after the capacitors,
+    each with the plate load before the strobe, met the taps."""
+    vrefp, vrefn = vcm + vref / 2, vcm - vref / 2
+    found = {}
+    for k in range(1, ladder_sizing.COMPARATORS + 1):
+        error = ladder_sizing.loaded_tap_error_v(resistances, vrefp, vrefn, vcm, ladder_sizing.threshold_v(k, vref),
+                                                 load, ctap_f, settle_s)
+        tapp, tapn = ladder_sizing.comparator_taps(k)
+        found[k] = float(1e3 * (error[tapp] - error[tapn]))
+    return found
+
+
+def isolation_kick_mv(p, s, choices, mismatch, load, gate_f, resistances, ctap_f, vdd, vcm, vref, edge_s,
+                      steps=KICK_STEPS):
+    """{k: shift of threshold k} from the isolation pfets as lat rises over edge_s, with comparator k at its
+    threshold and its plates at VCM. Each pfet couples choices.injection_share of its channel onto its plate while it
+    conducts, and the plate's capacitor passes the attenuated charge to its tap, which the ladder spreads. Comparator
+    k's gates (gate_f each) follow its plates through its own pfets, whose conductance falls to nothing as they open,
+    so a gate takes only the part of the taps' step that comes while its pfet still conducts."""
+    if int(steps) != steps or steps < 1 or not gate_f > 0 or len(resistances) != ladder_sizing.SEGMENTS:
+        raise ValueError(f"no isolation kick with {steps!r} steps, a gate of {gate_f!r} F and "
+                         f"{len(resistances)} ladder segments")
     size = s.devices["MGP"]
-    channel_f = 0.5 * mismatch.cox_f_um2 * size.w_total_um * size.l_um
-    opens = vcm - _isolation_vth(p, size, vcm, vdd)
-    volts_per_coulomb = load.cin_f / (load.cin_f + load.cplate_f) / (ctap_f + 2 * load.switched_f)
+    attenuation = load.cin_f / (load.cin_f + load.cplate_f)
+    channel_f = choices.injection_share * mismatch.cox_f_um2 * size.w_total_um * size.l_um
+    tap_f = np.full(ladder_sizing.SEGMENTS - 1, ctap_f + 2 * load.switched_f)
+    rates, vectors, scale = _ladder_modes(resistances, tap_f)
+    dt, dlat = edge_s / steps, vdd / steps
+    relax = np.exp(-rates * dt)
+    levels = [(i + 0.5) * dlat for i in range(int(steps))]
+    follow = [math.exp(-dt * size.w_total_um * switch_sizing.conductance_w(
+        p, vcm - lat, vdd - vcm, size.l_um, size.w_finger_um)[0] / gate_f) for lat in levels]
     taps = [vcm - vref / 2 + vref * j / ladder_sizing.SEGMENTS for j in range(ladder_sizing.SEGMENTS + 1)]
     found = {}
     for k in range(1, ladder_sizing.COMPARATORS + 1):
         vid = ladder_sizing.threshold_v(k, vref)
-        step = [0.0] * len(taps)
+        opens = []
         for m in range(1, ladder_sizing.COMPARATORS + 1):
             for tap, vin in zip(ladder_sizing.comparator_taps(m), (vcm + vid / 2, vcm - vid / 2)):
                 plate = vcm + attenuation * (taps[tap] - vin)
-                conducting = min(opens, max(0.0, plate - _isolation_vth(p, size, plate, vdd)))
-                step[tap] += channel_f * conducting * volts_per_coulomb
-        tapp, tapn = ladder_sizing.comparator_taps(k)
-        found[k] = 1e3 * (step[tapp] - step[tapn])
+                opens.append((tap - 1, max(0.0, plate - _isolation_vth(p, size, plate, vdd))))
+        tapp, tapn = (tap - 1 for tap in ladder_sizing.comparator_taps(k))
+        step, gate = np.zeros(len(tap_f)), 0.0
+        for lat, kept in zip(levels, follow):
+            for index, level in opens:
+                if lat < level:
+                    step[index] += channel_f * attenuation * dlat / tap_f[index]
+            step = scale * (vectors @ (relax * (vectors.T @ (step / scale))))
+            plate = attenuation * (step[tapp] - step[tapn])
+            gate = plate + (gate - plate) * kept
+        found[k] = 1e3 * gate / attenuation
     return found
 
 
-def tap_load(spec, tables, s, choices, mismatch):
-    """The comparator's load on a tap at one corner, for the ladder."""
-    vdd, vcm = spec["supply.vdd_v"], stage.VCM_V
+def _plate_load(s, choices, mismatch, pair_f):
     d = s.devices
     unit_f = mismatch.cmim_f_um2 * (s.unit_w_um + mismatch.cmim_dw_um) * (s.unit_l_um + mismatch.cmim_dw_um)
-    _, point = _tail_node(tables, s, vcm, vdd)
-    cplate = (point["cgg_w"] * d["M1"].w_total_um + CJ_F_PER_UM * (d["MSCP"].w_total_um + d["MSCPB"].w_total_um
-                                                                   + 2 * d["MGP"].w_total_um)
+    cplate = (pair_f + CJ_F_PER_UM * (d["MSCP"].w_total_um + d["MSCPB"].w_total_um + 2 * d["MGP"].w_total_um)
               + choices.cplate_wire_f)
     cbottom = (s.cin_units * choices.cbottom_f
                + CJ_F_PER_UM * sum(d[x].w_total_um for x in ("MSVP", "MSVPB", "MSTP", "MSTPB")))
     return ladder_sizing.TapLoad(cin_f=s.cin_units * unit_f, cplate_f=cplate, cbottom_f=cbottom)
+
+
+def tap_load(spec, tables, s, choices, mismatch):
+    """The comparator's load on a tap at one corner, for the ladder. It takes the pair's gate at the strobe's bias,
+    more than the gate holds before the strobe, so the ladder settles with room."""
+    _, point = _tail_node(tables, s, stage.VCM_V, spec["supply.vdd_v"])
+    return _plate_load(s, choices, mismatch, point["cgg_w"] * s.devices["M1"].w_total_um)
 
 
 def check(design):
@@ -471,5 +564,6 @@ def size(spec, tables, unit_w_um, unit_l_um, choices=Choices(), ladder_choices=l
     s = sizes(unit_w_um, unit_l_um, found, choices)
     loads = {corner: tap_load(spec, tables[corner], s, choices, mismatch) for corner in tables}
     ladder = ladder_sizing.size(spec, loads, ladder_choices, root)
-    corners = {corner: predict(spec, tables[corner], s, choices, mismatch, ladder, corner) for corner in tables}
+    corners = {corner: predict(spec, tables[corner], s, choices, mismatch, ladder, corner,
+                               segments(ladder, corner, root)) for corner in tables}
     return check(ComparatorDesign(s, choices, mismatch, ladder, corners))
