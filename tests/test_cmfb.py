@@ -64,28 +64,113 @@ def test_reference_error_is_cmfb_less_vb_at_every_corner(sized):
         at = found.figures(corner)
         assert at["cmfb_v"] == pytest.approx(prediction.cmfb_v)
         assert at["reference_error_mv"] == pytest.approx((prediction.cmfb_v - at["vb_v"]) * 1e3)
-        assert at["cm_error_mv"] == pytest.approx(at["reference_error_mv"] + at["injection_mv"])
+        assert at["cm_error_p1_mv"] == pytest.approx(at["reference_error_mv"] + at["refresh_injection_mv"])
+        assert at["cm_error_mv"] == pytest.approx(at["cm_error_p1_mv"] + at["sense_injection_mv"])
         # the replica follows the corner, so its error stays well inside the 50 mV window
         assert abs(at["cm_error_mv"]) < 25
 
 
-def test_injection_falls_with_the_refresh_capacitor(tables, sized):
-    spec, design, sizes, found = sized
-    larger = cmfb.design(spec, tables, design, sizes, choices=cmfb.Choices(refresh_units=4.0))
-    for corner in kit.CORNERS:
-        assert larger.figures(corner)["injection_mv"] < found.figures(corner)["injection_mv"]
-        assert larger.figures(corner)["injection_mv"] == pytest.approx(found.figures(corner)["injection_mv"] / 2,
-                                                                       rel=0.05)
+NFET = ota.DeviceSize(0.42, 0.5, 1)
+PFET = ota.DeviceSize(0.84, 0.5, 1)
+NO_GATE = ota.DeviceSize(0.42, 0.5, 0)
 
 
-def test_injection_by_hand(tables):
-    # half the channel charge of a 0.42/0.5 um nfet at 1 V over 98 fF: cgg W (VDD - V - VTH) / 2 / C
+def threshold(at, node_v):
+    return at["nfet"].at_vgs(vgs=3.3 - node_v, l=0.5, vds=0.1, vsb=node_v, w=0.42)["vth"]
+
+
+def test_channel_by_hand(tables):
+    # W L Cox (VDD - V - VTH) of a 0.42/0.5 um nfet at 1 V, electrons
     at = tables["tt"]
-    size = ota.DeviceSize(0.42, 0.5, 1)
-    point = at["nfet"].at_vgs(vgs=2.3, l=0.5, vds=0.1, vsb=1.0, w=0.42)
-    hand = point["cgg_w"] * 0.42 * (2.3 - point["vth"]) / 2 / 98e-15
-    assert cmfb.injection_v(at, size, 1.0, 3.3, 98e-15) == pytest.approx(hand)
-    assert 1e-3 < hand < 10e-3
+    hand_fc = -0.42 * 0.5 * 3.9 * 8.854e-3 / 11.6e-3 * (2.3 - threshold(at, 1.0))
+    assert cmfb.channel_c(at, NFET, 1.0, 3.3) * 1e15 == pytest.approx(hand_fc, rel=1e-9)
+    assert -1 < hand_fc < -0.5
+
+
+def test_dummy_by_hand(tables):
+    # its channel and two overlaps of 0.2755 fF/um over 3.3 V, drawn from the node
+    at = tables["tt"]
+    hand_fc = 0.42 * 0.5 * 3.9 * 8.854e-3 / 11.6e-3 * (2.3 - threshold(at, 1.0)) + 2 * 0.2755 * 0.42 * 3.3
+    assert cmfb.dummy_c(at, NFET, 1.0, 3.3) * 1e15 == pytest.approx(hand_fc, rel=1e-9)
+
+
+def test_opening_keeps_the_switch_charge(tables):
+    # the switch gives its channel and an overlap over the whole swing to each side; conduction only moves it across
+    at = tables["tt"]
+    found = cmfb.opening(at, NFET, NFET, PFET, 1.05, 230e-15, 0.0, 1.65, 144e-15, 3.3, 1e-9)
+    hand_fc = cmfb.channel_c(at, NFET, 1.05, 3.3) * 1e15 - 2 * 0.2755 * 0.42 * 3.3
+    assert (found.island_c + found.far_c) * 1e15 == pytest.approx(hand_fc, rel=0.02)
+    assert found.far_step_v * 1e3 == pytest.approx(found.far_c / 230e-15 * 1e3, rel=1e-9)
+
+
+def test_floating_plate_keeps_only_the_overlap_after_closing(tables):
+    # Without a gate on the bottom of Cs the plates follow the far node, so all the channel goes there and the top
+    # keeps the overlap charge of the swing below the closing, Cov W (V + VTH).
+    at = tables["tt"]
+    found = cmfb.opening(at, NFET, NO_GATE, NO_GATE, 1.05, 1e-6, 0.0, 1.65, 144e-15, 3.3, 1e-9)
+    hand_fc = -0.2755 * 0.42 * (1.05 + threshold(at, 1.05))
+    assert found.island_c * 1e15 == pytest.approx(hand_fc, rel=0.25)
+
+
+@pytest.mark.parametrize("far_f, refresh_f, edge_s", [(0.0, 144e-15, 1e-9), (230e-15, -144e-15, 1e-9),
+                                                       (230e-15, 144e-15, 0.0), (math.nan, 144e-15, 1e-9)])
+def test_opening_without_a_capacitance_or_an_edge_fails(tables, far_f, refresh_f, edge_s):
+    with pytest.raises(ValueError, match="positive"):
+        cmfb.opening(tables["tt"], NFET, NFET, PFET, 1.05, far_f, 0.0, 1.65, refresh_f, 3.3, edge_s)
+
+
+def test_smaller_far_node_leaves_more_on_the_plates(tables):
+    # vb is a small node: its step pulls the plates down while the bottom gate holds them, so Cs keeps more
+    at = tables["tt"]
+    large = cmfb.opening(at, NFET, NFET, PFET, 1.05, 230e-15, 0.0, 1.65, 144e-15, 3.3, 1e-9)
+    small = cmfb.opening(at, NFET, NFET, PFET, 1.05, 35e-15, 0.0, 1.65, 144e-15, 3.3, 1e-9)
+    assert small.island_c < large.island_c < 0
+    assert small.far_step_v < large.far_step_v < 0
+
+
+def test_injection_terms_by_hand(tables, sized):
+    _, _, _, found = sized
+    at = found.figures("tt")
+    # The output gate's nfet opens first, so the cmfb switches give cmfb their whole channels and the dummy takes
+    # one of them up: one channel over the two sense capacitors. What the gate's nfet puts on the floating Cs
+    # reaches cmfb through the closing switches and adds less than half a channel.
+    one_channel = -cmfb.channel_c(tables["tt"], found.switch_nfet, at["cmfb_v"], 3.3) / (2 * found.sense_f) * 1e3
+    assert one_channel < at["sense_injection_mv"] < 1.5 * one_channel
+    # vb is the smaller node, so the vb switches leave more on Cs than the cmfb switches do and the end of p1
+    # rises above the reference, by well under a channel on Cs
+    assert 0 < at["refresh_injection_mv"] < one_channel / 2
+
+
+def test_injection_terms_from_the_node_capacitances_by_hand(tables, sized):
+    spec, design, sizes, found = sized
+    at, fig = tables["tt"], found.figures("tt")
+    switch, gate_n, gate_p = found.switch_nfet, found.gate_nfet, found.gate_pfet
+    # cmfb: two sense capacitors, the gates of M9 and M10 with their overlaps, the dummy's and the switches'
+    # overlaps and the wiring
+    sinks_um = sizes.devices["M9"].w_total_um + sizes.devices["M10"].w_total_um
+    cmfb_f = (2 * found.sense_f + 2 * design.predictions["tt"].ops["M9"].cgg + 2 * 0.2755e-15 * sinks_um
+              + 4 * 0.2755e-15 * 0.42 + 5e-15)
+    # vb: the replica diode's gate and overlap, its mirror's drain overlaps and the two switches' overlaps
+    i_replica = fig["replica_ua"] * 1e-6
+    diode = at["nfet"].at_current(id_w=i_replica / found.replica.w_total_um, l=found.replica.l_um, vds=fig["vb_v"],
+                                  vsb=0.0, w=found.replica.w_finger_um)
+    vb_f = ((diode["cgg_w"] + 0.2755e-15) * found.replica.w_total_um + 0.1942e-15 * found.mirror_out.w_total_um
+            + 2 * 0.2755e-15 * 0.42)
+    vb_s = (diode["gm_id"] + diode["gds_id"]) * i_replica
+    sense = cmfb.opening(at, switch, gate_n, gate_p, fig["cmfb_v"], cmfb_f / 2, 0.0, 1.65, found.refresh_f, 3.3, 1e-9)
+    refresh = cmfb.opening(at, switch, gate_n, gate_p, fig["vb_v"], vb_f / 2, vb_s / 2, 1.65, found.refresh_f, 3.3,
+                           1e-9)
+    refresh_mv = (sense.island_c - refresh.island_c) / found.refresh_f * 1e3
+    step_mv = -(2 * sense.far_c + cmfb.dummy_c(at, found.dummy_nfet, fig["cmfb_v"], 3.3)) / (2 * found.sense_f) * 1e3
+    assert fig["refresh_injection_mv"] == pytest.approx(refresh_mv, rel=1e-6)
+    assert fig["sense_injection_mv"] == pytest.approx(step_mv, rel=1e-6)
+
+
+def test_injection_terms_follow_the_formulas(tables, sized):
+    _, _, _, found = sized
+    at = found.figures("tt")
+    assert at["cm_error_mv"] > 0 > at["cm_error_p1_mv"]
+    assert at["cm_error_mv"] - at["cm_error_p1_mv"] == pytest.approx(at["sense_injection_mv"], rel=1e-9)
 
 
 def test_capacitor_under_the_kit_minimum_is_refused(tables, sized):

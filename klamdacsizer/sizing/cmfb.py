@@ -1,13 +1,20 @@
 import dataclasses
 import math
 
-from . import array
+import numpy as np
+
+from . import array, switches
 from .ota import DeviceSize, SizingError
+from .timing import TimingChoices
 
 DIODE_FINGERS_MAX = 4     # pfet diode fingers searched for the replica's mirror ratio
 RATIO_TOLERANCE = 1e-6
 SWEEPS = 12               # fixed-point sweeps of the replica's operating point
 SETTLED_V = 1e-5
+GATE_STEP_V = 0.01        # gate step of an opening's charge sharing
+# An opening is followed to this far below the top switch's threshold, where its subthreshold conduction no longer
+# moves a measurable charge; the rest of the gate's swing reaches the plates through the overlaps alone.
+CLOSED_BELOW_V = 0.3
 
 
 @dataclasses.dataclass(frozen=True)
@@ -20,9 +27,10 @@ class Choices:
     # switches' injection at no cost to the amplify phase.
     refresh_units: float = 2.0
     # cmfb and vb sit near 1 V, where a pfet's gate drive is too small to help, so their switches are single
-    # nfets. When p1 falls the two switches on cmfb leave half their channels there, which the sense capacitors
-    # alone would turn into Q / 2 Cc on the output common mode for all of p2; a dummy of one switch's size on p1b
-    # takes that charge up.
+    # nfets. A dummy of one switch's size on p1b sits on cmfb. When p1 falls the output gate's nfet has already
+    # opened and its pfet holds the bottom of Cs through tens of kilohms, so Cs floats and the two switches leave
+    # nearly their whole channels on cmfb. The dummy takes up one of them, and the rest moves the output common
+    # mode by about Q / 2 Cc for all of p2.
     switch_nfet: DeviceSize = DeviceSize(0.42, 0.5, 1)
     # The plates on the outputs and on VCM move with the residue, so they take transmission gates.
     gate_nfet: DeviceSize = DeviceSize(0.42, 0.5, 1)
@@ -36,8 +44,10 @@ class CmfbCorner:
     vb_v: float              # replica reference, the refresh capacitors' bottom voltage
     cmfb_v: float            # the OTA's cmfb that gives an output common mode of VCM (gm/ID)
     reference_error_mv: float  # cmfb_v - vb_v: the output common mode's error from the reference
-    injection_mv: float      # the switches' share, estimated from the channel charge
-    cm_error_mv: float       # output common mode minus VCM in the steady state
+    refresh_injection_mv: float  # the cmfb switches' charge on Cs when p1 falls less the vb switches' when p2 falls
+    cm_error_p1_mv: float    # output common mode minus VCM at the end of p1
+    sense_injection_mv: float  # step of the output common mode when p1 falls: charge left on cmfb over 2 Cc
+    cm_error_mv: float       # output common mode minus VCM at the end of p2, when the back end takes the residue
     replica_ua: float        # replica sink current
     vdd_ua: float            # what VDD delivers into the replica and its mirror
     mirror_ua: float         # the nfet finger on ibias that feeds the mirror
@@ -129,18 +139,90 @@ def replica_point(spec, corner_tables, design, v_ibias):
     return vb, i_replica, i_mirror
 
 
-def injection_v(corner_tables, size, node_v, vdd, capacitance_f):
-    """The voltage that half the channel charge of an on nfet switch at node_v puts on capacitance_f."""
+def channel_c(corner_tables, size, node_v, vdd):
+    """Channel charge in C of an on nfet switch at node_v, W L Cox (VDD - V - VTH), negative for electrons."""
     n = corner_tables["nfet"]
-    point = n.at_vgs(vgs=vdd - node_v, l=size.l_um, vds=min(n.vds), vsb=node_v, w=size.w_finger_um)
-    channel = point["cgg_w"] * size.w_total_um * max(vdd - node_v - point["vth"], 0.0)
-    return channel / 2 / capacitance_f
+    vth = n.at_vgs(vgs=vdd - node_v, l=size.l_um, vds=min(n.vds), vsb=node_v, w=size.w_finger_um)["vth"]
+    return -switches.COX_F_PER_UM2["nfet"] * size.w_total_um * size.l_um * max(vdd - node_v - vth, 0.0)
 
 
-def design(spec, tables, ota_design, ota_sizes, output_switch=None, choices=Choices(), root=None):
+def dummy_c(corner_tables, size, node_v, vdd):
+    """Charge in C that a dummy of size, drain and source on node_v, leaves on the node as its gate rises from 0 to
+    vdd. Its channel and both overlaps draw electrons from the node, so the charge is positive."""
+    return -channel_c(corner_tables, size, node_v, vdd) + 2 * switches.COV_F_PER_UM["nfet"] * size.w_total_um * vdd
+
+
+def _nfet_conductance(table, size, gate_v, node_v):
+    g, vth = switches.conductance_w(table, gate_v - node_v, node_v, size.l_um, size.w_finger_um)
+    return g * size.w_total_um, vth
+
+
+@dataclasses.dataclass(frozen=True)
+class Opening:
+    island_c: float     # charge the top switch leaves on the top plates of Cs, negative for electrons
+    far_c: float        # charge it leaves on the far node
+    far_step_v: float   # the far node's step, before its own conductance restores it
+
+
+def opening(corner_tables, top, gate_nfet, gate_pfet, far_v, far_f, far_s, near_v, refresh_f, vdd, edge_s):
+    """The charge that one top switch (an nfet from the far node to the top of Cs) leaves on each side as its clock
+    falls from vdd to 0 in edge_s. The bottom of Cs is held to near_v by a transmission gate whose nfet takes the same
+    clock and whose pfet stays on, since its clock only turns after the inverter that makes it.
+
+    Both plates of Cs have no more than overlaps to ground, so the charge that the switch and the gate's nfet put on
+    them leaves through the switch or the gate in the ratio of their conductances, and the far node's own step
+    (far_f, and far_s to its DC level) pulls the plates along. Each on device gives half its channel and its overlap
+    to each side as the gate falls."""
+    for name, value in (("far_f", far_f), ("refresh_f", refresh_f), ("edge_s", edge_s)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"an opening needs a positive {name}, not {value!r}")
+    n = corner_tables["nfet"]
+    cov_n, cov_p = switches.COV_F_PER_UM["nfet"], switches.COV_F_PER_UM["pfet"]
+    cox = switches.COX_F_PER_UM2["nfet"]
+    top_cov, gate_cov = cov_n * top.w_total_um, cov_n * gate_nfet.w_total_um
+    top_channel = cox * top.w_total_um * top.l_um
+    gate_channel = cox * gate_nfet.w_total_um * gate_nfet.l_um
+    hold, _ = switches.conductance_w(corner_tables["pfet"], near_v, vdd - near_v, gate_pfet.l_um,
+                                     gate_pfet.w_finger_um)
+    hold *= gate_pfet.w_total_um
+
+    # far, top and bottom plates, as steps from their levels before the edge
+    plates = np.array([[far_f, 0.0, 0.0],
+                       [0.0, 2 * top_cov + refresh_f, -refresh_f],
+                       [0.0, -refresh_f, 2 * (gate_cov + cov_p * gate_pfet.w_total_um) + refresh_f]])
+    _, vth = _nfet_conductance(n, top, vdd, far_v)
+    stop = max(far_v + vth - CLOSED_BELOW_V, 0.0)
+    steps = max(1, math.ceil((vdd - stop) / GATE_STEP_V))
+    step_v = (vdd - stop) / steps
+    rate = vdd / edge_s
+    dt = step_v / rate
+    v = np.zeros(3)
+    island = far = 0.0
+    for k in range(steps):
+        gate = vdd - (k + 1) * step_v
+        g_top, vth_top = _nfet_conductance(n, top, gate, far_v + v[0])
+        g_gate, vth_gate = _nfet_conductance(n, gate_nfet, gate, near_v + v[2])
+        # the part of the step in which each channel is still open
+        top_on = min(max((gate + step_v - far_v - v[0] - vth_top) / step_v, 0.0), 1.0)
+        gate_on = min(max((gate + step_v - near_v - v[2] - vth_gate) / step_v, 0.0), 1.0)
+        top_side = -(top_cov + top_on * top_channel / 2) * rate
+        bottom_side = -(gate_cov + gate_on * gate_channel / 2) * rate
+        conductance = np.array([[g_top + far_s, -g_top, 0.0], [-g_top, g_top, 0.0], [0.0, 0.0, g_gate + hold]])
+        # backward Euler
+        v_next = np.linalg.solve(plates / dt + conductance, plates @ v / dt + [top_side, top_side, bottom_side])
+        island += (top_side + g_top * (v_next[0] - v_next[1])) * dt
+        far += (top_side + g_top * (v_next[1] - v_next[0])) * dt
+        v = v_next
+    # the rest of the swing, with the switch closed
+    return Opening(island_c=island - top_cov * stop, far_c=far - top_cov * stop,
+                   far_step_v=v[0] - top_cov * stop / far_f)
+
+
+def design(spec, tables, ota_design, ota_sizes, output_switch=None, choices=Choices(), root=None,
+           edge_s=TimingChoices().edge_ns * 1e-9):
     """The CMFB for the sized OTA (ota.design's two results), predicted at every corner of tables. output_switch
     (a switch of klamdacsizer.sizing.switches, with n and p) sizes the transmission gates on the outputs and vcm;
-    without it Choices.gate_nfet and gate_pfet are taken."""
+    without it Choices.gate_nfet and gate_pfet are taken. edge_s is the fall time of p1 and p2."""
     gate_nfet, gate_pfet = ((output_switch.n, output_switch.p) if output_switch is not None
                             else (choices.gate_nfet, choices.gate_pfet))
     if gate_nfet is None or gate_pfet is None:
@@ -173,17 +255,39 @@ def design(spec, tables, ota_design, ota_sizes, output_switch=None, choices=Choi
         mirror_out=DeviceSize(unit_pfet.w_finger_um, unit_pfet.l_um, out),
         replica=DeviceSize(sink.w_finger_um, sink.l_um, choices.replica_fingers),
         replica_current_a=i_replica, corners={})
+    switch, dummy = cmfb.switch_nfet, cmfb.dummy_nfet
+    cov_n, cov_p = switches.COV_F_PER_UM["nfet"], switches.COV_F_PER_UM["pfet"]
+    vcm = plan.vcm_v
     corners = {}
     for corner, prediction in ota_design.predictions.items():
         at = tables[corner]
         v_ibias = _vgs_diode(at["nfet"], ib, unit_nfet, 1.0)
         vb, i_rep, i_mirror = replica_point(spec, at, cmfb, v_ibias)
-        # The dummy takes up the cmfb switches' charge; the vb switch leaves half its channel on Cs when p2
-        # falls, and Cs carries it to cmfb in p1.
-        injection = injection_v(at, choices.switch_nfet, vb, vdd, refresh)
-        reference = prediction.cmfb_v - vb
-        corners[corner] = CmfbCorner(vb_v=vb, cmfb_v=prediction.cmfb_v, reference_error_mv=reference * 1e3,
-                                     injection_mv=injection * 1e3, cm_error_mv=(reference + injection) * 1e3,
+        cmfb_v = prediction.cmfb_v
+        # Each top switch sees half of its far node: cmfb with both sense capacitors, the sinks' gates and overlaps,
+        # the dummy and the wiring, and vb with the replica's diode and its mirror's drains.
+        sinks = devices["M9"].w_total_um + devices["M10"].w_total_um
+        cmfb_f = (2 * sense + 2 * prediction.ops["M9"].cgg + 2 * cov_n * sinks + 2 * cov_n * dummy.w_total_um
+                  + 2 * cov_n * switch.w_total_um + choices.cmfb_wire_f)
+        diode = at["nfet"].at_current(id_w=i_rep / cmfb.replica.w_total_um, l=cmfb.replica.l_um, vds=vb, vsb=0.0,
+                                      w=cmfb.replica.w_finger_um)
+        vb_f = (diode["cgg_w"] * cmfb.replica.w_total_um + cov_n * cmfb.replica.w_total_um
+                + cov_p * cmfb.mirror_out.w_total_um + 2 * cov_n * switch.w_total_um)
+        vb_s = (diode["gm_id"] + diode["gds_id"]) * i_rep
+        sense_open = opening(at, switch, gate_nfet, gate_pfet, cmfb_v, cmfb_f / 2, 0.0, vcm, refresh, vdd, edge_s)
+        refresh_open = opening(at, switch, gate_nfet, gate_pfet, vb, vb_f / 2, vb_s / 2, vcm, refresh, vdd, edge_s)
+        # In the steady state the top plates of Cs carry the same charge after p1 falls as after p2 falls, so the
+        # end of p1 sits off the reference by the difference of the two switches' charge on them. The dummy's gate
+        # turns after the cmfb switches have closed, so it takes its charge from cmfb alone. cmfb is back at the
+        # OTA's demand at the end of p2, so what p1's fall left on it sits on the sense capacitors alone.
+        reference = cmfb_v - vb
+        refresh_injection = (sense_open.island_c - refresh_open.island_c) / refresh
+        sense_injection = -(2 * sense_open.far_c + dummy_c(at, dummy, cmfb_v, vdd)) / (2 * sense)
+        at_p1 = reference + refresh_injection
+        corners[corner] = CmfbCorner(vb_v=vb, cmfb_v=cmfb_v, reference_error_mv=reference * 1e3,
+                                     refresh_injection_mv=refresh_injection * 1e3, cm_error_p1_mv=at_p1 * 1e3,
+                                     sense_injection_mv=sense_injection * 1e3,
+                                     cm_error_mv=(at_p1 + sense_injection) * 1e3,
                                      replica_ua=i_rep * 1e6, vdd_ua=(i_rep + i_mirror) * 1e6,
                                      mirror_ua=i_mirror * 1e6)
     return dataclasses.replace(cmfb, corners=corners)

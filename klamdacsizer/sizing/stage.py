@@ -100,7 +100,8 @@ def _design(spec, tables):
     crossover = {corner: p.loop_crossover_hz for corner, p in ota_design.predictions.items()}
     switches = switches_module.size(spec, tables, array.corners["tt"].cu_f, ota_design.cp_f, crossover, timing)
     comparator = comparator_module.size(spec, tables, array.w_um, array.l_um)
-    cmfb = cmfb_module.design(spec, tables, ota_design, sizes, output_switch=switches.switches["cmfb_output"])
+    cmfb = cmfb_module.design(spec, tables, ota_design, sizes, output_switch=switches.switches["cmfb_output"],
+                              edge_s=timing.edge_ns * 1e-9)
     logic = logic_module.design(spec, tables, cmfb, switches=logic_module.from_switch_set(switches))
     in_loop = {corner: max(switches.switches[name].corners[corner].ron_ohm for name in ("dac_p", "dac_n", "feedback"))
                for corner in ota_design.predictions}
