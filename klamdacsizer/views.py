@@ -80,6 +80,16 @@ def current_run(period_us):
     return {"release_ns": 5.0, "start_us": period_us, "measured_us": 2 * period_us, "step_ns": 50.0}
 
 
+# The common-mode bench runs the current bench's stage and input until the output common mode at the end of p2
+# settles, at solver settings shown converged by studies/common_mode_settings.
+COMMON_MODE_RELTOL = 1e-5
+COMMON_MODE_PERIODS = 8
+
+
+def common_mode_run(period_us):
+    return {"release_ns": 5.0, "stop_us": COMMON_MODE_PERIODS * period_us, "step_ns": 5.0}
+
+
 def _corner_tables(corners, figures):
     return {corner: figures(corner) for corner in corners}
 
@@ -140,6 +150,17 @@ def predictions(stage_design, spec, name):
         "reltol": CURRENT_RELTOL,
         "compared": {"total_ua": "uA", "vdd_ua": "uA", "ibias_ua": "uA", "vrefp_ua": "uA"},
         **_corner_tables(corners, stage_design.current),
+    }
+    common_mode = {
+        "cell": "mdac_stage",
+        "decks": [f"benches/{deck}" for deck, bench in benches.DECKS.items() if bench == "common_mode"],
+        "conditions": {"vdd_v": vdd, "ibias_ua": round(design.currents["ibias"] * 1e6, 6), **references,
+                       "vid_v": CURRENT_VID_V, "cload_ff": spec["load.backend_ff"],
+                       **stage_design.timing.conditions(), **common_mode_run(stage_design.timing.period_us)},
+        "reltol": COMMON_MODE_RELTOL,
+        "compared": {"cm_error_mv": "mV"},
+        "sources": {"cm_error_mv": "cmfb.cm_error_mv"},
+        **_corner_tables(corners, lambda corner: {"cm_error_mv": stage_design.cmfb.figures(corner)["cm_error_mv"]}),
     }
     settling_design = stage_design.settling
     settling = {
@@ -208,6 +229,7 @@ def predictions(stage_design, spec, name):
                              else {"not_predicted": design.quarter_reason}),
         "loopgain": loopgain,
         "current": current,
+        "common_mode": common_mode,
         "settling": settling,
         "offset": offset_bench.table(stage_design),
         "noise_bench": noise_bench,

@@ -12,7 +12,7 @@ _ENV.globals["instances"] = netlist.instances
 
 # deck and the bench of its conditions
 DECKS = {"ota_gain.sp": "ota_gain", "ota_openloop.sp": "ota_gain", "loopgain.sp": "loopgain",
-         "current.sp": "current", "settling.sp": "settling",
+         "current.sp": "current", "common_mode.sp": "common_mode", "settling.sp": "settling",
          "conversions.sp": "conversions",
          "offset.sp": "offset",
          "noise.sp": "noise_bench",
