@@ -80,14 +80,15 @@ def current_run(period_us):
     return {"release_ns": 5.0, "start_us": period_us, "measured_us": 2 * period_us, "step_ns": 50.0}
 
 
-# The common-mode bench runs the current bench's stage and input until the output common mode at the end of p2
-# settles, at solver settings shown converged by studies/common_mode_settings.
-COMMON_MODE_RELTOL = 1e-5
-COMMON_MODE_PERIODS = 8
+# The common-mode bench runs the current bench's stage and input until the output common mode at the end of p2 has
+# settled. At reltol 1e-5 the solver's own scatter from one period to the next, up to 0.12 mV, hid the settling
+# (studies/common_mode_settings).
+COMMON_MODE_RELTOL = 3e-6
+COMMON_MODE_PERIODS = 6
 
 
 def common_mode_run(period_us):
-    return {"release_ns": 5.0, "stop_us": COMMON_MODE_PERIODS * period_us, "step_ns": 5.0}
+    return {"release_ns": 5.0, "stop_us": COMMON_MODE_PERIODS * period_us, "step_ns": 50.0}
 
 
 def _corner_tables(corners, figures):

@@ -23,10 +23,12 @@ POINTS = re.compile(r"^\s*Accepted timepoints\s*=\s*(\d+)", re.MULTILINE)
 
 Settings = collections.namedtuple("Settings", "reltol ceiling_ns periods")
 
-# The first run is the reference that the others are compared with. Each run prints the common mode of every period,
-# so a run of 16 periods also gives the figure of each shorter run at its settings.
-RUNS = [Settings(1e-6, 2.0, 16), Settings(1e-7, 1.0, 16), Settings(1e-5, 5.0, 16), Settings(1e-5, 10.0, 16),
-        Settings(1e-5, 20.0, 16), Settings(1e-4, 5.0, 16), Settings(1e-4, 10.0, 16), Settings(1e-4, 20.0, 16),
+# The first run, the tightest, is the reference that the others are compared with. Each run prints the common mode of
+# every period, so a run of 16 periods also gives the figure of each shorter run at its settings.
+RUNS = [Settings(1e-7, 1.0, 16), Settings(1e-6, 2.0, 16),
+        Settings(3e-6, 10.0, 16), Settings(3e-6, 20.0, 16), Settings(3e-6, 50.0, 16), Settings(3e-6, 100.0, 16),
+        Settings(1e-5, 5.0, 16), Settings(1e-5, 10.0, 16), Settings(1e-5, 20.0, 16), Settings(1e-5, 50.0, 16),
+        Settings(1e-4, 5.0, 16), Settings(1e-4, 10.0, 16), Settings(1e-4, 20.0, 16),
         Settings(1e-3, 10.0, 16), Settings(1e-3, 50.0, 16)]
 
 
@@ -111,23 +113,34 @@ def figures(folder, settings, vcm):
 
 
 def report(build, prediction):
-    """name = value lines of every run: its times, each period's figure, and each figure's difference from the
-    reference run's figure of its last period."""
-    vcm = predict.conditions(predict.read(prediction), BENCH)["vcm_v"]
+    """name = value lines of every run: its times, each period's figure and its difference from the reference run's
+    figure of its last period, and at the bench's period count the figure, its change from the period before and
+    the largest difference from the reference of that period and every later one."""
+    data = predict.read(prediction)
+    vcm = predict.conditions(data, BENCH)["vcm_v"]
+    count = common_mode.periods(data)
     runs = [(s, build / settings_name(s)) for s in RUNS if (build / settings_name(s) / "time.txt").exists()]
     if not runs or runs[0][0] != RUNS[0]:
         raise SystemExit(f"study: no run {settings_name(RUNS[0])} under {build} to compare with")
-    reference_settings = RUNS[0]
-    reference = figures(runs[0][1], reference_settings, vcm)
-    last = {phase: reference[f"{phase}_period{reference_settings.periods}_mv"] for phase in common_mode.PHASES}
+    reference = figures(runs[0][1], RUNS[0], vcm)
+    last = {phase: reference[f"{phase}_period{RUNS[0].periods}_mv"] for phase in common_mode.PHASES}
     lines = []
     for settings, folder in runs:
         name = settings_name(settings)
-        for figure, value in figures(folder, settings, vcm).items():
+        found = figures(folder, settings, vcm)
+        for figure, value in found.items():
             lines.append(f"{name}_{figure} = {value:.7g}")
             phase = figure.partition("_")[0]
             if phase in last:
                 lines.append(f"{name}_{figure}_from_reference = {value - last[phase]:.4g}")
+        if settings.periods < count:
+            continue
+        for phase in common_mode.PHASES:
+            values_mv = [found[f"{phase}_period{n}_mv"] for n in range(1, settings.periods + 1)]
+            lines += [f"{name}_{phase}_at_{count}_periods_mv = {values_mv[count - 1]:.7g}",
+                      f"{name}_{phase}_change_at_{count}_periods_mv = {values_mv[count - 1] - values_mv[count - 2]:.4g}",
+                      f"{name}_{phase}_largest_from_reference_from_{count}_periods_mv = "
+                      f"{max((v - last[phase] for v in values_mv[count - 1:]), key=abs):.4g}"]
     return lines
 
 
