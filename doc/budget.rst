@@ -163,9 +163,19 @@ main run side by side, and the corners of a fault's one row one after another.
      - 1
      - 33 chained (3.1 us each), reltol 1e-3, 50 ns step ceiling
      - 405, 12 s a conversion (1760 to 2050 at reltol 1e-5 with a 20 ns ceiling)
+   * - common_mode (outside CI)
+     - mdac_stage, schematic
+     - 5
+     - 1
+     - 6 periods of 5 us, reltol 3e-6, 50 ns step ceiling, KLU
+     - 112 to 123, three corners at a time (commit 390b33d)
 
 In the offset bench the main run adds 200 runs of about 11 to 15 s, some 40 to 50 core-minutes, beside the settling
 bench's five runs.
+
+``make verify`` also runs the common_mode bench, which is not in CI. It runs its benches one after another, each
+bench's corners side by side on ``JOBS`` processes. With three processes the common_mode bench's five corners took
+235 s of wall time and 589 CPU seconds (doc/common_mode.rst), and one corner takes about 2 minutes.
 
 Solver settings of the stage benches
 ------------------------------------

@@ -19,9 +19,18 @@ class PostError(runner.PostError):
     """An input of the post script that is missing or can't be read."""
 
 
+def condition(data, name):
+    conditions = predict.conditions(data, BENCH)
+    if name not in conditions:
+        raise PostError(f"[{BENCH}.conditions] has no {name}")
+    return conditions[name]
+
+
 def periods(data):
     """The whole conversion periods that the deck runs; two at least, so that the last two can be compared."""
-    conditions = predict.conditions(data, BENCH)
+    conditions = {name: condition(data, name) for name in ("stop_us", "period_us")}
+    if not conditions["period_us"] > 0:
+        raise PostError(f"[{BENCH}.conditions] period_us = {conditions['period_us']:g} is not a period")
     count = conditions["stop_us"] / conditions["period_us"]
     if not math.isclose(count, round(count), rel_tol=0, abs_tol=1e-9) or round(count) < 2:
         raise PostError(f"[{BENCH}.conditions] stop_us = {conditions['stop_us']:g} is not two or more whole periods "
@@ -65,7 +74,7 @@ def judge(run_log, deck_text, data, corner):
     """The lines the post script prints, for one run of the deck deck_text."""
     benches.check(deck_text, data, BENCH, "the deck that was run")
     check_reltol(deck_text, data)
-    vcm = predict.conditions(data, BENCH)["vcm_v"]
+    vcm = condition(data, "vcm_v")
     count = periods(data)
     names = [f"vocm_{phase}_{n}_v" for n in range(count) for phase in PHASES]
     found = values.read(run_log, names, "run.log")

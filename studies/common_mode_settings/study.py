@@ -114,8 +114,9 @@ def figures(folder, settings, vcm):
 
 def report(build, prediction):
     """name = value lines of every run: its times, each period's figure and its difference from the reference run's
-    figure of its last period, and at the bench's period count the figure, its change from the period before and
-    the largest difference from the reference of that period and every later one."""
+    figure of its last period, and at the bench's period count the figure and its change from the period before.
+    Over that period and every later one, the largest difference from the reference and the largest change from
+    one period to the next follow."""
     data = predict.read(prediction)
     vcm = predict.conditions(data, BENCH)["vcm_v"]
     count = common_mode.periods(data)
@@ -136,11 +137,13 @@ def report(build, prediction):
         if settings.periods < count:
             continue
         for phase in common_mode.PHASES:
-            values_mv = [found[f"{phase}_period{n}_mv"] for n in range(1, settings.periods + 1)]
-            lines += [f"{name}_{phase}_at_{count}_periods_mv = {values_mv[count - 1]:.7g}",
-                      f"{name}_{phase}_change_at_{count}_periods_mv = {values_mv[count - 1] - values_mv[count - 2]:.4g}",
-                      f"{name}_{phase}_largest_from_reference_from_{count}_periods_mv = "
-                      f"{max((v - last[phase] for v in values_mv[count - 1:]), key=abs):.4g}"]
+            each = [found[f"{phase}_period{n}_mv"] for n in range(1, settings.periods + 1)]
+            largest = max((value - last[phase] for value in each[count - 1:]), key=abs)
+            step = max((after - before for before, after in zip(each[count - 2:], each[count - 1:])), key=abs)
+            lines += [f"{name}_{phase}_at_{count}_periods_mv = {each[count - 1]:.7g}",
+                      f"{name}_{phase}_change_at_{count}_periods_mv = {each[count - 1] - each[count - 2]:.4g}",
+                      f"{name}_{phase}_largest_from_reference_from_{count}_periods_mv = {largest:.4g}",
+                      f"{name}_{phase}_largest_change_from_{count}_periods_mv = {step:.4g}"]
     return lines
 
 

@@ -9,9 +9,9 @@ Built so far: the whole stage sized and netlisted (doc/stage.rst): the OTA core 
 bench `ota_gain` (doc/ota.rst), the capacitor array `mdac_array`, the comparator `mdac_comparator`, and
 `mdac_stage` with its switches, SC CMFB, replica reference, ladder and DAC control. The benches `loopgain`,
 `current`, `settling`, `noise` (doc/noise.rst) and `offset` (doc/offset.rst) run on the schematic until the cells
-are drawn, and `trnoise` and `conversions` (doc/conversions.rst) run outside CI. The behavioural pipeline with its
-coherent FFT is in klamdacsizer/behav (doc/pipeline.rst). The open items of the specification are listed in
-`signoff/pending`.
+are drawn, and `trnoise`, `conversions` (doc/conversions.rst) and `common_mode` (doc/common_mode.rst) run outside
+CI. The behavioural pipeline with its coherent FFT is in klamdacsizer/behav (doc/pipeline.rst). The open items of
+the specification are listed in `signoff/pending`.
 
 ## Commands
 
@@ -105,6 +105,6 @@ CI: `bash .ci/run` installs the Debian packages it uses and runs `make test`.
     signoff/        mdac.toml, mdac.limits.toml (locked copy), pending (the open items)
     tests/          pytest; cases/ written here, faults/ planted faults
     doc/            design_review.rst (the review table), stage.rst, ota.rst, noise.rst, offset.rst,
-                    conversions.rst, pipeline.rst, predictions.rst, budget.rst, and the studies' pages
-                    corners.rst and cold_start.rst
+                    conversions.rst, common_mode.rst, pipeline.rst, predictions.rst, budget.rst, and the studies'
+                    pages corners.rst and cold_start.rst
     studies/        studies of the plan and of design choices, each with a Makefile that prints its figures
