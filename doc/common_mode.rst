@@ -55,9 +55,9 @@ The post script, klamdacsizer/post/common_mode.py, reads run.log and the deck th
    * - ``cm_error_mv``
      - output common mode less VCM at the end of p2 in the last period, in mV; compared with
        ``[common_mode.CORNER] cm_error_mv``, a copy of ``[cmfb.CORNER] cm_error_mv``
-   * - ``cm_p1_error_mv``
+   * - ``cm_error_p1_mv``
      - the same at the end of p1, for information
-   * - ``cm_change_mv``, ``cm_p1_change_mv``
+   * - ``cm_change_mv``, ``cm_change_p1_mv``
      - change of each from the period before the last
 
 A run is void when either figure moved by more than 0.05 mV between the last two periods, half the 0.1 mV to
@@ -221,7 +221,7 @@ Results
    * - corner
      - end of p2, ``cm_error_mv``
      - change from period 5
-     - end of p1, ``cm_p1_error_mv``
+     - end of p1, ``cm_error_p1_mv``
    * - tt
      - +2.482 mV
      - 0.006 mV

@@ -159,9 +159,10 @@ def predictions(stage_design, spec, name):
                        "vid_v": CURRENT_VID_V, "cload_ff": spec["load.backend_ff"],
                        **stage_design.timing.conditions(), **common_mode_run(stage_design.timing.period_us)},
         "reltol": COMMON_MODE_RELTOL,
-        "compared": {"cm_error_mv": "mV"},
-        "sources": {"cm_error_mv": "cmfb.cm_error_mv"},
-        **_corner_tables(corners, lambda corner: {"cm_error_mv": stage_design.cmfb.figures(corner)["cm_error_mv"]}),
+        "compared": {"cm_error_mv": "mV", "cm_error_p1_mv": "mV"},
+        "sources": {"cm_error_mv": "cmfb.cm_error_mv", "cm_error_p1_mv": "cmfb.cm_error_p1_mv"},
+        **_corner_tables(corners, lambda corner: {name: stage_design.cmfb.figures(corner)[name]
+                                                  for name in ("cm_error_mv", "cm_error_p1_mv")}),
     }
     settling_design = stage_design.settling
     settling = {

@@ -46,7 +46,7 @@ def test_good_run_is_judged(case):
     vcm = case["data"]["common_mode"]["conditions"]["vcm_v"]
     n = last(case)
     assert figure(lines, "cm_error_mv") == pytest.approx((measured(case, f"vocm_p2_{n}_v") - vcm) * 1e3, abs=1e-6)
-    assert figure(lines, "cm_p1_error_mv") == pytest.approx((measured(case, f"vocm_p1_{n}_v") - vcm) * 1e3, abs=1e-6)
+    assert figure(lines, "cm_error_p1_mv") == pytest.approx((measured(case, f"vocm_p1_{n}_v") - vcm) * 1e3, abs=1e-6)
     assert abs(figure(lines, "cm_change_mv")) <= common_mode.SETTLED_LIMIT_MV
 
 

@@ -8,7 +8,7 @@ from . import ota_gain, runner
 BENCH = "common_mode"
 PHASES = ("p1", "p2")
 # A void run prints every figure of the post as failed.
-FIGURES = ("cm_error_mv", "cm_p1_error_mv", "cm_change_mv", "cm_p1_change_mv")
+FIGURES = ("cm_error_mv", "cm_error_p1_mv", "cm_change_mv", "cm_change_p1_mv")
 VCM_LIMIT_V = ota_gain.VCM_LIMIT_V
 # Half the 0.1 mV to which the settings study holds the figure.
 SETTLED_LIMIT_MV = 0.05
@@ -98,9 +98,9 @@ def judge(run_log, deck_text, data, corner):
     predicted = predict.figures(data, BENCH, corner, ["cm_error_mv"])["cm_error_mv"]
     errors = predict.bench_errors(measured, data, BENCH, corner)
     return [f"cm_error_mv = {error['p2'][-1]:.6g}",
-            f"cm_p1_error_mv = {error['p1'][-1]:.6g}",
+            f"cm_error_p1_mv = {error['p1'][-1]:.6g}",
             f"cm_change_mv = {change['p2']:.6g}",
-            f"cm_p1_change_mv = {change['p1']:.6g}",
+            f"cm_change_p1_mv = {change['p1']:.6g}",
             *(f"{BENCH}: output common mode less VCM at the end of {ends[phase]}, periods 1 to {count}: "
               + ", ".join(f"{value:+.3f}" for value in error[phase]) + " mV" for phase in PHASES),
             f"{BENCH}: cm_error_mv at {corner}: {error['p2'][-1]:+.3f} mV measured, {predicted:+.3f} mV predicted, "
