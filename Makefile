@@ -93,7 +93,7 @@ mc: | $(VENV)/ready $(GMID)/tables.done
 	$(MAKE) -C build/mc -j $(MC_JOBS)
 	$(PYTHON) -m klamdacsizer.mc collect build/mc
 
-# Every predicted figure against ngspice on the schematic at each corner; writes doc/predictions.rst. Another
+# Each compared prediction against ngspice on the schematic at each corner; writes doc/predictions.rst. Another
 # specification is sized first, then judged on its own views against its own fields in build/specs/PATH/verify.rst.
 verify: | $(VENV)/ready $(GMID)/tables.done
 ifneq ($(SPEC),$(DEFAULT_SPEC))

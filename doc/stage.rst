@@ -93,10 +93,12 @@ CMFB and replica
 
 The sense capacitors Cc (one unit) sit from each output to ``cmfb``. The refresh capacitors Cs (two units) take
 (vcm, vb) in p2 and join (output, cmfb) in p1, when the OTA is out of the signal path, so in p2 the outputs see Cc
-alone. In the steady state the output common mode is VCM + V(cmfb) − V(vb). The reference vb comes from a replica
-of the sinks M9/M10, one finger of their width and length, fed at their current density through a pfet mirror
-from one finger of the OTA's reference. A dummy nfet on ``cmfb``, clocked by p1b, takes up the charge of the two
-cmfb switches when p1 falls.
+alone. The reference vb comes from a replica of the sinks M9/M10, one finger of their width and length, fed at
+their current density through a pfet mirror from one finger of the OTA's reference. In the steady state the output
+common mode at the end of p1 is VCM + V(cmfb) − V(vb), moved by the difference between the charge that the cmfb
+and vb switches leave on Cs. When p1 falls the output gate under Cs opens first, so Cs's bottom plate floats and
+both cmfb switches leave nearly their whole channels on ``cmfb``. A dummy nfet on ``cmfb``, clocked by p1b, takes
+up about one of them. The rest lands on the two Cc and raises the output common mode by about 6 mV for all of p2.
 
 Timing
 ------
@@ -167,21 +169,22 @@ alone already draws more than the budget, the stage is sized without the budget 
      - 0.172 us, 1.69 us, 0.0025 % FS (0.0022 to 0.0027) at commit 65abbe1; the cal conversions are the worst
    * - comparator σ at thresholds 1, 8 and 15
      - ``[comparator.CORNER] kN_sigma_mv``
-     - 5.69 mV (5.63 to 5.77)
+     - 5.04 mV (4.98 to 5.11) at commit e74c87c
    * - comparator worst ``|mean| + 3σ``
      - ``[comparator.CORNER] kN_worst_mv``
-     - 19.7 mV at k = 1 and 15 (worst 20.3 mV at ff), against 21 mV
-   * - CMFB: output common mode from VCM in the steady state
-     - ``[cmfb.CORNER] cm_error_mv``
-     - −2.7 mV (−3.3 to −2.0)
+     - 15.9 mV at k = 1 and 15 (worst 16.2 mV at ff), 15.1 mV at k = 8, against 21 mV, at commit e74c87c
+   * - CMFB: output common mode from VCM in the steady state, at the end of p2 and of p1
+     - ``[cmfb.CORNER] cm_error_mv``, ``cm_error_p1_mv``
+     - +2.5 mV (+1.6 to +3.7) and −4.0 mV (−4.7 to −3.1) at commit e74c87c
    * - worst on-resistance of a transmission gate, 0.65 to 2.65 V
      - ``[switches.sample.CORNER] ron_ohm``
      - 17.5 kΩ (21.8 kΩ at ss)
 
 The kT/C share is ``[noise] sampled_uvrms`` of the specification, the switches take a share chosen in
-``NoiseChoices``, and the OTA is sized for what remains of the 120 uV. The comparator's predicted mean includes a
-bound on the kick that the input devices take when their isolation switches open, which the stage threshold study
-below reads smaller and of the other sign at some thresholds.
+``NoiseChoices``, and the OTA is sized for what remains of the 120 uV. The comparator's predicted mean is the taps'
+residual when lat rises, the ladder's bias shift and the kick of the other comparators' isolation switches as the
+input devices' gates take it through their own switches. The comparator's σ and mean are referred to the input
+through the floating plates' capacitance before the strobe, when the pair is off.
 
 Benches on the schematic
 ------------------------
@@ -501,8 +504,8 @@ stage's own ladder, clocks and strobe. Before the comparators' input gates were 
 strobe, a comparator far from its threshold kicked the two taps it shares with the comparator on the mirrored
 threshold, and thresholds 1, 3, 13 and 15 moved by 150 to 250 mV towards zero (tt, ss and ff). With the isolation switches the five thresholds lie within 0.9 mV of
 their ideal values at the five corners (cells of commit 4f17b7f, 7 bisection steps over ±16 mV, a resolution of
-0.125 mV). The predicted mean includes a kick term of −2.9 to +2.9 mV, larger than the measured shift and of the
-other sign at threshold 3, so it stands as a bound.
+0.125 mV). The study's decks run at ngspice's default reltol, so the shifts that it writes for the offset rows are
+not converged in it (doc/offset.rst, Loaded-ladder shift).
 
 ``make -C studies/settling_start`` runs the settling bench with its outputs and summing nodes written out and
 prints where the output stands at each edge before the amplify phase beside the prediction; its runs are in the

@@ -138,3 +138,19 @@ def test_a_prediction_file_without_the_run_length_fails(case):
     del data["common_mode"]["conditions"]["stop_us"]
     with pytest.raises(common_mode.PostError, match="no stop_us"):
         common_mode.periods(data)
+
+
+def test_each_compared_end_gets_its_prediction_error(case):
+    lines = judged(case)
+    for name in ("cm_error_mv", "cm_error_p1_mv"):
+        predicted = case["data"]["common_mode"]["tt"][name]
+        error = abs(figure(lines, name) - predicted) / abs(predicted) * 100
+        line = next(line for line in lines if line.startswith(f"common_mode: {name} at tt:"))
+        assert line.endswith(f"error {error:.1f} %")
+
+
+def test_a_compared_figure_the_post_does_not_measure_fails(case):
+    data = tomllib.loads((CASES / "predict.toml").read_text())
+    data["common_mode"]["compared"]["cm_swing_mv"] = "mV"
+    with pytest.raises(common_mode.PostError, match="cm_swing_mv"):
+        judged(case, data=data)

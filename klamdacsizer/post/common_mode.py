@@ -94,8 +94,12 @@ def judge(run_log, deck_text, data, corner):
                            f"(limit {SETTLED_LIMIT_MV:g} mV)")
     if reasons:
         return [f"{name} = failed" for name in FIGURES] + reasons
-    measured = {"cm_error_mv": error["p2"][-1]}
-    predicted = predict.figures(data, BENCH, corner, ["cm_error_mv"])["cm_error_mv"]
+    printed = {"cm_error_mv": error["p2"][-1], "cm_error_p1_mv": error["p1"][-1]}
+    kinds = predict.compared(data, BENCH)
+    if unknown := [name for name in kinds if name not in printed]:
+        raise PostError(f"[{BENCH}.compared] names {', '.join(unknown)}, which the post script does not measure")
+    measured = {name: printed[name] for name in kinds}
+    predicted = predict.figures(data, BENCH, corner, list(measured))
     errors = predict.bench_errors(measured, data, BENCH, corner)
     return [f"cm_error_mv = {error['p2'][-1]:.6g}",
             f"cm_error_p1_mv = {error['p1'][-1]:.6g}",
@@ -103,8 +107,8 @@ def judge(run_log, deck_text, data, corner):
             f"cm_change_p1_mv = {change['p1']:.6g}",
             *(f"{BENCH}: output common mode less VCM at the end of {ends[phase]}, periods 1 to {count}: "
               + ", ".join(f"{value:+.3f}" for value in error[phase]) + " mV" for phase in PHASES),
-            f"{BENCH}: cm_error_mv at {corner}: {error['p2'][-1]:+.3f} mV measured, {predicted:+.3f} mV predicted, "
-            f"error {errors['cm_error_mv']:.1f} %"]
+            *(f"{BENCH}: {name} at {corner}: {measured[name]:+.3f} mV measured, {predicted[name]:+.3f} mV "
+              f"predicted, error {errors[name]:.1f} %" for name in measured)]
 
 
 def main(argv=None):

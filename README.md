@@ -17,7 +17,7 @@ the specification are listed in `signoff/pending`.
 
     make          # the main job on the embedded specification (specs/mdac_sky130.toml)
     make test     # the views, pytest beside `signoff run signoff/mdac.toml`, then prints signoff/pending
-    make verify   # every predicted figure against ngspice on the schematic; writes doc/predictions.rst
+    make verify   # each compared prediction against ngspice on the schematic; writes doc/predictions.rst
     SPEC=path make verify   # another specification against its own fields; writes build/specs/PATH/verify.rst
     make mc       # 400 comparator offset samples a corner in build/mc, then mean, sigma, A_VT and histograms
     make conversions   # normal-mode conversions of the stage at the five corners (about 7 minutes a corner)
@@ -42,7 +42,10 @@ another temperature stops the sizing with an error naming the field, and nothing
 
 `make verify` runs each bench with predicted figures through `signoff sim --schematic` at every corner (the offset
 bench with the 40 samples of its rows) and writes doc/predictions.rst. It fails when a miss has no
-`klamdacsizer:predict:schematic:BENCH:FIGURE` row on signoff/pending, or when such a row is met everywhere. `make mc`
+`klamdacsizer:predict:schematic:BENCH:FIGURE` row on signoff/pending, or when such a row is met everywhere. It also
+fails when a figure of a corner table of the prediction file is neither compared nor named on the
+`klamdacsizer:predict:schematic:uncompared:TABLE` row of its table, and
+`build/venv/bin/python -m klamdacsizer.verify --uncompared` prints the rows that the views need. `make mc`
 writes one run folder a corner and seed with its own deck and run script, so that another scheduler can run them in
 place of `make -j`; `MC_JOBS` sets the processes.
 
