@@ -1,10 +1,11 @@
 Common-mode bench
 =================
 
-The sizing predicts the output common mode of mdac_stage less VCM as ``[cmfb.CORNER] cm_error_mv`` in
-views/mdac.predict.toml. The common_mode bench measures that figure on the schematic where the back end takes the
-residue, at the end of p2 in the steady state of the clocked stage, and ``make verify`` compares the two at every
-corner. No row of the specification reads the bench, so ``signoff run`` only notes it.
+The sizing predicts the output common mode of mdac_stage less VCM in the steady state of the clocked stage, as
+``[cmfb.CORNER] cm_error_mv`` at the end of p2, where the back end takes the residue, and as ``cm_error_p1_mv`` at
+the end of p1, in views/mdac.predict.toml. The common_mode bench measures both on the schematic, and ``make
+verify`` compares them at every corner. No row of the specification reads the bench, so ``signoff run`` only notes
+it.
 
 The bench
 ---------
@@ -56,7 +57,8 @@ The post script, klamdacsizer/post/common_mode.py, reads run.log and the deck th
      - output common mode less VCM at the end of p2 in the last period, in mV; compared with
        ``[common_mode.CORNER] cm_error_mv``, a copy of ``[cmfb.CORNER] cm_error_mv``
    * - ``cm_error_p1_mv``
-     - the same at the end of p1, for information
+     - the same at the end of p1; compared with ``[common_mode.CORNER] cm_error_p1_mv``, a copy of
+       ``[cmfb.CORNER] cm_error_p1_mv``
    * - ``cm_change_mv``, ``cm_change_p1_mv``
      - change of each from the period before the last
 

@@ -9,8 +9,9 @@ signoff/pending until its finding is covered in full.
 The rows come from six sources. DR1 to DR13 are round 1, a reading of the whole plan. R2.1 to R2.5 are the five
 cases of round 2, whose studies and figures follow the table. DR14 and DR15 are round 3, a reading of the plan
 around the built OTA core. DR16 to DR22 are round 4, a reading of the layout, calibration and budget steps against
-the built schematic stage. I6.1 to I6.7 are the items of the repair issue that followed the OTA core, and I13.3 and
-I13.5 two findings of the repair issue that followed the noise, offset and pipeline benches.
+the built schematic stage. I6.1 to I6.7 are the items of the repair issue that followed the OTA core, I13.3 and
+I13.5 two findings of the repair issue that followed the noise, offset and pipeline benches, and I21 the issue on
+two predictions that make verify did not compare.
 
 Severity and status
 -------------------
@@ -154,12 +155,11 @@ Review table
        input pair by its gm, the latch pair over the front end's gain, the isolation switches, capacitor mismatch,
        injection and the ladder's own mismatch, with A_VT read from the kit's mismatch parameters (8.2 mV·um nfet,
        12 mV·um pfet). ``[comparator.CORNER]`` holds each term; the worst predicted ``|mean| + 3σ`` is
-       20.3 mV (ff, thresholds 1 and 15) against the 21 mV that the sizing holds (tests/test_comparator.py).
+       16.2 mV (ff, thresholds 1 and 15) against the 21 mV that the sizing holds (tests/test_comparator.py).
        ``make mc``, 400 fixed-seed samples at each corner on the cells of commit 8d2121e: pooled σ 5.29 to 5.42 mV
-       against 5.63 to 5.77 mV predicted, and the project's own nfet A_VT 7.44 to 7.86 mV·um against the kit's 8.2
-       (doc/offset.rst). The pred_offset rows on the schematic, 40 samples: 0.793 to 0.899, and the one miss,
-       pred_offset_k15 at sf (0.793), stands on signoff/pending with the ``make mc`` figure beside it.
-     - covered: the miss is listed with its ``make mc`` figure
+       against 4.98 to 5.11 mV predicted at commit 2cc8afa (doc/offset.rst). The pred_offset rows on the
+       schematic, 40 samples: 0.896 to 1.014 (``make verify`` at commit 2cc8afa, doc/predictions.rst).
+     - covered
    * - DR7
      - method 2 measured with the wrong sign
      - H_i = S(+1) − S(−1) = −Vref, so code k adds −k·Vref, every code step is −2 Vref and h_xcheck reads
@@ -578,6 +578,13 @@ Review table
        1.752 mV against the kit's 1.955 mV, within the 0.838 to 1.168 of it that 200 samples allow at 99.9 %. The
        same pair written m = 8 reads 5.141 mV and fails. ``signoff run signoff/mdac.toml --only drawn`` passes LVS
        of mdac_ota (commit e69fe14).
+     - covered
+   * - I21
+     - two predictions never compared
+     - The CMFB's output common mode and the comparator's worst offset missed ngspice by over 20 %.
+     - low
+     - The sizing models the edge charge and the isolation kick, and make verify compares both.
+     - doc/predictions.rst
      - covered
 
 Rounds 1 and 3

@@ -178,8 +178,8 @@ runs.
 
 Every offset row holds with half its room. The sigma of the 40 samples was 10 to 21 % below the sizing of that
 commit, and at sf the row pred_offset_k15 missed its 0.8 bound by 0.007. The sizing now refers the pair's gates to
-the input through the plates' capacitance before the strobe and predicts 4.98 to 5.11 mV. Scaled to it, the ratios
-above become 0.90 to 1.02; that is arithmetic on these runs, not a new run.
+the input through the plates' capacitance before the strobe and predicts 4.98 to 5.11 mV. Against it the same 40
+samples give ratios of 0.896 to 1.014 (``make verify`` at commit 2cc8afa, doc/predictions.rst).
 
 Loaded-ladder shift
 -------------------
