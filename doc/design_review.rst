@@ -581,10 +581,10 @@ Review table
      - covered
    * - I21
      - two predictions never compared
-     - The CMFB's output common mode and the comparator's worst offset missed ngspice by over 20 %.
+     - CMFB common mode and comparator worst offset missed ngspice by over 20 %.
      - low
-     - The sizing models the edge charge and the isolation kick, and make verify compares both.
-     - doc/predictions.rst
+     - The sizing models the edge charge and the kick, and make verify compares both.
+     - make verify at commit 2cc8afa, doc/predictions.rst
      - covered
 
 Rounds 1 and 3
