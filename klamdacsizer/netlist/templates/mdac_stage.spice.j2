@@ -103,7 +103,7 @@ XCSN csn_t csn_b {{ capacitor }} w={{ "%.2f" | format(cmfb.cs_side_um) }} l={{ "
 {{- gate("SCMN", "csn_b", "vcm", "p2", "p2b", tg) }}
 {{- gate("SCFP", "csp_t", "cmfb", "p1", "p1b", single) }}
 {{- gate("SCFN", "csn_t", "cmfb", "p1", "p1b", single) }}
-* the dummy takes up the charge that the two switches above leave on cmfb when p1 falls
+* When p1 falls the two switches above leave nearly their whole channels on cmfb, and the dummy takes up about one.
 {{ fet("SCFD", "nfet", "cmfb", "p1b", "cmfb", cmfb.dummy_nfet) }}
 {{- gate("SCBP", "csp_t", "vb", "p2", "p2b", single) }}
 {{- gate("SCBN", "csn_t", "vb", "p2", "p2b", single) }}
