@@ -441,24 +441,6 @@ def segments(ladder, corner, root=None):
                                          vcm + vref / 2, vcm - vref / 2)
 
 
-def _ladder_modes(resistances, tap_f):
-    """(rates in 1/s, vectors, scale) of the ladder's inner taps, each tap_f to ground: a tap error e relaxes as
-    scale * vectors @ (exp(-rates t) * vectors.T @ (e / scale))."""
-    r = np.asarray(resistances, dtype=float)
-    inner = len(r) - 1
-    g = np.zeros((inner, inner))
-    for i, conductance in enumerate(1 / r):
-        for a in (i - 1, i):
-            if 0 <= a < inner:
-                g[a, a] += conductance
-        if 0 <= i - 1 and i < inner:
-            g[i - 1, i] -= conductance
-            g[i, i - 1] -= conductance
-    scale = 1 / np.sqrt(np.asarray(tap_f, dtype=float))
-    rates, vectors = np.linalg.eigh(g * scale[:, None] * scale[None, :])
-    return rates, vectors, scale
-
-
 def loaded_shift_mv(resistances, load, ctap_f, settle_s, vcm, vref):
     """{k: threshold shift} of every comparator from the taps' residual at lat rise, settle_s after the capacitors,
     each with the plate load before the strobe, met the taps."""
@@ -486,7 +468,7 @@ def isolation_kick_mv(p, s, choices, mismatch, load, gate_f, resistances, ctap_f
     attenuation = load.cin_f / (load.cin_f + load.cplate_f)
     channel_f = choices.injection_share * mismatch.cox_f_um2 * size.w_total_um * size.l_um
     tap_f = np.full(ladder_sizing.SEGMENTS - 1, ctap_f + 2 * load.switched_f)
-    rates, vectors, scale = _ladder_modes(resistances, tap_f)
+    rates, vectors, scale = ladder_sizing.modes(resistances, tap_f)
     dt, dlat = edge_s / steps, vdd / steps
     relax = np.exp(-rates * dt)
     levels = [(i + 0.5) * dlat for i in range(int(steps))]

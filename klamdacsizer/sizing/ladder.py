@@ -200,20 +200,28 @@ def loaded_tap_error_v(resistances, vrefp, vrefn, vcm, vid, load, ctap_f, t_s):
             c[tap - 1] += load.switched_f
             charge[tap - 1] += load.switched_f * vin
     error = charge / c - v[1:-1]
+    values, vectors, scale = modes(r, c)
+    relaxed = scale * (vectors @ (np.exp(-values * t_s) * (vectors.T @ (error / scale))))
+    return np.concatenate(([0.0], relaxed, [0.0]))
+
+
+def modes(resistances, tap_f):
+    """(rates in 1/s, vectors, scale) of the ladder's inner taps, each tap_f to ground: a tap error e relaxes as
+    scale * vectors @ (exp(-rates t) * vectors.T @ (e / scale))."""
+    r = np.asarray(resistances, dtype=float)
+    inner = len(r) - 1
     g = np.zeros((inner, inner))
-    for i in range(SEGMENTS):
+    for i, conductance in enumerate(1 / r):
         low, high = i - 1, i
-        conductance = 1 / r[i]
         for a in (low, high):
             if 0 <= a < inner:
                 g[a, a] += conductance
         if low >= 0 and high < inner:
             g[low, high] -= conductance
             g[high, low] -= conductance
-    scale = 1 / np.sqrt(c)
+    scale = 1 / np.sqrt(np.asarray(tap_f, dtype=float))
     values, vectors = np.linalg.eigh(g * scale[:, None] * scale[None, :])
-    relaxed = scale * (vectors @ (np.exp(-values * t_s) * (vectors.T @ (error / scale))))
-    return np.concatenate(([0.0], relaxed, [0.0]))
+    return values, vectors, scale
 
 
 def mismatch_sigma_v(resistances, vrefp, vrefn, k, body_sigma, head_sigma_ohm):

@@ -1,4 +1,4 @@
-# One ngspice process a run, JOBS at once. The reference run at reltol 1e-6 and a 2 ns ceiling takes the longest.
+# One ngspice process a run, JOBS at once. The reference run at reltol 1e-7 and a 1 ns ceiling takes the longest.
 ROOT := $(abspath $(CURDIR)/../..)
 BUILD := $(ROOT)/build/studies/common_mode_settings
 PYTHON ?= $(ROOT)/build/venv/bin/python

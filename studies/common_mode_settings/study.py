@@ -10,15 +10,13 @@ from pathlib import Path
 from klamdacsizer import benches, predict, views
 from klamdacsizer.post import common_mode
 from klamdacsizer.sim import values
+from studies.bench_settings.study import usage
 
 BENCH = "common_mode"
 DECK = "common_mode.sp"
 SPLICE = "* conditions of the sizing\n"
 CELLS = ".include cells.spice\n"
 ENDC = "\n.endc\n"
-USAGE = {"wall_s": re.compile(r"Elapsed \(wall clock\) time \(h:mm:ss or m:ss\): (\S+)"),
-         "user_s": re.compile(r"User time \(seconds\): (\S+)"),
-         "system_s": re.compile(r"System time \(seconds\): (\S+)")}
 POINTS = re.compile(r"^\s*Accepted timepoints\s*=\s*(\d+)", re.MULTILINE)
 
 Settings = collections.namedtuple("Settings", "reltol ceiling_ns periods")
@@ -81,17 +79,6 @@ def run(signoff_out, build, corner, prediction, settings):
         subprocess.run([sys.executable, "-m", "klamdacsizer.post.common_mode", "--dir", str(folder), "--corner",
                         corner, "--predict", str(folder / "predict.toml")], stdout=post, stderr=subprocess.STDOUT)
     return folder
-
-
-def usage(text):
-    found = {}
-    for key, pattern in USAGE.items():
-        match = pattern.search(text)
-        if not match:
-            raise SystemExit(f"study: no {key} in the time report")
-        words = [float(w) for w in match[1].split(":")]
-        found[key] = sum(w * 60 ** n for n, w in enumerate(reversed(words)))
-    return found
 
 
 def figures(folder, settings, vcm):
