@@ -98,7 +98,8 @@ their current density through a pfet mirror from one finger of the OTA's referen
 common mode at the end of p1 is VCM + V(cmfb) − V(vb), moved by the difference between the charge that the cmfb
 and vb switches leave on Cs. When p1 falls the output gate under Cs opens first, so Cs's bottom plate floats and
 both cmfb switches leave nearly their whole channels on ``cmfb``. A dummy nfet on ``cmfb``, clocked by p1b, takes
-up about one of them. The rest lands on the two Cc and raises the output common mode by about 6 mV for all of p2.
+up about one of them. The rest lands on the two Cc and raises the output common mode for all of p2, by
+``[cmfb.CORNER] sense_injection_mv``, 6.5 mV at tt in the views of commit e74c87c.
 
 Timing
 ------
